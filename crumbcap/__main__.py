@@ -1,0 +1,5 @@
+import sys
+
+from crumbcap.cli import main
+
+sys.exit(main())

@@ -1,0 +1,89 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|could not find a valid modelname|no such vector|simulation\(s\) aborted", re.I)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def subckt_ports(netlist, name):
+    """Port list of .subckt NAME in a netlist file, continuation lines included."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise SpiceError(f"netlist {netlist} not found")
+    lines = _joined(path.read_text())
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise SpiceError(f"netlist {netlist} has no .subckt {name}")
+
+
+def _joined(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
+def run(deck, folder, name, timeout=600):
+    """Runs one ngspice batch process on one thread; returns its output, raising on any error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout, env=environment
+        )
+    except FileNotFoundError as error:
+        raise SpiceError("ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"ngspice did not finish {path} within {timeout} s") from error
+    output = result.stdout + result.stderr
+    (folder / f"{name}.out").write_text(output)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited {result.returncode} on {path}: {_first_error(output)}")
+    problem = _first_error(output)
+    if problem:
+        raise SpiceError(f"ngspice reported an error on {path}: {problem}")
+    return output
+
+
+def _first_error(output):
+    for line in output.splitlines():
+        if NGSPICE_ERROR.search(line):
+            return line.strip()
+    return ""
+
+
+def values(output, prefix):
+    """Figures that the deck echoed as 'PREFIX name = number'. Every such line must parse."""
+    found = {}
+    for line in output.splitlines():
+        if not line.startswith(prefix):
+            continue
+        match = VALUE.match(line[len(prefix):])
+        if not match:
+            raise SpiceError(f"unparsed result line: {line.strip()}")
+        name, text = match.groups()
+        try:
+            number = float(text)
+        except ValueError as error:
+            raise SpiceError(f"result {name} is not a number: {text}") from error
+        if not math.isfinite(number):
+            raise SpiceError(f"result {name} is {text}")
+        if name in found:
+            raise SpiceError(f"result {name} printed twice")
+        found[name] = number
+    return found

@@ -1,0 +1,144 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from crumbcap import files
+
+EXIT_USAGE = 2
+
+
+class UsageError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    """Bad input gives one line on stderr and exit status 2."""
+
+    def error(self, message):
+        raise UsageError(f"{self.prog}: {message}")
+
+
+# ----------------------------------------------------------------------------
+# PRIM MIMARRAY
+
+
+def mimarray(args):
+    import klayout.db as db
+
+    from crumbcap.netlist import spice_text
+    from crumbcap.prims.mim import MimArrayParams, MimUnitArray, unit_capacitance_ff
+
+    out = Path(args.out)
+    if out.suffix != ".gds":
+        raise UsageError(f"--out must name a .gds file, not {args.out}")
+    name = out.stem
+    if not re.fullmatch(r"[A-Za-z_]\w*", name):
+        raise UsageError(f"--out file name {name} is not a legal cell name")
+    try:
+        array = MimUnitArray(
+            MimArrayParams(rows=args.rows, cols=args.cols, dummies=args.dummies, centroid=args.centroid,
+                           unit_um=args.unit, name=name)
+        )
+    except ValueError as error:
+        raise UsageError(str(error)) from error
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = array.cell(layout)
+    netlist = spice_text(array.module(), "python -m crumbcap prim mimarray")
+
+    spice_path = out.with_suffix(".spice")
+    written = []
+    try:
+        gds_temporary = files.prepare(out)
+        written.append(gds_temporary)
+        spice_temporary = files.prepare(spice_path)
+        written.append(spice_temporary)
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        layout.write(str(gds_temporary), options)
+        spice_temporary.write_text(netlist)
+        files.commit([(gds_temporary, out), (spice_temporary, spice_path)])
+    except (files.OutputError, OSError, RuntimeError) as error:
+        files.discard(written)
+        raise UsageError(f"cannot write {out}: {error}") from error
+
+    box = cell.bbox()
+    width, height = box.width() * layout.dbu, box.height() * layout.dbu
+    side = args.unit
+    print(f"unit: cap_mim_m3_1 {side:g} x {side:g} um, {unit_capacitance_ff(side):.1f} fF nominal")
+    print("group map (top row first):")
+    for line in array.group_map():
+        print(f"  {line}")
+    symbols = array.symbols()
+    legend = [f"{symbols[g.name]} {g.name} ({g.units} on {g.top})" for g in array.params.groups]
+    print("  " + ", ".join(legend) + ", . spare")
+    print(f"dummies: {array.dummy_count()} in {args.dummies} ring(s)")
+    print(f"area: {width:.2f} x {height:.2f} um = {width * height:.1f} um2")
+    print(f"wrote {out} and {spice_path}")
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# CELLS
+
+
+def cells(args):
+    from crumbcap.cells import write_all
+
+    try:
+        for path in write_all(Path(args.out)):
+            print(f"wrote {path}")
+    except files.OutputError as error:
+        raise UsageError(str(error)) from error
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# ENTRY
+
+
+def positive(text):
+    value = int(text)
+    if value < 1:
+        raise ValueError
+    return value
+
+
+positive.__name__ = "positive integer"
+
+
+def parser():
+    top = Parser(prog="crumbcap")
+    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    prim = commands.add_parser("prim", help="layout primitives")
+    kinds = prim.add_subparsers(dest="kind", required=True, parser_class=Parser)
+    array = kinds.add_parser("mimarray", help="common-centroid array of MIM units")
+    array.add_argument("--rows", type=positive, default=6)
+    array.add_argument("--cols", type=positive, default=8)
+    array.add_argument("--dummies", type=int, default=1)
+    array.add_argument("--centroid", action="store_true")
+    array.add_argument("--unit", type=float, default=None, help="unit side in um")
+    array.add_argument("--out", default="build/gds/unitarray.gds")
+    array.set_defaults(run=mimarray)
+
+    schematic = commands.add_parser("cells", help="write the schematics that sign-off reads")
+    schematic.add_argument("--out", default="build/cells")
+    schematic.set_defaults(run=cells)
+    return top
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        args = parser().parse_args(argv)
+        if getattr(args, "unit", 0) is None:
+            from crumbcap.dac.sizing import UNIT_SIDE_UM
+
+            args.unit = UNIT_SIDE_UM
+        return args.run(args)
+    except UsageError as error:
+        print(str(error).splitlines()[0], file=sys.stderr)
+        return EXIT_USAGE

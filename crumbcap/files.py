@@ -1,0 +1,34 @@
+import os
+import tempfile
+from pathlib import Path
+
+
+class OutputError(Exception):
+    pass
+
+
+def prepare(path):
+    """Makes the folder of an output path and returns a temporary path beside it."""
+    path = Path(path)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+        os.close(handle)
+        os.chmod(temporary, 0o644)
+    except OSError as error:
+        raise OutputError(f"cannot write {path}: {error.strerror or error}") from error
+    return Path(temporary)
+
+
+def commit(pairs):
+    """Renames every (temporary, final) pair, once all of them are written."""
+    for temporary, final in pairs:
+        os.replace(temporary, final)
+
+
+def discard(paths):
+    for path in paths:
+        try:
+            Path(path).unlink()
+        except FileNotFoundError:
+            pass

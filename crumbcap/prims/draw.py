@@ -1,0 +1,57 @@
+import klayout.db as db
+
+from crumbcap import tech
+
+VIA_RULES = {"via1": tech.VIA1, "via2": tech.VIA2, "via3": tech.VIA3}
+
+
+def snap(value):
+    return round(round(value / tech.GRID) * tech.GRID, 6)
+
+
+class Drawing:
+    """A klayout.db cell drawn in um on the kit's layers."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.indexes = {}
+
+    def layer(self, name):
+        if name not in self.indexes:
+            number, datatype = tech.LAYERS[name]
+            self.indexes[name] = self.layout.layer(number, datatype)
+        return self.indexes[name]
+
+    def dbu(self, value):
+        return int(round(value / self.layout.dbu))
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        shape = db.Box(self.dbu(snap(x0)), self.dbu(snap(y0)), self.dbu(snap(x1)), self.dbu(snap(y1)))
+        if shape.empty() or shape.width() == 0 or shape.height() == 0:
+            raise ValueError(f"empty {layer} box at ({x0}, {y0})")
+        self.cell.shapes(self.layer(layer)).insert(shape)
+
+    def raw_box(self, layer, box):
+        self.cell.shapes(self.layer(layer)).insert(box)
+
+    def via(self, layer, cx, cy):
+        half = VIA_RULES[layer].size / 2
+        self.box(layer, cx - half, cy - half, cx + half, cy + half)
+
+    def via_array(self, layer, x0, y0, x1, y1, pitch):
+        """Vias on the given pitch, centred in the box (x0, y0, x1, y1) and kept inside it."""
+        size = VIA_RULES[layer].size
+        pitch = max(pitch, size + VIA_RULES[layer].space)
+        count_x = max(1, int((x1 - x0 - size) // pitch) + 1)
+        count_y = max(1, int((y1 - y0 - size) // pitch) + 1)
+        start_x = (x0 + x1) / 2 - (count_x - 1) * pitch / 2
+        start_y = (y0 + y1) / 2 - (count_y - 1) * pitch / 2
+        for i in range(count_x):
+            for j in range(count_y):
+                self.via(layer, start_x + i * pitch, start_y + j * pitch)
+
+    def label(self, layer, x, y, text):
+        self.cell.shapes(self.layer(f"{layer}_label")).insert(db.Text(text, self.dbu(snap(x)), self.dbu(snap(y))))
