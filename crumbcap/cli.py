@@ -27,7 +27,8 @@ def mimarray(args):
     import klayout.db as db
 
     from crumbcap.netlist import spice_text
-    from crumbcap.prims.mim import MimArrayParams, MimUnitArray, unit_capacitance_ff
+    from crumbcap.dac.sizing import KitError, read_mim_corner
+    from crumbcap.prims.mim import MimArrayParams, MimUnitArray
 
     out = Path(args.out)
     if out.suffix != ".gds":
@@ -67,7 +68,11 @@ def mimarray(args):
     box = cell.bbox()
     width, height = box.width() * layout.dbu, box.height() * layout.dbu
     side = args.unit
-    print(f"unit: cap_mim_m3_1 {side:g} x {side:g} um, {unit_capacitance_ff(side):.1f} fF nominal")
+    try:
+        nominal = f"{read_mim_corner('nom').capacitance_ff(side):.1f} fF nominal"
+    except KitError as error:
+        nominal = f"capacitance unknown ({error})"
+    print(f"unit: cap_mim_m3_1 {side:g} x {side:g} um, {nominal}")
     print("group map (top row first):")
     for line in array.group_map():
         print(f"  {line}")

@@ -21,7 +21,10 @@ def prepare(path):
 
 
 def commit(pairs):
-    """Renames every (temporary, final) pair, once all of them are written."""
+    """Renames every (temporary, final) pair, once all of them are written and every final path can take a file."""
+    for _, final in pairs:
+        if Path(final).is_dir():
+            raise OutputError(f"cannot write {final}: it is a folder")
     for temporary, final in pairs:
         os.replace(temporary, final)
 

@@ -5,11 +5,9 @@ import hdl21 as h
 import sky130_hdl21 as sky130
 
 from crumbcap import tech
+from crumbcap.dac.sizing import UNIT_SIDE_UM
 from crumbcap.prims.draw import Drawing, snap
 
-
-MIM_DENSITY_FF_UM2 = 2.0  # sw_cap_mim_ca, nominal
-MIM_GROWTH_UM = 0.15  # sw_cap_mim_dw, nominal
 
 # UNIT GEOMETRY
 PLATE_SIDE = tech.CAPM_MET3_ENCLOSURE  # met3 beyond capm on three sides
@@ -59,17 +57,13 @@ SPARE = "spare"
 DUMMY = "dummy"
 
 
-def unit_capacitance_ff(side_um, density=MIM_DENSITY_FF_UM2, growth=MIM_GROWTH_UM):
-    return density * (side_um + growth) ** 2
-
-
 # ----------------------------------------------------------------------------
 # UNIT
 
 
 @dataclass(frozen=True)
 class MimUnitParams:
-    side_um: float = 7.6
+    side_um: float = UNIT_SIDE_UM
 
 
 class MimUnit:
@@ -133,7 +127,7 @@ class MimArrayParams:
     cols: int = 8
     dummies: int = 1
     centroid: bool = True
-    unit_um: float = 7.6
+    unit_um: float = UNIT_SIDE_UM
     groups: tuple = DAC_SIDE_GROUPS
     name: str = "unitarray"
 

@@ -1,0 +1,117 @@
+Design review
+=============
+
+This note lists the findings of the review of the plan (R1 to R9) and the cases of a second review of the plan, filed as issue 8 (C1 to C3). For each one we give the fix we adopted and what covers it. So far only the MIM unit, the common-centroid unit array and the sizing script are built. Most rows therefore name the pending row that will hold their test until it exists.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 26 7 30 14 7
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1
+     - Break-before-make conduction rule
+     - At ff, 3.63 V an off s1 PMOS has its gate at 3.63 V and its drain on the plate at 1.815 V. Taking VGS against the lower terminal reads 1.815 V, above \|VTH\| - 0.1 V, so a correct driver looks as if it overlaps and ``gap_ps`` goes negative.
+     - high
+     - An NMOS conducts while VG - min(VD, VS) > VTH - 0.1 V, a PMOS while max(VD, VS) - VG > \|VTH\| - 0.1 V, and a gate while either of its devices does. VTH comes from a replica device in the deck at the same source-bulk bias, because it cannot be read from the renumbered extracted netlist. Every bottom plate is labelled in the top cell so it can be probed under a layout fault.
+     - Not built yet (``dac:spec:break_before_make``). The bbm bench, a test that every off switch reads non-conducting in the settled states, and a test of the rule on synthetic waveforms in both orders.
+     - fixed in design
+   * - R2
+     - ``.noise`` inside ``linearity``
+     - In the sampling state the ``nfet_g5v0d10v5`` devices are fully on, and the kit gives them negative thermal noise, so ``.noise`` reads low or NaN. Failing ``linearity`` on that voided dnl, dnl_yield, inl, subdac_step and trim_monotonic at all 18 points for the sake of a stretch row.
+     - high
+     - ENOB moves to its own ``enob`` bench with noise rms sqrt(2kT/CX) from the measured X capacitance. ``.noise`` runs in a separate process as a cross-check, and its failure leaves only the stretch row unmet.
+     - Not built yet (``dac:spec:enob``). The enob bench and a test of the noise figure against 2kT/C.
+     - fixed in design
+   * - R3
+     - Bridge cannot be centred
+     - At tt a bridge drawn as a unit in the grid gives Cb(0) = Cu + Cxy = 105 fF, already above the ideal Cb* of about 103 fF. Every trim code only adds capacitance, so subdac_step fails at every code.
+     - high
+     - Cb0 is a MIM of its own size, about Cb* - 3.5 Ct with the X-Y coupling counted in the bridge, and is sized from the first extraction. The study must show the best code t* inside 1 to 6 at nominal and at both MIM corners (edge growth 0.055 and 0.245 um).
+     - Not built yet (``crumbcap:bridge``). The sizing and bridge study, then linearity at the 18 points.
+     - fixed in design
+   * - R4
+     - Trim step at the MIM corners
+     - At cap high (2.23 fF/um2, edge growth 0.245 um) Ct is 3.46 fF rather than 2.65 fF. With Cu = 100 fF the half-step error reaches 0.21 LSB against 0.25 LSB, and 0.5 fF of coupling onto the trim node uses up the rest.
+     - high
+     - ``sizing.py`` evaluates every bound at nom, cap high and cap low and adds the trim-node coupling to Ct (0.5 fF estimated until the bridge study extracts it). The unit grows to 7.6 um (about 120 fF at nominal), and ``python -m crumbcap.dac.sizing`` prints a worst half step of 0.2027 LSB at cap high. A test fails when the worst-corner half step exceeds the design limit of 0.22 LSB.
+     - ``tests/test_sizing.py`` fails a case at 0.2201 LSB against 0.22 LSB, in both orders. The extracted coupling is not built yet (``crumbcap:bridge``), nor are the rows at the 18 points (``dac:spec:subdac_step``, ``dac:spec:trim_monotonic``).
+     - covered for the design limit, open for the extracted coupling
+   * - R5
+     - Planted VCM-switch fault may not fail
+     - At the msb_settling point (ss, 2.97 V, 85 degC) bit 8's own s0 is open during the MSB step and the return current flows through the other bits' s0. Narrowing bit 8's s0 leaves settling at 4.7 ns, and narrowing bit 7's gives 34 to 39 τ0, which fails 25 ns only when τ0 is above about 0.7 ns.
+     - high
+     - The fault narrows bit 7's p-side s0 in both views, and the settling bench holds bits 7 to 0 through their own s0. A multi-branch RC model from the extracted R and C cross-checks settling and predicts the faulted figure. If the prediction stays under 25 ns the fault is listed as a miss, and the switches are never slowed to make it catchable.
+     - Not built yet (``crumbcap:fault:vcm``). The settling bench, the RC model test and the ``vcm_switch_narrow`` fault.
+     - fixed in design
+   * - R6
+     - Inverted-comparator fault crashes
+     - Transition levels computed from DAC levels never see the comparator's sense. A loop that returns only codes 0 and 1023 gives LSB = 0 and a NaN DNL, which is a crash and does not count as a catch in signoff.
+     - high
+     - Transition levels come through the SAR loop itself, by code density over a ramp of 256 points a code. An inverted or flat transfer gives a finite failing figure (a missing code has DNL = -1), and a NaN weight fails the run with a message. The fault runs as a unit test of the loop on fixture weights, with no extraction.
+     - Not built yet (``crumbcap:bench:sar_code_density``, ``crumbcap:fault:inverted_comparator``). SAR loop tests for inverted, flat and NaN weights, and the ``inverted_comparator`` fault.
+     - fixed in design
+   * - R7
+     - Sampling start
+     - At ff, 3.63 V a sampling switch that closes on the rising edge of ``smp`` moves X by up to 1.8 V while every bottom plate floats for the gap of at least 200 ps. A p-side plate is driven towards 5.4 V (clamped near 4.3 V by the s1 diode) and n-side plates below -0.6 V.
+     - medium
+     - The block raises ``smp_ok`` once the slowest cell's s0 conducts, and the port table states that the sampling switch must wait for it. The bbm bench adds a reset followed by a full-scale sample at ff 3.63 V and ss 2.97 V and fails if any plate leaves -0.3 V to VDD + 0.3 V. C1 and C2 below show cases that ``smp_ok`` alone does not cover.
+     - Not built yet (``crumbcap:bench:plate_excursion``, ``dac:spec:break_before_make``). The sampling case of the bbm bench.
+     - fixed in design
+   * - R8
+     - ``trim`` on a fresh machine
+     - ``trim build/extract/dac_tt.spice`` fails on an empty ``build/``, because only ``make extract`` writes that file and the user never types it.
+     - medium
+     - The ``dac`` command builds the layout and runs ``signoff extract``, copying the result to ``build/extract/dac_tt.spice``. ``trim`` on a missing file exits 2 and names the command that makes it.
+     - Not built yet (``crumbcap:command:dac``). A test that runs the user's commands in order on an empty ``build/``.
+     - fixed in design
+   * - R9
+     - CI wall clock
+     - About 212 ngspice processes and six fault copies that re-extract take 66 to 72 minutes serially on 2 cores, over the 60-minute cap.
+     - high
+     - ``inverted_comparator`` runs as a unit-test fault. A weight run solves 16 states instead of 72 (the nine bits at one trim code, then the sub array at each other code). The primitives' rows run at tt, ss and ff only. Every item is timed on 2 cores, and the budget table keeps 15 % slack.
+     - ``doc/ci_budget.md``, updated at every step.
+     - covered
+
+Cases of issue 8
+----------------
+
+None of these cases has been simulated. Nothing was run for them, because the DAC, its switches and its linearity bench do not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 34 18
+
+   * - id
+     - case
+     - status
+     - rule the design will follow
+     - pending
+   * - C1
+     - At ff, 3.63 V a conversion ends with the p-side 8, 4 and 2 Cu sub plates at VREFN and the 1 Cu plate at VREFP, which leaves Y near 0.34 V. When ``smp`` rises the Y reset closes at once while the plates float for the gap, so Y is pulled up by as much as 1.47 V and the 1 Cu plate heads from 3.63 V towards 5.1 V, into the PMOS n-well diode. ``smp_ok`` holds back only the switch on X, and the uniform starting code moves every sub plate inward, so ``plate_excursion_v`` would still pass.
+     - not built yet
+     - The Y reset closes only after s0 has brought the sub plates to VCM, by which time Y is back near VCM by itself. ``plate_excursion_v`` is also run from mixed sub codes such as 1110 and 0001.
+     - ``crumbcap:case:y_reset_mixed_codes``
+   * - C2
+     - At 3.63 V, with a previous p-side sample of 0 V and a next one of 3.63 V, the plates are at VCM and X is back at 0 V after reset. When the sampling switch closes the plates jump to 1.815 + 3.63 Rs0 / (Rs0 + Rsample), with Rs0 the parallel resistance of the main s0 switches. For Rsample = Rs0 / 3 that is 4.54 V on the p side and -0.91 V on the n side, and waiting longer for ``smp_ok`` changes nothing because X keeps its charge.
+     - not built yet
+     - The port table states the least sampling-path resistance allowed at xp and xn (about 0.7 Rs0 for the 0.3 V row), and ``plate_excursion_v`` is run with that value between opposite full-scale samples. If that bound is too tight for the sampling switch, X is precharged to VCM before sampling instead.
+     - ``crumbcap:case:sampling_switch_strength``
+   * - C3
+     - ``dnl_lsb`` is taken at the trim code with the least worst \|DNL\|, but ``subfs_err_lsb`` at the code nearest the ideal step, and one trim step moves both by about 0.31 LSB. Code 4 gives a step error of +0.09 LSB and an MSB DNL of -0.51, code 3 gives +0.40 and -0.20. The bench would report dnl 0.40 from code 3 and subdac_step 0.09 from code 4, so both rows pass although no single code meets both.
+     - not built yet
+     - ``subfs_err_lsb`` is reported at the same ``trim_code`` as ``dnl_lsb``, ``inl_lsb`` and ``majorcarry``, and the trim search prefers codes that meet both limits.
+     - ``crumbcap:case:subdac_step_same_trim``
+
+Closing a row
+-------------
+
+A row closes when the test or run named for it is in CI and passes. Its pending key is then removed from ``signoff/pending``. A row marked "fixed in design" has a fix in the plan but nothing yet that checks it, so it stays open in the pending list until its test exists.

@@ -1,0 +1,3 @@
+* matching coefficient with no value
+.param
++ sw_mm_cmim = ;  MIM capacitor Ca CBCM data
