@@ -23,21 +23,21 @@ Findings of the plan review
      - high
      - An NMOS conducts while VG - min(VD, VS) > VTH - 0.1 V, a PMOS while max(VD, VS) - VG > \|VTH\| - 0.1 V, and a gate while either of its devices does. VTH comes from a replica device in the deck at the same source-bulk bias, because it cannot be read from the renumbered extracted netlist. Every bottom plate is labelled in the top cell so it can be probed under a layout fault.
      - Not built yet (``dac:spec:break_before_make``). The bbm bench, a test that every off switch reads non-conducting in the settled states, and a test of the rule on synthetic waveforms in both orders.
-     - fixed in design
+     - open, fix planned
    * - R2
      - ``.noise`` inside ``linearity``
      - In the sampling state the ``nfet_g5v0d10v5`` devices are fully on, and the kit gives them negative thermal noise, so ``.noise`` reads low or NaN. Failing ``linearity`` on that voided dnl, dnl_yield, inl, subdac_step and trim_monotonic at all 18 points for the sake of a stretch row.
      - high
      - ENOB moves to its own ``enob`` bench with noise rms sqrt(2kT/CX) from the measured X capacitance. ``.noise`` runs in a separate process as a cross-check, and its failure leaves only the stretch row unmet.
-     - Not built yet (``dac:spec:enob``). The enob bench and a test of the noise figure against 2kT/C.
-     - fixed in design
+     - Not built yet (``crumbcap:spec:enob``). The enob bench and a test of the noise figure against 2kT/C.
+     - open, fix planned
    * - R3
      - Bridge cannot be centred
      - At tt a bridge drawn as a unit in the grid gives Cb(0) = Cu + Cxy = 105 fF, already above the ideal Cb* of about 103 fF. Every trim code only adds capacitance, so subdac_step fails at every code.
      - high
      - Cb0 is a MIM of its own size, about Cb* - 3.5 Ct with the X-Y coupling counted in the bridge, and is sized from the first extraction. The study must show the best code t* inside 1 to 6 at nominal and at both MIM corners (edge growth 0.055 and 0.245 um).
      - Not built yet (``crumbcap:bridge``). The sizing and bridge study, then linearity at the 18 points.
-     - fixed in design
+     - open, fix planned
    * - R4
      - Trim step at the MIM corners
      - At cap high (2.23 fF/um2, edge growth 0.245 um) Ct is 3.46 fF rather than 2.65 fF. With Cu = 100 fF the half-step error reaches 0.21 LSB against 0.25 LSB, and 0.5 fF of coupling onto the trim node uses up the rest.
@@ -50,29 +50,29 @@ Findings of the plan review
      - At the msb_settling point (ss, 2.97 V, 85 degC) bit 8's own s0 is open during the MSB step and the return current flows through the other bits' s0. Narrowing bit 8's s0 leaves settling at 4.7 ns, and narrowing bit 7's gives 34 to 39 τ0, which fails 25 ns only when τ0 is above about 0.7 ns.
      - high
      - The fault narrows bit 7's p-side s0 in both views, and the settling bench holds bits 7 to 0 through their own s0. A multi-branch RC model from the extracted R and C cross-checks settling and predicts the faulted figure. If the prediction stays under 25 ns the fault is listed as a miss, and the switches are never slowed to make it catchable.
-     - Not built yet (``crumbcap:fault:vcm``). The settling bench, the RC model test and the ``vcm_switch_narrow`` fault.
-     - fixed in design
+     - Not built yet (``crumbcap:fault:vcm_switch_narrow``). The settling bench, the RC model test and the ``vcm_switch_narrow`` fault.
+     - open, fix planned
    * - R6
      - Inverted-comparator fault crashes
      - Transition levels computed from DAC levels never see the comparator's sense. A loop that returns only codes 0 and 1023 gives LSB = 0 and a NaN DNL, which is a crash and does not count as a catch in signoff.
      - high
      - Transition levels come through the SAR loop itself, by code density over a ramp of 256 points a code. An inverted or flat transfer gives a finite failing figure (a missing code has DNL = -1), and a NaN weight fails the run with a message. The fault runs as a unit test of the loop on fixture weights, with no extraction.
      - Not built yet (``crumbcap:bench:sar_code_density``, ``crumbcap:fault:inverted_comparator``). SAR loop tests for inverted, flat and NaN weights, and the ``inverted_comparator`` fault.
-     - fixed in design
+     - open, fix planned
    * - R7
      - Sampling start
      - At ff, 3.63 V a sampling switch that closes on the rising edge of ``smp`` moves X by up to 1.8 V while every bottom plate floats for the gap of at least 200 ps. A p-side plate is driven towards 5.4 V (clamped near 4.3 V by the s1 diode) and n-side plates below -0.6 V.
      - medium
      - The block raises ``smp_ok`` once the slowest cell's s0 conducts, and the port table states that the sampling switch must wait for it. The bbm bench adds a reset followed by a full-scale sample at ff 3.63 V and ss 2.97 V and fails if any plate leaves -0.3 V to VDD + 0.3 V. C1 and C2 below show cases that ``smp_ok`` alone does not cover.
      - Not built yet (``crumbcap:bench:plate_excursion``, ``dac:spec:break_before_make``). The sampling case of the bbm bench.
-     - fixed in design
+     - open, fix planned
    * - R8
      - ``trim`` on a fresh machine
      - ``trim build/extract/dac_tt.spice`` fails on an empty ``build/``, because only ``make extract`` writes that file and the user never types it.
      - medium
      - The ``dac`` command builds the layout and runs ``signoff extract``, copying the result to ``build/extract/dac_tt.spice``. ``trim`` on a missing file exits 2 and names the command that makes it.
      - Not built yet (``crumbcap:command:dac``). A test that runs the user's commands in order on an empty ``build/``.
-     - fixed in design
+     - open, fix planned
    * - R9
      - CI wall clock
      - About 212 ngspice processes and six fault copies that re-extract take 66 to 72 minutes serially on 2 cores, over the 60-minute cap.
@@ -114,4 +114,4 @@ None of these cases has been simulated. Nothing was run for them, because the DA
 Closing a row
 -------------
 
-A row closes when the test or run named for it is in CI and passes. Its pending key is then removed from ``signoff/pending``. A row marked "fixed in design" has a fix in the plan but nothing yet that checks it, so it stays open in the pending list until its test exists.
+A row closes when the test or run named for it is in CI and passes. Its pending key is then removed from ``signoff/pending``. A row marked "open, fix planned" has a fix in the plan but nothing yet that checks it, so it stays open in the pending list until its test exists.
