@@ -11,6 +11,7 @@ def schematics():
     from crumbcap.prims.mim import MimArrayParams, MimUnitArray
 
     yield "unitarray", MimUnitArray(MimArrayParams(name="unitarray")).module()
+    yield "unitarray_7x8", MimUnitArray(MimArrayParams(rows=7, name="unitarray_7x8")).module()
 
 
 def write_all(folder):

@@ -101,8 +101,12 @@ def _centroid_offsets(array):
     return {g.name: (array.centroid(g.name)[0] - centre[0], array.centroid(g.name)[1] - centre[1]) for g in array.params.groups}
 
 
-def test_default_array_groups_on_centre():
-    array = MimUnitArray(MimArrayParams())
+GRIDS = [(6, 8), (7, 8), (8, 8), (5, 16), (6, 16)]
+
+
+@pytest.mark.parametrize("rows, cols", GRIDS)
+def test_default_groups_on_centre(rows, cols):
+    array = MimUnitArray(MimArrayParams(rows=rows, cols=cols))
     centre = array.centre()
     for group in array.params.groups:
         row, col = _centroid_offsets(array)[group.name]
@@ -142,6 +146,7 @@ def test_without_centroid_groups_leave_centre():
     "params, message",
     [
         (MimArrayParams(rows=2, cols=8), "too small"),
+        (MimArrayParams(rows=3, cols=16), "too small for the groups on a common centroid"),
         (MimArrayParams(dummies=-1), "dummies"),
         (MimArrayParams(groups=(Group("a", 0, "x"),)), "no unit"),
         (MimArrayParams(groups=(Group("vss", 1, "x"),)), "distinct"),
@@ -155,8 +160,9 @@ def test_bad_array_parameters_fail(params, message):
 # NETLIST AND LAYOUT
 
 
-def test_netlist_and_layout_hold_the_same_units_per_group():
-    array = MimUnitArray(MimArrayParams())
+@pytest.mark.parametrize("rows, cols", GRIDS)
+def test_netlist_and_layout_hold_the_same_units_per_group(rows, cols):
+    array = MimUnitArray(MimArrayParams(rows=rows, cols=cols))
     layout = _layout()
     cell = array.cell(layout)
     from_module = _module_counts(array.module())
@@ -177,3 +183,8 @@ def test_every_port_labelled_on_metal_in_the_top_cell():
             texts.add(shape.text.string)
     ports = {port for port in array.module().ports}
     assert ports == texts
+
+
+def test_without_centroid_bands_need_no_symmetry():
+    array = MimUnitArray(MimArrayParams(rows=3, cols=16, centroid=False))
+    assert array.counts()["m16"] == 16

@@ -239,15 +239,32 @@ def place(params):
         )
 
     # the largest net takes the middle rows, the other net the rows around them, spare rows outermost
-    spare_rows = rows - sum(needed.values())
-    order = []
-    if len(nets) == 2:
-        outer = needed[nets[1]]
-        order += [None] * (spare_rows // 2) + [nets[1]] * (outer // 2)
-        order += [nets[0]] * needed[nets[0]]
-        order += [nets[1]] * (outer - outer // 2) + [None] * (spare_rows - spare_rows // 2)
-    else:
-        order = [None] * (spare_rows // 2) + [nets[0]] * needed[nets[0]] + [None] * (spare_rows - spare_rows // 2)
+    middle = needed[nets[0]]
+    outer = needed[nets[1]] if len(nets) == 2 else 0
+    centre = 0
+    if params.centroid:
+        # Every band must be symmetric about the array's middle row line. The outer band is split in two halves,
+        # and an odd spare row goes to the centre of the middle band, or fills out an odd middle band.
+        outer += outer % 2
+        if (rows - middle - outer) % 2:
+            if middle % 2:
+                middle += 1
+            else:
+                centre = 1
+        if middle + outer + centre > rows:
+            raise ValueError(
+                f"grid {rows} x {cols} is too small for the groups on a common centroid: they need "
+                f"{middle + outer + centre} rows of {cols}"
+            )
+    spare_rows = rows - middle - outer - centre
+    halves = (middle // 2, middle - middle // 2) if centre else (middle, 0)
+    order = [None] * (spare_rows // 2)
+    if outer:
+        order += [nets[1]] * (outer // 2)
+    order += [nets[0]] * halves[0] + [None] * centre + [nets[0]] * halves[1]
+    if outer:
+        order += [nets[1]] * (outer - outer // 2)
+    order += [None] * (spare_rows - spare_rows // 2)
     bands = {net: [row for row, entry in enumerate(order) if entry == net] for net in nets}
 
     grid = [[SPARE] * cols for _ in range(rows)]
