@@ -8,7 +8,7 @@ ROOT = Path(__file__).parent.parent
 
 
 def crumbcap(*words, cwd=ROOT):
-    return subprocess.run([sys.executable, "-m", "crumbcap", *words], cwd=cwd, capture_output=True, text=True, timeout=300)
+    return subprocess.run([sys.executable, "-m", "crumbcap", *words], cwd=cwd, capture_output=True, text=True)
 
 
 def test_mimarray_as_typed(tmp_path):

@@ -105,3 +105,24 @@ def test_half_step_limit_counts_the_coupling():
 def test_empty_figures_fail():
     with pytest.raises(sizing.SizingError):
         sizing.worst({})
+
+
+# CHOSEN UNIT AGAINST THE BOUNDS
+
+
+def test_unit_just_under_the_trim_bound_fails():
+    # 2.23 (s + 0.245)^2 = 111.3 fF at s = 6.82 um
+    with pytest.raises(sizing.SizingError, match="below the trim bound"):
+        sizing.report(unit_um=6.80)
+
+
+def test_unit_over_the_trim_bound_still_fails_the_design_limit():
+    with pytest.raises(sizing.SizingError, match="half trim step"):
+        sizing.report(unit_um=6.85)
+
+
+def test_unit_side_at_the_design_limit():
+    # 0.22 LSB at cap high needs 14.0625 * 3.957 / 0.44 = 126.5 fF, so s = 7.286 um
+    with pytest.raises(sizing.SizingError, match="at cap high"):
+        sizing.report(unit_um=7.25)
+    assert "at cap high" in sizing.report(unit_um=7.30)[-1]

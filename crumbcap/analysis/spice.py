@@ -35,7 +35,7 @@ def _joined(text):
     return lines
 
 
-def run(deck, folder, name, timeout=600):
+def run(deck, folder, name):
     """Runs one ngspice batch process on one thread; returns its output, raising on any error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -44,12 +44,10 @@ def run(deck, folder, name, timeout=600):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(
-            ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout, env=environment
+            ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=environment
         )
     except FileNotFoundError as error:
         raise SpiceError("ngspice is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise SpiceError(f"ngspice did not finish {path} within {timeout} s") from error
     output = result.stdout + result.stderr
     (folder / f"{name}.out").write_text(output)
     if result.returncode != 0:

@@ -170,7 +170,7 @@ def report(folder=None, unit_um=UNIT_SIDE_UM):
         "",
         f"{'cap':<6}{'KC fF/um2':>10}{'dw um':>8}{'mismatch':>10}{'kT/C':>8}{'trim':>8}{'Cu':>8}{'Ct':>7}{'half step':>11}",
     ]
-    chosen = {}
+    steps = half_steps(corners, unit_um)
     for corner in corners:
         cu = corner.capacitance_ff(unit_um)
         ct = corner.capacitance_ff(TRIM_SIDE_UM)
@@ -179,16 +179,14 @@ def report(folder=None, unit_um=UNIT_SIDE_UM):
             "kT/C": ktc_bound_ff(),
             "trim": trim_bound_ff(ct),
         }
-        step = half_step_lsb(ct, cu)
-        chosen[corner.name] = step
         lines.append(
             f"{corner.name:<6}{corner.density_ff_um2:>10.3f}{corner.growth_um:>8.3f}{bounds['mismatch']:>10.2f}"
-            f"{bounds['kT/C']:>8.3f}{bounds['trim']:>8.1f}{cu:>8.1f}{ct:>7.2f}{step:>11.4f}"
+            f"{bounds['kT/C']:>8.3f}{bounds['trim']:>8.1f}{cu:>8.1f}{ct:>7.2f}{steps[corner.name]:>11.4f}"
         )
         governing, value = worst(bounds)
         if cu < value:
             raise SizingError(f"Cu of {cu:.1f} fF at cap {corner.name} is below the {governing} bound of {value:.1f} fF")
-    name, value = check_half_step(chosen)
+    name, value = check_half_step(steps)
     lines += ["", f"bounds and Cu in fF; worst half step {value:.4f} LSB at cap {name}, limit {HALF_STEP_DESIGN_LIMIT_LSB} LSB"]
     return lines
 

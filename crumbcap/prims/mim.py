@@ -54,7 +54,6 @@ DAC_SIDE_GROUPS = (
 )
 
 SPARE = "spare"
-DUMMY = "dummy"
 
 
 # ----------------------------------------------------------------------------
@@ -238,7 +237,7 @@ def place(params):
             f"grid {rows} x {cols} is too small for the groups: they need {sum(needed.values())} rows of {cols}"
         )
 
-    # the largest net takes the middle rows, the other net the rows around them, spare rows outermost
+    # the largest net takes the middle rows, the other net the rows around them, spare rows outside both
     middle = needed[nets[0]]
     outer = needed[nets[1]] if len(nets) == 2 else 0
     centre = 0
