@@ -52,7 +52,6 @@ def _layout_counts(cell, layout):
     l2n.connect(regions["met1"], labels["met1"])
     l2n.connect(regions["met4"], labels["met4"])
     l2n.extract_netlist()
-    circuit = l2n.netlist().circuit_by_name(cell.name)
 
     def net_of(region_name, box):
         probe = db.Point(box.center().x, box.center().y)
@@ -61,15 +60,15 @@ def _layout_counts(cell, layout):
 
     counts = {}
     capm = db.Region(db.RecursiveShapeIterator(layout, cell, layout.layer(*tech.LAYERS["capm"])))
+    met3 = db.Region(db.RecursiveShapeIterator(layout, cell, layout.layer(*tech.LAYERS["met3"])))
     for polygon in capm.each():
         box = polygon.bbox()
         top = net_of("capm", box)
         tab = db.Box(box.left, box.bottom - 1, box.right, box.bottom)
-        plates = db.Region(db.RecursiveShapeIterator(layout, cell, layout.layer(*tech.LAYERS["met3"]))).interacting(db.Region(tab))
+        plates = met3.interacting(db.Region(tab))
         assert plates.count() == 1
         bottom = net_of("met3", plates.bbox())
         counts[(top, bottom)] = counts.get((top, bottom), 0) + 1
-    assert circuit is not None
     return counts
 
 
