@@ -4,10 +4,7 @@ PYTHON := $(VENV)/bin/python
 # the pins live in pyproject.toml
 PINS = $(shell $(PYTHON_SYSTEM) -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; print(' '.join(p['dependencies'] + p['optional-dependencies']['test']))")
 
-GDS := build/gds/unitarray.gds build/gds/unitarray_7x8.gds
-SOURCES := $(shell find crumbcap -name '*.py')
-
-.PHONY: all views cells schematics test signoff clean
+.PHONY: all views cells test signoff clean
 
 all: views
 
@@ -17,20 +14,12 @@ $(PYTHON):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir $(PINS)
 
 # VIEWS
-build/gds/unitarray.gds: $(PYTHON) $(SOURCES)
-	$(PYTHON) -m crumbcap prim mimarray --rows 6 --cols 8 --dummies 1 --centroid --out build/gds/unitarray.gds
-
-# an odd row count puts a spare row at the centre of the main band
-build/gds/unitarray_7x8.gds: $(PYTHON) $(SOURCES)
-	$(PYTHON) -m crumbcap prim mimarray --rows 7 --cols 8 --dummies 1 --centroid --out build/gds/unitarray_7x8.gds
-
-schematics: $(PYTHON)
-	$(PYTHON) -m crumbcap cells --out build/cells
-
-views: $(GDS) schematics
+# every cell of crumbcap/cells.py, schematic and layout from one parameter set
+views: $(PYTHON)
+	$(PYTHON) -m crumbcap cells --out build/cells --gds build/gds
 
 # refreshes the committed schematics from the generator
-cells: schematics
+cells: views
 	cp build/cells/*.spice cells/
 
 # CHECKS

@@ -6,21 +6,37 @@ from crumbcap.netlist import spice_text
 GENERATOR = "python -m crumbcap cells"
 
 
-def schematics():
-    """Every cell that sign-off reads, as (cell name, Hdl21 module), built from the same parameters as its layout."""
+def library():
+    """Every cell that sign-off reads, as (cell name, generator). Each generator gives .module() and .cell(layout)
+    from one parameter set, so schematic and layout cannot drift apart."""
     from crumbcap.prims.mim import MimArrayParams, MimUnitArray
 
-    yield "unitarray", MimUnitArray(MimArrayParams(name="unitarray")).module()
-    yield "unitarray_7x8", MimUnitArray(MimArrayParams(rows=7, name="unitarray_7x8")).module()
+    yield "unitarray", MimUnitArray(MimArrayParams(name="unitarray"))
+    yield "unitarray_7x8", MimUnitArray(MimArrayParams(rows=7, name="unitarray_7x8"))
 
 
-def write_all(folder):
+def write_all(folder, gds_folder=None):
+    import klayout.db as db
+
     folder = Path(folder)
     written = []
-    for name, module in schematics():
+    for name, generator in library():
         path = folder / f"{name}.spice"
         temporary = files.prepare(path)
-        temporary.write_text(spice_text(module, GENERATOR))
-        files.commit([(temporary, path)])
-        written.append(path)
+        temporary.write_text(spice_text(generator.module(), GENERATOR))
+        outputs = [(temporary, path)]
+        if gds_folder is not None:
+            layout = db.Layout()
+            layout.dbu = 0.001
+            top = generator.cell(layout)
+            if top.name != name:
+                raise ValueError(f"generator for {name} drew a cell named {top.name}")
+            gds = Path(gds_folder) / f"{name}.gds"
+            gds_temporary = files.prepare(gds)
+            options = db.SaveLayoutOptions()
+            options.format = "GDS2"
+            layout.write(str(gds_temporary), options)
+            outputs.append((gds_temporary, gds))
+        files.commit(outputs)
+        written.extend(path for _, path in outputs)
     return written

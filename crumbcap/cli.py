@@ -93,9 +93,9 @@ def cells(args):
     from crumbcap.cells import write_all
 
     try:
-        for path in write_all(Path(args.out)):
+        for path in write_all(Path(args.out), Path(args.gds) if args.gds else None):
             print(f"wrote {path}")
-    except files.OutputError as error:
+    except (files.OutputError, OSError, ValueError) as error:
         raise UsageError(str(error)) from error
     return 0
 
@@ -129,8 +129,9 @@ def parser():
     array.add_argument("--out", default="build/gds/unitarray.gds")
     array.set_defaults(run=mimarray)
 
-    schematic = commands.add_parser("cells", help="write the schematics that sign-off reads")
+    schematic = commands.add_parser("cells", help="write the schematics and layouts that sign-off reads")
     schematic.add_argument("--out", default="build/cells")
+    schematic.add_argument("--gds", default=None, help="folder for the layouts")
     schematic.set_defaults(run=cells)
     return top
 
