@@ -10,9 +10,12 @@ def library():
     """Every cell that sign-off reads, as (cell name, generator). Each generator gives .module() and .cell(layout)
     from one parameter set, so schematic and layout cannot drift apart."""
     from crumbcap.prims.mim import MimArrayParams, MimUnitArray
+    from crumbcap.prims.mos import Mos, MosParams
 
     yield "unitarray", MimUnitArray(MimArrayParams(name="unitarray"))
     yield "unitarray_7x8", MimUnitArray(MimArrayParams(rows=7, name="unitarray_7x8"))
+    yield "mos_n", Mos(MosParams(kind="n", w=2.0, l=0.5, fingers=4, name="mos_n"))
+    yield "mos_p", Mos(MosParams(kind="p", w=2.0, l=0.5, fingers=4, name="mos_p"))
 
 
 def write_all(folder, gds_folder=None):
