@@ -9,6 +9,7 @@ GENERATOR = "python -m crumbcap cells"
 def library():
     """Every cell that sign-off reads, as (cell name, generator). Each generator gives .module() and .cell(layout)
     from one parameter set, so schematic and layout cannot drift apart."""
+    from crumbcap.dac.sw3 import Sw3, Sw3Params
     from crumbcap.prims.mim import MimArrayParams, MimUnitArray
     from crumbcap.prims.mos import Mos, MosParams
 
@@ -16,6 +17,8 @@ def library():
     yield "unitarray_7x8", MimUnitArray(MimArrayParams(rows=7, name="unitarray_7x8"))
     yield "mos_n", Mos(MosParams(kind="n", w=2.0, l=0.5, fingers=4, name="mos_n"))
     yield "mos_p", Mos(MosParams(kind="p", w=2.0, l=0.5, fingers=4, name="mos_p"))
+    yield "sw3_msb", Sw3(Sw3Params(units=16, name="sw3_msb"))
+    yield "sw3_lsb", Sw3(Sw3Params(units=1, name="sw3_lsb"))
 
 
 def write_all(folder, gds_folder=None):

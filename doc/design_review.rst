@@ -1,7 +1,7 @@
 Design review
 =============
 
-This note lists the findings of the review of the plan (R1 to R9) and the cases of a second review of the plan, filed as issue 8 (C1 to C3). For each one we give the fix we adopted and what covers it. So far only the MIM unit, the common-centroid unit array and the sizing script are built. Most rows therefore name the pending row that will hold their test until it exists.
+This note lists the findings of the review of the plan (R1 to R9) and the cases of a second review of the plan, filed as issue 8 (C1 to C3). For each one we give the fix we adopted and what covers it. So far the MIM unit, the common-centroid unit array, the sizing script, the thick-oxide device generator ``Mos`` and the three-level switch ``sw3`` are built. Most rows therefore name the pending row that will hold their test until it exists.
 
 Findings of the plan review
 ---------------------------
@@ -22,8 +22,8 @@ Findings of the plan review
      - At ff, 3.63 V an off s1 PMOS has its gate at 3.63 V and its drain on the plate at 1.815 V. Taking VGS against the lower terminal reads 1.815 V, above \|VTH\| - 0.1 V, so a correct driver looks as if it overlaps and ``gap_ps`` goes negative.
      - high
      - An NMOS conducts while VG - min(VD, VS) > VTH - 0.1 V, a PMOS while max(VD, VS) - VG > \|VTH\| - 0.1 V, and a gate while either of its devices does. VTH comes from a replica device in the deck at the same source-bulk bias, because it cannot be read from the renumbered extracted netlist. Every bottom plate is labelled in the top cell so it can be probed under a layout fault.
-     - Not built yet (``dac:spec:break_before_make``). The bbm bench, a test that every off switch reads non-conducting in the settled states, and a test of the rule on synthetic waveforms in both orders.
-     - open, fix planned
+     - The bottom plate and the gate nets s0, s0_b, s1_b and s2 are labelled in the top cells of ``sw3_msb`` and ``sw3_lsb``, and ``tests/test_sw3.py`` checks the labels. Not built yet (``crumbcap:bench:bbm``, ``dac:spec:break_before_make``): the bbm bench, a test that every off switch reads non-conducting in the settled states, and a test of the rule on synthetic waveforms in both orders.
+     - open, labels done
    * - R2
      - ``.noise`` inside ``linearity``
      - In the sampling state the ``nfet_g5v0d10v5`` devices are fully on, and the kit gives them negative thermal noise, so ``.noise`` reads low or NaN. Failing ``linearity`` on that voided dnl, dnl_yield, inl, subdac_step and trim_monotonic at all 18 points for the sake of a stretch row.
@@ -50,8 +50,8 @@ Findings of the plan review
      - At the msb_settling point (ss, 2.97 V, 85 degC) bit 8's own s0 is open during the MSB step and the return current flows through the other bits' s0. Narrowing bit 8's s0 leaves settling at 4.7 ns, and narrowing bit 7's gives 34 to 39 τ0, which fails 25 ns only when τ0 is above about 0.7 ns.
      - high
      - The fault narrows bit 7's p-side s0 in both views, and the settling bench holds bits 7 to 0 through their own s0. A multi-branch RC model from the extracted R and C cross-checks settling and predicts the faulted figure. If the prediction stays under 25 ns the fault is listed as a miss, and the switches are never slowed to make it catchable.
-     - Not built yet (``crumbcap:fault:vcm_switch_narrow``). The settling bench, the RC model test and the ``vcm_switch_narrow`` fault.
-     - open, fix planned
+     - The switches are sized in proportion to their capacitors (``doc/sw3.md``). At the msb_settling point the schematic gives τ0 = 1.33 ns for a unit's s0, above the 0.7 ns named in the finding, so the fault is expected to fail the row. Not built yet (``crumbcap:fault:vcm_switch_narrow``): the settling bench, the RC model test and the ``vcm_switch_narrow`` fault.
+     - open, switches sized
    * - R6
      - Inverted-comparator fault crashes
      - Transition levels computed from DAC levels never see the comparator's sense. A loop that returns only codes 0 and 1023 gives LSB = 0 and a NaN DNL, which is a crash and does not count as a catch in signoff.
