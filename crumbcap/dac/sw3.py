@@ -100,13 +100,13 @@ class Sw3:
         nor("nr", "en_b", "vcm_dl", "r")
 
         # VCM gate drive
-        inverter("b0", "v", "s0_b", _snap(LOGIC_N * drive), _snap(LOGIC_P * drive))
-        inverter("b1", "s0_b", "s0", _snap(LOGIC_N * drive), _snap(LOGIC_P * drive))
+        inverter("b0", "v", "s0_b", snap(LOGIC_N * drive), snap(LOGIC_P * drive))
+        inverter("b1", "s0_b", "s0", snap(LOGIC_N * drive), snap(LOGIC_P * drive))
 
         # reference gate drive
         inverter("br", "r", "r_b")
-        nand("g1", "r", dsel, "s1_b", _snap(2 * LOGIC_N * drive), _snap(LOGIC_P * drive))
-        nor("g2", "r_b", dsel, "s2", _snap(max(LOGIC_N, LOGIC_N * drive / 2)), _snap(LOGIC_P * drive))
+        nand("g1", "r", dsel, "s1_b", snap(2 * LOGIC_N * drive), snap(LOGIC_P * drive))
+        nor("g2", "r_b", dsel, "s2", snap(max(LOGIC_N, LOGIC_N * drive / 2)), snap(LOGIC_P * drive))
 
         # delay stages: s0 to the reference NOR, r_b to the VCM NOR
         inverter("dv1", "s0", "dv1", length=DELAY_L)
@@ -124,7 +124,7 @@ class Sw3:
 
     def mos(self, kind, width, length):
         fingers = max(1, math.ceil(width / FINGER_MAX - 1e-9))
-        return Mos(MosParams(kind=kind, w=_snap(width / fingers), l=length, fingers=fingers))
+        return Mos(MosParams(kind=kind, w=snap(width / fingers), l=length, fingers=fingers))
 
     # VIEWS
     def module(self):
@@ -154,7 +154,7 @@ class _Placed:
     y: float = 0.0
 
     def slots(self):
-        """Channel verticals as (net, x, pin y, pin box), in cell coordinates."""
+        """Channel verticals as (net, x, met1 pin box), in cell coordinates."""
         pins = self.mos.pins
         gate = self.mos.fingers[0]
         result = [
@@ -320,6 +320,3 @@ class _Layout:
 def _centre(box):
     return (box[0] + box[2]) / 2
 
-
-def _snap(value):
-    return round(round(value / 0.005) * 0.005, 3)
