@@ -77,15 +77,12 @@ CAPM_MAX_ASPECT = 20.0  # capm.6
 # 3.3 V MOS (nfet_g5v0d10v5, pfet_g5v0d10v5)
 MOS_MIN_WIDTH = 0.42  # least W of the nhv and phv model bins
 MOS_MIN_LENGTH = 0.5  # hvpoly.13
-HV_DIFF_SPACE = 0.3  # difftap.15a
 HV_NWELL_ENCLOSURE = 0.33  # difftap.17 and .19
 HV_NWELL_PTAP_SPACE = 0.43  # difftap.20
 HV_NWELL_NDIFF_SPACE = 0.43  # difftap.18 and .24
-HVI_ENCLOSURE = 0.18  # hvdifftap.22
 IMPLANT_ENCLOSURE = 0.125  # nsd.5a and psd.5a
 DIFF_EXTENSION = 0.25  # poly.7
 POLY_ENDCAP = 0.13  # poly.8
-POLY_SPACE = 0.21  # poly.2
 LICON_GATE_SPACE = 0.055  # licon.11
 LICON_TAP_ENCLOSURE_END = 0.12  # licon.7
 LICON_POLY_ENCLOSURE = 0.05  # licon.8

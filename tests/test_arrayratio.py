@@ -1,16 +1,15 @@
-import os
 import re
 from pathlib import Path
 
 import pytest
 
 from crumbcap.analysis import arrayratio, spice
-from crumbcap.dac.sizing import read_mim_corner
+from crumbcap.dac.sizing import kit_folder, read_mim_corner
 from crumbcap.prims.mim import DAC_SIDE_GROUPS, Group
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
-KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech/combined/continuous/sky130.lib.spice"
+KIT_LIBRARY = kit_folder() / "sky130.lib.spice"
 
 
 def _header(folder):

@@ -1,15 +1,15 @@
-import os
 import re
 from pathlib import Path
 
 import pytest
 
 from crumbcap.analysis import spice
+from crumbcap.dac.sizing import kit_folder
 from crumbcap.dac.sw3 import GATE_NETS, PORTS, Sw3, Sw3Params
 from crumbcap.netlist import spice_text
 
 VDD = 3.3
-KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+KIT_LIBRARY = kit_folder() / "sky130.lib.spice"
 
 # en, d -> conducting switch, for the p array; the n array swaps the references
 SELECTED = {(0, 0): "s0", (0, 1): "s0", (1, 1): "s1", (1, 0): "s2"}

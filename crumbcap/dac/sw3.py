@@ -137,7 +137,7 @@ class Sw3:
                 if module.get(net) is None:
                     module.add(h.Signal(name=net))
                 conns[terminal] = module.get(net)
-            module.add(self.mos(kind, width, length).device()(**conns), name=name)
+            module.add(self.mos(kind, width, length).module()(**conns), name=name)
         return module
 
     def cell(self, layout):

@@ -72,10 +72,6 @@ class Mos:
         parameters give the same module, so a schematic may hold many instances of it."""
         return _module(self.params, self.name, tuple(self.finger_areas()))
 
-    def device(self):
-        """The module to instantiate with d, g, s and b in a larger schematic."""
-        return self.module()
-
     def finger_areas(self):
         """(ad, as, pd, ps) of each finger in um2 and um. An inner region is shared by its two fingers, and each
         perimeter includes the gate edge, as the model's permod of 1 expects and as Magic extracts."""
