@@ -1,7 +1,7 @@
 Design review
 =============
 
-This note lists the findings of the review of the plan (R1 to R9) and the cases of a second review of the plan, filed as issue 8 (C1 to C3). For each one we give the fix we adopted and what covers it. So far the MIM unit, the common-centroid unit array, the sizing script, the thick-oxide device generator ``Mos`` and the three-level switch ``sw3`` are built. Most rows therefore name the pending row that will hold their test until it exists.
+This note lists the findings of the review of the plan (R1 to R9) and the cases of a second review of the plan, filed as issue 8 (C1 to C3). For each one we give the fix we adopted and what covers it. So far the MIM unit, the common-centroid unit array, the sizing script, the thick-oxide device generator ``Mos``, the three-level switch ``sw3`` and its break-before-make bench are built. Most rows therefore name the pending row that will hold their test until it exists.
 
 Findings of the plan review
 ---------------------------
@@ -22,8 +22,8 @@ Findings of the plan review
      - At ff, 3.63 V an off s1 PMOS has its gate at 3.63 V and its drain on the plate at 1.815 V. Taking VGS against the lower terminal reads 1.815 V, above \|VTH\| - 0.1 V, so a correct driver looks as if it overlaps and ``gap_ps`` goes negative.
      - high
      - An NMOS conducts while VG - min(VD, VS) > VTH - 0.1 V, a PMOS while max(VD, VS) - VG > \|VTH\| - 0.1 V, and a gate while either of its devices does. VTH comes from a replica device in the deck at the same source-bulk bias, because it cannot be read from the renumbered extracted netlist. Every bottom plate is labelled in the top cell so it can be probed under a layout fault.
-     - The bottom plate and the gate nets s0, s0_b, s1_b and s2 are labelled in the top cells of ``sw3_msb`` and ``sw3_lsb``, and ``tests/test_sw3.py`` checks the labels. Not built yet (``crumbcap:bench:bbm``, ``dac:spec:break_before_make``): the bbm bench, a test that every off switch reads non-conducting in the settled states, and a test of the rule on synthetic waveforms in both orders.
-     - open, labels done
+     - The bbm bench (``benches/bbm.sp``, ``crumbcap/analysis/bbm.py``) applies the rule with replica thresholds that follow each switch's source-bulk bias, and the row ``bbm_gap`` in ``signoff/prims.toml`` holds the gap of the extracted ``sw3_msb`` and ``sw3_lsb`` at 200 ps at ff, 3.63 V, 0 and 85 degC (1115 ps at least in ``signoff run``). ``tests/test_bbm.py`` covers the rule in both terminal orders, the off PMOS of this finding, gaps of 199 and 201 ps and overlaps in both directions on synthetic waveforms, off switches in the settled states of the extracted cells, and the gap against a schematic run that reads drain currents (they agree within 7 %, and the test allows 30 %). The fault ``no_break_before_make`` is caught by ``bbm_gap``. The bottom plate and gate nets are labelled in the top cells (``tests/test_sw3.py``). Still open (``dac:spec:break_before_make``): the locked row on every bit of the drawn DAC.
+     - open, cells met
    * - R2
      - ``.noise`` inside ``linearity``
      - In the sampling state the ``nfet_g5v0d10v5`` devices are fully on, and the kit gives them negative thermal noise, so ``.noise`` reads low or NaN. Failing ``linearity`` on that voided dnl, dnl_yield, inl, subdac_step and trim_monotonic at all 18 points for the sake of a stretch row.

@@ -24,7 +24,33 @@ The gate nets s0, s0_b, s1_b and s2 are labelled on their met3 tracks as well, s
 
 ## Driver
 
-A cross-coupled pair of NOR gates holds the phase. `v` (VCM) can rise only once the reference path has been low for three delay stages, and `r` (reference) only once s0 has been low for two. Both feedback chains use inverters of L = 1 um. s0 and s0_b come from `v` through a two-inverter buffer, s1_b from a NAND of `r` and `d`, and s2 from a NOR of `r_b` and `d`. The stages that drive the switch gates are scaled so that each switch is at most four times the width of its driving pfet. The gap itself is measured by the bbm bench, which comes with the next issue.
+A cross-coupled pair of NOR gates holds the phase. `v` (VCM) can rise only once the reference path has been low for three delay stages, and `r` (reference) only once s0 has been low for two. Both feedback chains use inverters of L = 1 um. s0 and s0_b come from `v` through a two-inverter buffer, s1_b from a NAND of `r` and `d`, and s2 from a NOR of `r_b` and `d`. The stages that drive the switch gates are scaled so that each switch is at most four times the width of its driving pfet. The gap that this buys is measured by the bbm bench (below).
+
+## Break-before-make
+
+`benches/bbm.sp` takes both cells through VCM, VREFP, VCM, VREFN and back to VCM, 20 ns a level, each into its own capacitor. It writes the bottom plate, the four gate nets and the thresholds of eight replica devices to `bbm.data`, and `crumbcap/analysis/bbm.py` applies the conduction rule to them as signoff's post script.
+
+- An NMOS conducts while VG - min(VD, VS) > VTH - 100 mV, a PMOS while max(VD, VS) - VG > |VTH| - 100 mV, and s0 while either of its devices does.
+- Each replica is one finger of its switch (same W and L), with its gate on its source and 50 mV across the channel. A behavioural source holds its source on the switch's lower terminal (NMOS) or higher terminal (PMOS) at every time point, so the replica's VTH is taken at the switch's own source-bulk bias. Its VTH is read as `@m...[vth]` of the replica, since the extracted cell's devices are renumbered.
+- A transition runs from 1 ns before an `en` edge to 1 ns before the next one. The gap is the time from the last stop of the opening switch to the first start of the closing switch, negative where they overlap.
+- In every settled state (1 ns before each edge and at the end) the selected switch must conduct, or the run fails. Each off switch that reads conducting is counted in `off_conducting`, and `off_margin_mv` is the largest rule margin of any off switch, negative while all are off.
+
+It prints one gap per cell and transition, `gap_ps` (the least of them) and the transition that gave it. The project row `bbm_gap` in `signoff/prims.toml` holds `gap_ps` at 200 ps or more at ff, 3.63 V, 0 and 85 degC on the extracted cells.
+
+| transition | sw3_msb, 0 degC | sw3_msb, 85 degC | sw3_lsb, 0 degC | sw3_lsb, 85 degC |
+|---|---|---|---|---|
+| VCM to VREFP | 1120 ps | 1321 ps | 1115 ps | 1309 ps |
+| VREFP to VCM | 1473 ps | 1748 ps | 1326 ps | 1568 ps |
+| VCM to VREFN | 1480 ps | 1740 ps | 1460 ps | 1714 ps |
+| VREFN to VCM | 1212 ps | 1458 ps | 1300 ps | 1558 ps |
+
+These are from `signoff run signoff/prims.toml` on the extracted cells at ff, 3.63 V. The least gap is 1115 ps (sw3_lsb, VCM to VREFP, 0 degC), against 200 ps. Every off switch stays at least 582 mV from conducting in the settled states.
+
+The schematic gives much shorter gaps, 438 ps at 0 degC and 522 ps at 85 degC (`signoff sim signoff/prims.toml bbm --schematic --corner ff --at vdd=3.63`). The extraction adds 5 to 12 fF of wiring to each node of the delay chains (read from `build/signoff/prims/netlists/sw3_lsb.spice`), against about 4 fF of gate capacitance in the next L = 1 um inverter (1.42 um2 of thick oxide), so the chains are slower in the layout and the gap grows about 2.5 times. The same bench on the extracted cells at ss, 2.97 V, 85 degC gives gaps of 2.18 to 2.98 ns. The plate floats for that long at the start of every bit's step, before the driver's own input delay is counted, so the settling bench must include it. It is small against the 25 ns row but not against the 8.3 ns estimate below.
+
+`benches/bbm_current.sp` measures the same gap a second way, on the schematic only. A bleed resistor from each plate to VDD/4 (plate time constant 12 ns) makes whichever switch holds the plate carry current, and a switch counts as conducting while the summed drain current of its fingers (`@m...[id]`) exceeds a tenth of the bleed current at VCM. At ff, 3.63 V, 0 degC it gives 446 ps at least against 438 ps by the rule, and each of the eight transitions agrees within 7 %. `tests/test_bbm.py` runs both benches there and holds every gap to the same sign and within 30 %. The test also runs the extracted bench at both row points and requires `off_conducting` to be 0.
+
+The planted fault `no_break_before_make` (`tests/faults/no_break_before_make.patch`) removes the five delay stages from the generator, so both views lose them, and lets each NOR of the pair take the other phase straight from r and s0. `signoff run` catches it through `bbm_gap`, which then reads -91 ps at 0 degC and -142 ps at 85 degC (sw3_msb, VREFN to VCM). Without the chains the VCM-to-reference gaps stay between 470 and 885 ps, because `r` still waits for s0 to fall through the s0 buffer, but the reference-to-VCM gaps are 72 ps at most and three of the eight overlap.
 
 ## Switch sizes
 
