@@ -51,7 +51,7 @@ save @m.xrlsb_s2.xm.msky130_fd_pr__nfet_g5v0d10v5[vth]
 tran 2p 90n 0 5p
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 wrdata bbm.data v(en) v(d) v(vcm) v(vrefp) v(vrefn) v(bmsb) v(xmsb.s0) v(xmsb.s0_b) v(xmsb.s1_b) v(xmsb.s2) @m.xrmsb_s0n.xm.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xrmsb_s0p.xm.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xrmsb_s1.xm.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xrmsb_s2.xm.msky130_fd_pr__nfet_g5v0d10v5[vth] v(blsb) v(xlsb.s0) v(xlsb.s0_b) v(xlsb.s1_b) v(xlsb.s2) @m.xrlsb_s0n.xm.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xrlsb_s0p.xm.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xrlsb_s1.xm.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xrlsb_s2.xm.msky130_fd_pr__nfet_g5v0d10v5[vth]
 .endc
 .end

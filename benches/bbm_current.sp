@@ -60,7 +60,7 @@ save @m.xlsb.xs2.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 2p 90n 0 5p
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 wrdata bbm_current.data v(en) v(d) v(vrefp) i(vimsb) @m.xmsb.xs0n.xm0.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xmsb.xs0n.xm1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xmsb.xs0n.xm2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xmsb.xs0n.xm3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xmsb.xs0n.xm4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xmsb.xs0n.xm5.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xmsb.xs0n.xm6.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xmsb.xs0n.xm7.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xmsb.xs0p.xm0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xmsb.xs0p.xm1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xmsb.xs0p.xm2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xmsb.xs0p.xm3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xmsb.xs0p.xm4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xmsb.xs0p.xm5.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xmsb.xs0p.xm6.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xmsb.xs0p.xm7.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xmsb.xs1.xm0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xmsb.xs1.xm1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xmsb.xs1.xm2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xmsb.xs1.xm3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xmsb.xs1.xm4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xmsb.xs1.xm5.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xmsb.xs1.xm6.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xmsb.xs1.xm7.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xmsb.xs2.xm0.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xmsb.xs2.xm1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xmsb.xs2.xm2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xmsb.xs2.xm3.msky130_fd_pr__nfet_g5v0d10v5[id] i(vilsb) @m.xlsb.xs0n.xm0.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlsb.xs0p.xm0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlsb.xs1.xm0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xlsb.xs2.xm0.msky130_fd_pr__nfet_g5v0d10v5[id]
 .endc
 .end
