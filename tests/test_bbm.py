@@ -249,7 +249,7 @@ def test_garbled_file_fails(tmp_path, damage, message):
 
 
 @pytest.mark.parametrize("vector", ["v(xlsb.s1_b)", "v(blsb)", "@m.xrlsb_s0p.xm.msky130_fd_pr__pfet_g5v0d10v5[vth]",
-                                    "v(en)"])
+                                    "v(en)", "time"])
 def test_missing_vector_fails(vector):
     waves = synthetic({"lsb": [300e-12] * 4})
     del waves[vector]

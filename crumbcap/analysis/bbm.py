@@ -10,7 +10,6 @@ import numpy as np
 RULE_MARGIN = 0.1  # V below |VTH| at which a device still counts as conducting
 SETTLED_BEFORE = 1e-9  # a state is read this long before the control edge that ends it
 CURRENT_FRACTION = 0.1  # a switch conducts, by current, above this fraction of the bleed current at VCM
-DATA_FILES = {"rule": "bbm.data", "current": "bbm_current.data"}
 
 SWITCHES = ("s0", "s1", "s2")
 LEVELS = {"s0": "vcm", "s1": "vrefp", "s2": "vrefn"}
@@ -190,9 +189,9 @@ class Result:
 
 
 def measure(waves, margins_of=rule_margins):
+    if any(name not in waves for name in ("time", "v(en)", "v(d)", "v(vrefp)")):
+        raise BbmError("vectors time, v(en), v(d) and v(vrefp) are needed to find the states")
     time = waves["time"]
-    if "v(en)" not in waves or "v(d)" not in waves or "v(vrefp)" not in waves:
-        raise BbmError("vectors v(en), v(d) and v(vrefp) are needed to find the states")
     supply = float(np.median(waves["v(vrefp)"]))
     edges = np.sort(np.concatenate([crossings(time, waves["v(en)"], supply / 2, rising)
                                     for rising in (True, False)]))
@@ -229,7 +228,7 @@ def measure(waves, margins_of=rule_margins):
     return Result(transitions, off_margin, off_conducting)
 
 
-def report(result, unit="mV"):
+def report(result, off_name="off_margin_mv", off_scale=1e3):
     lines = []
     for transition in result.transitions:
         name = f"gap_{transition.cell}_{LEVELS[transition.opening]}_{LEVELS[transition.closing]}_ps"
@@ -237,12 +236,16 @@ def report(result, unit="mV"):
     worst = result.worst
     lines.append(f"worst transition: {worst.cell}, {LEVELS[worst.opening]} to {LEVELS[worst.closing]}")
     lines.append(f"gap_ps = {worst.gap * 1e12:.1f}")
-    if unit == "mV":
-        lines.append(f"off_margin_mv = {result.off_margin * 1e3:.1f}")
-    else:
-        lines.append(f"off_margin_ua = {result.off_margin * 1e6:.3f}")
+    lines.append(f"{off_name} = {result.off_margin * off_scale:.4g}")
     lines.append(f"off_conducting = {result.off_conducting}")
     return "\n".join(lines)
+
+
+# data file, margins, and the name and scale of the off-switch margin, for each deck
+MODES = {
+    "rule": ("bbm.data", rule_margins, "off_margin_mv", 1e3),
+    "current": ("bbm_current.data", current_margins, "off_margin_ua", 1e6),
+}
 
 
 def main(argv=None):
@@ -251,19 +254,16 @@ def main(argv=None):
     if argv and argv[0] == "--currents":
         mode = "current"
         argv.pop(0)
+    data_file, margins_of, off_name, off_scale = MODES[mode]
     if argv:
         path = Path(argv[0])
     elif "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"]) / DATA_FILES[mode]
+        path = Path(os.environ["SIGNOFF_DIR"]) / data_file
     else:
         print("bbm: give the waveform file, or run as signoff's post script with SIGNOFF_DIR set", file=sys.stderr)
         return 2
     try:
-        waves = read(path)
-        if mode == "rule":
-            print(report(measure(waves, rule_margins), "mV"))
-        else:
-            print(report(measure(waves, current_margins), "uA"))
+        print(report(measure(read(path), margins_of), off_name, off_scale))
     except BbmError as error:
         print(f"bbm: {error}", file=sys.stderr)
         return 1
