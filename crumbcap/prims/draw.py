@@ -9,6 +9,24 @@ def snap(value):
     return round(round(value / tech.GRID) * tech.GRID, 6)
 
 
+def via_centres(layer, x0, y0, x1, y1, pitch):
+    """Centres of vias on the given pitch, centred in the box (x0, y0, x1, y1) and kept inside it."""
+    size = VIA_RULES[layer].size
+    pitch = max(pitch, size + VIA_RULES[layer].space)
+    count_x = max(1, int((x1 - x0 - size) // pitch) + 1)
+    count_y = max(1, int((y1 - y0 - size) // pitch) + 1)
+    start_x = (x0 + x1) / 2 - (count_x - 1) * pitch / 2
+    start_y = (y0 + y1) / 2 - (count_y - 1) * pitch / 2
+    return [(snap(start_x + i * pitch), snap(start_y + j * pitch)) for i in range(count_x) for j in range(count_y)]
+
+
+def via_outline(layer, centres):
+    half = VIA_RULES[layer].size / 2
+    xs = [x for x, _ in centres]
+    ys = [y for _, y in centres]
+    return (min(xs) - half, min(ys) - half, max(xs) + half, max(ys) + half)
+
+
 class Drawing:
     """A klayout.db cell drawn in um on the kit's layers."""
 
@@ -42,16 +60,11 @@ class Drawing:
         self.box(layer, cx - half, cy - half, cx + half, cy + half)
 
     def via_array(self, layer, x0, y0, x1, y1, pitch):
-        """Vias on the given pitch, centred in the box (x0, y0, x1, y1) and kept inside it."""
-        size = VIA_RULES[layer].size
-        pitch = max(pitch, size + VIA_RULES[layer].space)
-        count_x = max(1, int((x1 - x0 - size) // pitch) + 1)
-        count_y = max(1, int((y1 - y0 - size) // pitch) + 1)
-        start_x = (x0 + x1) / 2 - (count_x - 1) * pitch / 2
-        start_y = (y0 + y1) / 2 - (count_y - 1) * pitch / 2
-        for i in range(count_x):
-            for j in range(count_y):
-                self.via(layer, start_x + i * pitch, start_y + j * pitch)
+        """Vias on the given pitch, centred in the box (x0, y0, x1, y1) and kept inside it. Returns their outline."""
+        centres = via_centres(layer, x0, y0, x1, y1, pitch)
+        for x, y in centres:
+            self.via(layer, x, y)
+        return via_outline(layer, centres)
 
     def label(self, layer, x, y, text):
         self.cell.shapes(self.layer(f"{layer}_label")).insert(db.Text(text, self.dbu(snap(x)), self.dbu(snap(y))))
