@@ -9,12 +9,13 @@ GENERATOR = "python -m crumbcap cells"
 def library():
     """Every cell that sign-off reads, as (cell name, generator). Each generator gives .module() and .cell(layout)
     from one parameter set, so schematic and layout cannot drift apart."""
+    from crumbcap.dac.array import side_array
     from crumbcap.dac.sw3 import Sw3, Sw3Params
-    from crumbcap.prims.mim import MimArrayParams, MimUnitArray
+    from crumbcap.prims.mim import MimUnitArray
     from crumbcap.prims.mos import Mos, MosParams
 
-    yield "unitarray", MimUnitArray(MimArrayParams(name="unitarray"))
-    yield "unitarray_7x8", MimUnitArray(MimArrayParams(rows=7, name="unitarray_7x8"))
+    yield "unitarray", MimUnitArray(side_array("unitarray"))
+    yield "unitarray_7x8", MimUnitArray(side_array("unitarray_7x8", rows=7))
     yield "mos_n", Mos(MosParams(kind="n", w=2.0, l=0.5, fingers=4, name="mos_n"))
     yield "mos_p", Mos(MosParams(kind="p", w=2.0, l=0.5, fingers=4, name="mos_p"))
     yield "sw3_msb", Sw3(Sw3Params(units=16, name="sw3_msb"))

@@ -28,7 +28,8 @@ def mimarray(args):
 
     from crumbcap.netlist import spice_text
     from crumbcap.dac.sizing import KitError, read_mim_corner
-    from crumbcap.prims.mim import MimArrayParams, MimUnitArray
+    from crumbcap.dac.array import side_array
+    from crumbcap.prims.mim import MimUnitArray
 
     out = Path(args.out)
     if out.suffix != ".gds":
@@ -38,15 +39,17 @@ def mimarray(args):
         raise UsageError(f"--out file name {name} is not a legal cell name")
     try:
         array = MimUnitArray(
-            MimArrayParams(rows=args.rows, cols=args.cols, dummies=args.dummies, centroid=args.centroid,
-                           unit_um=args.unit, name=name)
+            side_array(name, rows=args.rows, cols=args.cols, dummies=args.dummies, centroid=args.centroid, unit_um=args.unit)
         )
     except ValueError as error:
         raise UsageError(str(error)) from error
 
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = array.cell(layout)
+    try:
+        cell = array.cell(layout)
+    except ValueError as error:
+        raise UsageError(str(error)) from error
     netlist = spice_text(array.module(), "python -m crumbcap prim mimarray")
 
     spice_path = out.with_suffix(".spice")
@@ -77,7 +80,10 @@ def mimarray(args):
     for line in array.group_map():
         print(f"  {line}")
     symbols = array.symbols()
-    legend = [f"{symbols[g.name]} {g.name} ({g.units} on {g.top})" for g in array.params.groups]
+    legend = [
+        f"{symbols[g.name]} {g.name} ({g.side_um or side:g} um from {g.top} to {g.bottom})" if g.bottom else f"{symbols[g.name]} {g.name} ({g.units} on {g.top})"
+        for g in array.params.groups
+    ]
     print("  " + ", ".join(legend) + ", . spare")
     print(f"dummies: {array.dummy_count()} in {args.dummies} ring(s)")
     print(f"area: {width:.2f} x {height:.2f} um = {width * height:.1f} um2")

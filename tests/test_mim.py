@@ -4,14 +4,18 @@ import klayout.db as db
 import pytest
 
 from crumbcap import tech
+from crumbcap.dac.array import BRIDGE_SIDE_UM, SIDE_GROUPS, side_array
+from crumbcap.dac.sizing import UNIT_SIDE_UM
 from crumbcap.prims.mim import (
-    DAC_SIDE_GROUPS,
     SPARE,
+    ArrayDrawing,
     Group,
     MimArrayParams,
     MimUnit,
     MimUnitArray,
     MimUnitParams,
+    bridge_contacts,
+    top_contacts,
 )
 
 
@@ -31,43 +35,64 @@ def _module_counts(module):
     return counts
 
 
-def _layout_counts(cell, layout):
-    """Units per (top net, bottom net) in the drawn cell, from the metal connectivity and the port labels."""
-    iterator = db.RecursiveShapeIterator(layout, cell, [])
-    l2n = db.LayoutToNetlist(iterator)
-    names = ["met1", "via1", "met2", "via2", "met3", "via3", "met4", "capm"]
-    regions = {name: l2n.make_layer(layout.layer(*tech.LAYERS[name]), name) for name in names}
-    labels = {name: l2n.make_text_layer(layout.layer(*tech.LAYERS[f"{name}_label"]), f"{name}_label") for name in ["met1", "met4"]}
-    # a via3 on a capm contacts the top plate; one off it ties met4 to the met3 below (dummies and spares)
-    regions["via3_top"] = regions["via3"] & regions["capm"]
-    regions["via3_tie"] = regions["via3"] - regions["capm"]
-    l2n.register(regions["via3_top"], "via3_top")
-    l2n.register(regions["via3_tie"], "via3_tie")
-    stacks = [["met1", "via1", "met2", "via2", "met3", "via3_tie", "met4"], ["capm", "via3_top", "met4"]]
-    for stack in stacks:
-        for name in stack:
-            l2n.connect(regions[name])
-        for lower, upper in zip(stack, stack[1:]):
-            l2n.connect(regions[lower], regions[upper])
-    l2n.connect(regions["met1"], labels["met1"])
-    l2n.connect(regions["met4"], labels["met4"])
-    l2n.extract_netlist()
+class Connectivity:
+    """The drawn cell's nets from its metal, via and capm shapes and its port labels."""
 
-    def net_of(region_name, box):
-        probe = db.Point(box.center().x, box.center().y)
-        net = l2n.probe_net(regions[region_name], probe)
+    NAMES = ["met1", "via1", "met2", "via2", "met3", "via3", "met4", "capm"]
+
+    def __init__(self, cell, layout):
+        self.cell, self.layout = cell, layout
+        iterator = db.RecursiveShapeIterator(layout, cell, [])
+        l2n = db.LayoutToNetlist(iterator)
+        regions = {name: l2n.make_layer(layout.layer(*tech.LAYERS[name]), name) for name in self.NAMES}
+        labels = {
+            name: l2n.make_text_layer(layout.layer(*tech.LAYERS[f"{name}_label"]), f"{name}_label") for name in ["met1", "met4"]
+        }
+        # a via3 on a capm contacts the top plate; one off it ties met4 to the met3 below (dummies, spares, bridge)
+        regions["via3_top"] = regions["via3"] & regions["capm"]
+        regions["via3_tie"] = regions["via3"] - regions["capm"]
+        l2n.register(regions["via3_top"], "via3_top")
+        l2n.register(regions["via3_tie"], "via3_tie")
+        stacks = [["met1", "via1", "met2", "via2", "met3", "via3_tie", "met4"], ["capm", "via3_top", "met4"]]
+        for stack in stacks:
+            for name in stack:
+                l2n.connect(regions[name])
+            for lower, upper in zip(stack, stack[1:]):
+                l2n.connect(regions[lower], regions[upper])
+        l2n.connect(regions["met1"], labels["met1"])
+        l2n.connect(regions["met4"], labels["met4"])
+        l2n.extract_netlist()
+        self.l2n, self.regions = l2n, regions
+
+    def net_at(self, name, box):
+        net = self.l2n.probe_net(self.regions[name], db.Point(box.center().x, box.center().y))
         return net.expanded_name() if net else None
 
+    def shapes(self, net_name, name):
+        """The shapes of one named net on one layer, as a region."""
+        net = next(net for net in self.l2n.netlist().top_circuit().each_net() if net.expanded_name() == net_name)
+        return self.l2n.shapes_of_net(net, self.regions[name], True)
+
+    def layer(self, name):
+        return db.Region(db.RecursiveShapeIterator(self.layout, self.cell, self.layout.layer(*tech.LAYERS[name])))
+
+    def capms(self):
+        """(box, top net, bottom net) of every MIM, the bottom net read where its met3 reaches below the capm."""
+        met3 = self.layer("met3")
+        found = []
+        for polygon in self.layer("capm").each():
+            box = polygon.bbox()
+            tab = db.Box(box.left, box.bottom - 1, box.right, box.bottom)
+            plates = met3.interacting(db.Region(tab))
+            assert plates.count() == 1
+            found.append((box, self.net_at("capm", box), self.net_at("met3", plates.bbox())))
+        return found
+
+
+def _layout_counts(cell, layout):
+    """Units per (top net, bottom net) in the drawn cell."""
     counts = {}
-    capm = db.Region(db.RecursiveShapeIterator(layout, cell, layout.layer(*tech.LAYERS["capm"])))
-    met3 = db.Region(db.RecursiveShapeIterator(layout, cell, layout.layer(*tech.LAYERS["met3"])))
-    for polygon in capm.each():
-        box = polygon.bbox()
-        top = net_of("capm", box)
-        tab = db.Box(box.left, box.bottom - 1, box.right, box.bottom)
-        plates = met3.interacting(db.Region(tab))
-        assert plates.count() == 1
-        bottom = net_of("met3", plates.bbox())
+    for _, top, bottom in Connectivity(cell, layout).capms():
         counts[(top, bottom)] = counts.get((top, bottom), 0) + 1
     return counts
 
@@ -100,25 +125,37 @@ def _centroid_offsets(array):
     return {g.name: (array.centroid(g.name)[0] - centre[0], array.centroid(g.name)[1] - centre[1]) for g in array.params.groups}
 
 
-GRIDS = [(6, 8), (7, 8), (8, 8), (5, 16), (6, 16)]
+def _partner(array, slot):
+    return (array.params.rows - 1 - slot[0], array.params.cols - 1 - slot[1])
+
+
+GRIDS = [(6, 8), (7, 8), (8, 8), (4, 16), (5, 16), (6, 16)]
 
 
 @pytest.mark.parametrize("rows, cols", GRIDS)
-def test_default_groups_on_centre(rows, cols):
-    array = MimUnitArray(MimArrayParams(rows=rows, cols=cols))
-    centre = array.centre()
+def test_side_groups_on_centre(rows, cols):
+    array = MimUnitArray(side_array(rows=rows, cols=cols))
     for group in array.params.groups:
-        row, col = _centroid_offsets(array)[group.name]
-        if group.units % 2 == 0:
-            assert (row, col) == pytest.approx((0.0, 0.0)), group.name
+        if group.bottom:
             continue
+        if group.units % 2 == 0:
+            assert _centroid_offsets(array)[group.name] == pytest.approx((0.0, 0.0)), group.name
+        # every unit but an odd group's last stands point-symmetric to one of its own; that last one stands opposite
+        # a slot that no switched group holds (a spare or the bridge)
+        slots = array.slots(group.name)
+        lone = [slot for slot in slots if _partner(array, slot) not in slots]
+        assert len(lone) == group.units % 2, group.name
+        for slot in lone:
+            name = array.grid[_partner(array, slot)[0]][_partner(array, slot)[1]]
+            assert name == SPARE or array.group(name).bottom, group.name
 
-        # An odd group keeps one unit off its pairs. It takes one of the slots of its band nearest the centre, one
-        # such slot for each odd group on the band.
-        band = {slot for g in array.params.groups if g.top == group.top for slot in array.slots(g.name)}
-        odd = sum(1 for g in array.params.groups if g.top == group.top and g.units % 2)
-        distances = sorted(math.hypot(r - centre[0], c - centre[1]) for r, c in band)
-        assert math.hypot(row, col) * group.units <= distances[odd - 1] + 1e-9, group.name
+
+def test_bridge_spare_and_s8_where_the_plan_puts_them():
+    array = MimUnitArray(side_array())
+    assert array.slots("bridge") == [(5, 0)]  # the lowest y row above the x band, left end
+    assert array.slots(SPARE) == [(4, 0)]  # the x band's one spare, under the bridge
+    assert {(5, 1), (0, 6)} <= set(array.slots("s8"))  # beside the bridge, and its partner
+    assert array.group_map() == ["FGIHGGHG", ".CDCAAAA", "BBBBAAAA", "AAAABBBB", "AAAACDCE", "GHGGHIGJ"]
 
 
 UNEQUAL = (Group("a", 6, "x"), Group("b", 2, "x"), Group("c", 4, "x"))
@@ -126,14 +163,14 @@ UNEQUAL = (Group("a", 6, "x"), Group("b", 2, "x"), Group("c", 4, "x"))
 
 @pytest.mark.parametrize("groups", [UNEQUAL, tuple(reversed(UNEQUAL))])
 def test_unequal_groups_on_centre_in_both_orders(groups):
-    array = MimUnitArray(MimArrayParams(rows=3, cols=4, groups=groups, name="unequal"))
+    array = MimUnitArray(MimArrayParams(groups=groups, unit_um=UNIT_SIDE_UM, rows=3, cols=4, name="unequal"))
     for group in groups:
         assert _centroid_offsets(array)[group.name] == pytest.approx((0.0, 0.0)), group.name
     assert array.counts() == {"a": 6, "b": 2, "c": 4}
 
 
 def test_without_centroid_groups_leave_centre():
-    array = MimUnitArray(MimArrayParams(centroid=False))
+    array = MimUnitArray(side_array(centroid=False))
     offsets = _centroid_offsets(array)
     assert any(math.hypot(*offset) > 1 for offset in offsets.values())
 
@@ -141,14 +178,26 @@ def test_without_centroid_groups_leave_centre():
 # BAD PARAMETERS
 
 
+def _with(*groups):
+    return MimArrayParams(groups=groups, unit_um=UNIT_SIDE_UM)
+
+
 @pytest.mark.parametrize(
     "params, message",
     [
-        (MimArrayParams(rows=2, cols=8), "too small"),
-        (MimArrayParams(rows=3, cols=16), "too small for the groups on a common centroid"),
-        (MimArrayParams(dummies=-1), "dummies"),
-        (MimArrayParams(groups=(Group("a", 0, "x"),)), "no unit"),
-        (MimArrayParams(groups=(Group("vss", 1, "x"),)), "distinct"),
+        (side_array(rows=2, cols=8), "too small"),
+        (side_array(rows=3, cols=16), "too small for the groups on a common centroid"),
+        (side_array(dummies=0), "dummies"),
+        (side_array(dummies=-1), "dummies"),
+        (_with(Group("a", 0, "x")), "no unit"),
+        (_with(Group("vss", 1, "x")), "distinct"),
+        (_with(Group("a", 8, "x"), Group("b", 8, "y"), Group("j", 2, "x", bottom="y", binary=False)), "one group of one unit"),
+        (_with(Group("a", 8, "x"), Group("b", 8, "y"), Group("j", 1, "x", bottom="y")), "one group of one unit"),
+        (_with(Group("a", 8, "x"), Group("b", 8, "y"), Group("j", 1, "x", bottom="x", binary=False)), "one group of one unit"),
+        (_with(Group("a", 8, "x"), Group("b", 4, "y"), Group("j", 1, "y", bottom="x", binary=False)), "larger net"),
+        (_with(Group("a", 8, "x"), Group("b", 8, "y"), Group("j", 1, "x", bottom="y", binary=False, side_um=7.305)), "centre"),
+        (_with(Group("a", 8, "x"), Group("b", 8, "y"), Group("j", 1, "x", bottom="y", binary=False, side_um=7.8)), "centre"),
+        (_with(Group("a", 8, "x"), Group("b", 8, "y"), Group("j", 1, "x", bottom="y", binary=False, side_um=0.5)), "least capm"),
     ],
 )
 def test_bad_array_parameters_fail(params, message):
@@ -161,19 +210,32 @@ def test_bad_array_parameters_fail(params, message):
 
 @pytest.mark.parametrize("rows, cols", GRIDS)
 def test_netlist_and_layout_hold_the_same_units_per_group(rows, cols):
-    array = MimUnitArray(MimArrayParams(rows=rows, cols=cols))
+    array = MimUnitArray(side_array(rows=rows, cols=cols))
     layout = _layout()
     cell = array.cell(layout)
     from_module = _module_counts(array.module())
     from_layout = _layout_counts(cell, layout)
     assert from_layout == from_module
-    for group in DAC_SIDE_GROUPS:
-        assert from_module[(group.top, group.name)] == group.units
+    for group in SIDE_GROUPS:
+        assert from_module[(group.top, group.bottom or group.name)] == group.units
+    assert from_module[("x", "y")] == 1
     assert from_module[("vss", "vss")] == array.dummy_count() + array.counts()[SPARE]
 
 
+def test_bridge_has_its_own_size_in_netlist_and_layout():
+    array = MimUnitArray(side_array())
+    bridge = [i for i in array.module().instances.values() if i.conns["n"].name == "y" and i.conns["p"].name == "x"]
+    assert len(bridge) == 1 and bridge[0].of.params.w == BRIDGE_SIDE_UM == bridge[0].of.params.l
+    layout = _layout()
+    sides = {
+        (top, bottom): box.width() / 1000 for box, top, bottom in Connectivity(array.cell(layout), layout).capms()
+    }
+    assert sides[("x", "y")] == pytest.approx(BRIDGE_SIDE_UM)
+    assert sides[("x", "m16")] == pytest.approx(UNIT_SIDE_UM)
+
+
 def test_every_port_labelled_on_metal_in_the_top_cell():
-    array = MimUnitArray(MimArrayParams())
+    array = MimUnitArray(side_array())
     layout = _layout()
     cell = array.cell(layout)
     texts = set()
@@ -185,5 +247,70 @@ def test_every_port_labelled_on_metal_in_the_top_cell():
 
 
 def test_without_centroid_bands_need_no_symmetry():
-    array = MimUnitArray(MimArrayParams(rows=3, cols=16, centroid=False))
+    array = MimUnitArray(side_array(rows=3, cols=16, centroid=False))
     assert array.counts()["m16"] == 16
+
+
+# PARASITICS BY GEOMETRY
+
+
+@pytest.mark.parametrize("side", [UNIT_SIDE_UM, 2.0])
+def test_unit_pad_stays_inside_its_capm(side):
+    _, pad = top_contacts(0.0, 0.0, side)
+    assert 0.0 < pad[0] and 0.0 < pad[1] and pad[2] < side and pad[3] < side
+
+
+def test_bridge_contacts_stay_inside_its_capm():
+    offset = (UNIT_SIDE_UM - BRIDGE_SIDE_UM) / 2
+    _, pad = bridge_contacts(0.0, 0.0, UNIT_SIDE_UM, BRIDGE_SIDE_UM)
+    assert offset < pad[0] and offset < pad[1] and pad[2] < offset + BRIDGE_SIDE_UM and pad[3] < offset + BRIDGE_SIDE_UM
+    assert pad[2] - pad[0] < 1.0  # one column of contacts at the left edge
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    array = MimUnitArray(side_array())
+    layout = _layout()
+    drawing = ArrayDrawing(array, layout)
+    cell = drawing.draw()
+    return array, drawing, Connectivity(cell, layout)
+
+
+def test_vss_line_in_every_gap_between_the_bands(drawn):
+    array, drawing, connectivity = drawn
+    p = array.params
+    vss = connectivity.shapes("vss", "met4")
+    band_of = {row: net for net, rows in array.bands.items() for row in rows}
+    gaps = [row for row in range(p.rows - 1) if band_of.get(row) != band_of.get(row + 1)]
+    assert gaps == [0, 4]
+    for row in gaps:
+        strip = db.Box(
+            round(drawing.slot_x(0) * 1000),
+            round((drawing.slot_y(row) + UNIT_SIDE_UM) * 1000),
+            round((drawing.slot_x(p.cols - 1) + UNIT_SIDE_UM) * 1000),
+            round(drawing.slot_y(row + 1) * 1000),
+        )
+        across = (vss & db.Region(strip)).merged()
+        assert any(polygon.bbox().width() == strip.width() for polygon in across.each()), row
+
+
+def test_each_top_net_keeps_off_the_other_nets_units(drawn):
+    # met4 of x within 1 um of a y capm couples x to y outside the bridge, and the reverse; the bridge's own capm is
+    # left out, since y reaches its bottom plate on met4 beside it
+    _, _, connectivity = drawn
+    capms = connectivity.capms()
+    for net, other in [("x", "y"), ("y", "x")]:
+        theirs = db.Region([box for box, top, bottom in capms if top == other and bottom != net])
+        assert theirs.count() > 0
+        near = connectivity.shapes(net, "met4").sized(1000) & theirs
+        assert near.is_empty(), (net, near.bbox())
+
+
+def test_top_nets_have_no_bottom_plate_routing(drawn):
+    # x holds no met3 at all; y holds the bridge's bottom plate and no track or bus below it
+    _, _, connectivity = drawn
+    for name in ["met1", "met2", "met3"]:
+        assert connectivity.shapes("x", name).is_empty(), name
+    for name in ["met1", "met2"]:
+        assert connectivity.shapes("y", name).is_empty(), name
+    assert connectivity.shapes("y", "met3").count() == 1

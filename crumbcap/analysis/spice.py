@@ -5,7 +5,13 @@ import subprocess
 from pathlib import Path
 
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
-NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|could not find a valid modelname|no such vector|simulation\(s\) aborted", re.I)
+# An instance line that ngspice cannot read is only a warning to it (it drops the line, or reads a garbled value
+# as a model name), so both count as errors here.
+NGSPICE_ERROR = re.compile(
+    r"^\s*(error|fatal)\b|could not find a valid modelname|no such vector|simulation\(s\) aborted"
+    r"|is not a valid \w+ instance line|can't find model",
+    re.I,
+)
 
 
 class SpiceError(RuntimeError):

@@ -5,29 +5,33 @@ import hdl21 as h
 import sky130_hdl21 as sky130
 
 from crumbcap import tech
-from crumbcap.dac.sizing import UNIT_SIDE_UM
-from crumbcap.prims.draw import Drawing, snap
+from crumbcap.prims.draw import Drawing, snap, via_centres, via_outline
 
 
 # UNIT GEOMETRY
 PLATE_SIDE = tech.CAPM_MET3_ENCLOSURE  # met3 beyond capm on three sides
-TAB = 0.45  # met3 below capm that carries via2 and the dummy via3
-TAB_VIA_Y = -(tech.CAPM_VIA3_SPACE + tech.VIA3.size / 2)  # via centre in the tab
-PAD_OVERHANG = 0.4  # met4 beyond met3, so the plate is shielded by its own top plate
-PITCH_X_EXTRA = 1.5  # capm to capm across a column gap (capm.2b with margin)
+TAB = 0.45  # met3 beyond capm on the fourth side, carrying via2 and the tie or link via3
+TAB_VIA_Y = -(tech.CAPM_VIA3_SPACE + tech.VIA3.size / 2)  # via centre in the tab, from the capm edge
+VIA3_PITCH = 1.2
+STRAP_VIA_PITCH = 0.6  # via3 under a strap, where few contacts must do
+VIA3_HALF_M4 = tech.VIA3.size / 2 + tech.VIA3.enc_above  # met4 around a via3
+PITCH_X_EXTRA = 1.5  # capm to capm across a column gap (capm.11 to the next bottom plate)
 PITCH_Y_EXTRA = 1.8  # capm to capm across a row gap, tab included
-RISER_WIDTH = 1.0
-RISER_GAP = RISER_WIDTH + tech.MET4_WIDE_SPACE  # added to a column gap that carries a riser
-STRAP_HEIGHT = 2.0
+
+# TOP-PLATE ROUTING (met4)
+STRAP_WIDTH = 2.0  # pad to pad, and the drops onto pads
+RISER_WIDTH = 0.8  # the risers outside the dummy ring, and the bridge link down a column gap
+CROSS_WIDTH = 0.5  # the vss shield in a row gap between the two bands
+RISER_CLEAR = 0.4  # outer riser beyond the dummy column's met3
+LINK_INSET = 0.5  # bridge link via3, from the slot's right capm edge
 
 # BOTTOM-PLATE ROUTING
 TRACK_WIDTH = 0.32
 TRACK_PITCH = 0.6
-STUB_X = 0.6  # dummy via stack, from the capm's left edge
-DUMMY_VIA3_INSET = 0.6  # from the capm's right edge
+STUB_X = 0.6  # tied units' via stack, from the capm's left edge
 BUS_WIDTH = 0.4
 BUS_PITCH = 0.8
-BUS_CLEARANCE = 0.7  # from the lowest pad to the first bus
+BUS_CLEARANCE = 0.66  # from the ring's lower edge to the first bus
 RING_WIDTH = 0.5
 
 
@@ -36,22 +40,16 @@ class Group:
     name: str
     units: int
     top: str  # top-plate net
+    bottom: str = ""  # set when the bottom plate joins the other top net (a bridge); empty for a switched group
     binary: bool = True  # held to a binary ratio with the other groups on its top net
+    side_um: float = 0.0  # MIM side of its own, centred in its slot; 0 takes the array's unit
+    weight: float = 1.0  # weight of one unit, for the carry figure
 
+    @property
+    def band(self):
+        """The top net whose rows hold the group: a bridge sits among the units of its bottom net."""
+        return self.bottom or self.top
 
-# One side of the DAC: main array on x, sub array on y, and the bridge slot.
-DAC_SIDE_GROUPS = (
-    Group("m16", 16, "x"),
-    Group("m8", 8, "x"),
-    Group("m4", 4, "x"),
-    Group("m2", 2, "x"),
-    Group("m1", 1, "x"),
-    Group("bridge", 1, "x", binary=False),
-    Group("s8", 8, "y"),
-    Group("s4", 4, "y"),
-    Group("s2", 2, "y"),
-    Group("s1", 1, "y"),
-)
 
 SPARE = "spare"
 
@@ -62,20 +60,16 @@ SPARE = "spare"
 
 @dataclass(frozen=True)
 class MimUnitParams:
-    side_um: float = UNIT_SIDE_UM
+    side_um: float
 
 
 class MimUnit:
     def __init__(self, params: MimUnitParams):
-        if params.side_um < tech.CAPM_MIN_WIDTH:
-            raise ValueError(f"unit side {params.side_um} um is below the least capm width of {tech.CAPM_MIN_WIDTH} um")
-        if abs(snap(params.side_um) - params.side_um) > 1e-9:
-            raise ValueError(f"unit side {params.side_um} um is off the {tech.GRID} um grid")
+        check_side(params.side_um, "unit side")
         self.params = params
 
     def device(self):
-        side = self.params.side_um
-        return sky130.primitives.MIM_M3(sky130.Sky130MimParams(w=side, l=side))
+        return mim_device(self.params.side_um)
 
     def module(self):
         module = h.Module(name=f"mim_unit_{_um_name(self.params.side_um)}")
@@ -86,30 +80,103 @@ class MimUnit:
 
     def cell(self, layout):
         drawing = Drawing(layout, f"mim_unit_{_um_name(self.params.side_um)}")
-        draw_unit(drawing, 0.0, 0.0, self.params.side_um, via2_x=self.params.side_um / 2, tie=False)
         side = self.params.side_um
-        drawing.label("met4", side / 2, side / 2, "top")
+        pad = draw_unit(drawing, 0.0, 0.0, side, via2_x=side / 2)
+        drawing.label("met4", (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2, "top")
         drawing.label("met3", side / 2, TAB_VIA_Y, "bot")
         return drawing.cell
 
 
-def draw_unit(drawing, x0, y0, side, via2_x, tie):
-    """One MIM at capm origin (x0, y0). via2_x is the bottom-plate via, from the capm's left edge."""
-    drawing.box("capm", x0, y0, x0 + side, y0 + side)
-    plate = (x0 - PLATE_SIDE, y0 - TAB, x0 + side + PLATE_SIDE, y0 + side + PLATE_SIDE)
-    drawing.box("met3", *plate)
-    drawing.box("met4", plate[0] - PAD_OVERHANG, plate[1] - PAD_OVERHANG, plate[2] + PAD_OVERHANG, plate[3] + PAD_OVERHANG)
+def check_side(side, what):
+    if side < tech.CAPM_MIN_WIDTH:
+        raise ValueError(f"{what} {side} um is below the least capm width of {tech.CAPM_MIN_WIDTH} um")
+    if abs(snap(side) - side) > 1e-9:
+        raise ValueError(f"{what} {side} um is off the {tech.GRID} um grid")
 
-    # top-plate contacts
+
+def mim_device(side):
+    return sky130.primitives.MIM_M3(sky130.Sky130MimParams(w=side, l=side))
+
+
+def top_contacts(x0, y0, side):
+    """Via3 centres on a capm at (x0, y0), and the met4 pad that just encloses them."""
     inset = tech.CAPM_VIA3_ENCLOSURE
-    drawing.via_array("via3", x0 + inset, y0 + inset, x0 + side - inset, y0 + side - inset, pitch=1.2)
+    centres = via_centres("via3", x0 + inset, y0 + inset, x0 + side - inset, y0 + side - inset, VIA3_PITCH)
+    outline = via_outline("via3", centres)
+    enclosure = tech.VIA3.enc_above
+    pad = (outline[0] - enclosure, outline[1] - enclosure, outline[2] + enclosure, outline[3] + enclosure)
+    return centres, pad
 
-    # bottom-plate via in the tab
-    drawing.via("via2", x0 + via2_x, y0 + TAB_VIA_Y)
 
-    # dummies tie the top plate to the bottom plate through the tab
-    if tie:
-        drawing.via("via3", x0 + side - DUMMY_VIA3_INSET, y0 + TAB_VIA_Y)
+def _top_plate(drawing, x0, y0, side):
+    centres, pad = top_contacts(x0, y0, side)
+    drawing.box("capm", x0, y0, x0 + side, y0 + side)
+    for x, y in centres:
+        drawing.via("via3", x, y)
+    return pad
+
+
+def draw_unit(drawing, x, y, side, via2_x):
+    """A switched unit at capm origin (x, y): tab below, bottom-plate via2 at via2_x from the capm's left edge.
+    Returns the met4 pad, which stays inside the capm."""
+    pad = _top_plate(drawing, x, y, side)
+    drawing.box("met3", x - PLATE_SIDE, y - TAB, x + side + PLATE_SIDE, y + side + PLATE_SIDE)
+    drawing.via("via2", x + via2_x, y + TAB_VIA_Y)
+    drawing.box("met4", *pad)
+    return pad
+
+
+def draw_tied(drawing, x, y, side, crossed=False):
+    """A dummy or spare: both plates on vss through a via3 in the tab. A crossed spare keeps its met4 to a small
+    piece at the tab, so a strap of the other net can pass over it. Returns its met4."""
+    centres, pad = top_contacts(x, y, side)
+    if crossed:
+        inset = tech.CAPM_VIA3_ENCLOSURE
+        right = x + side - inset
+        centres = via_centres("via3", right - 2 * VIA3_HALF_M4, y + inset, right, y + inset + tech.VIA3.size, VIA3_PITCH)
+        pad = via_outline("via3", centres)
+        pad = (pad[0] - tech.VIA3.enc_above, pad[1], pad[2] + tech.VIA3.enc_above, pad[3] + tech.VIA3.enc_above)
+    drawing.box("capm", x, y, x + side, y + side)
+    for cx, cy in centres:
+        drawing.via("via3", cx, cy)
+    drawing.box("met3", x - PLATE_SIDE, y - TAB, x + side + PLATE_SIDE, y + side + PLATE_SIDE)
+    drawing.via("via2", x + STUB_X, y + TAB_VIA_Y)
+    tie_x = pad[2] - VIA3_HALF_M4
+    drawing.via("via3", tie_x, y + TAB_VIA_Y)
+    box = (pad[0], y + TAB_VIA_Y - VIA3_HALF_M4, pad[2], pad[3])
+    drawing.box("met4", *box)
+    return box
+
+
+def bridge_contacts(x, y, side, own_side):
+    """Via3 centres and met4 pad of a bridge of own_side centred in a slot at (x, y). The contacts stand in one
+    column at the capm's left edge, under a strap of STRAP_WIDTH, so little met4 lies over the bottom plate."""
+    offset = (side - own_side) / 2
+    inset = tech.CAPM_VIA3_ENCLOSURE
+    left = x + offset + inset
+    middle = y + side / 2
+    half = STRAP_WIDTH / 2 - tech.VIA3.enc_above
+    centres = via_centres("via3", left, middle - half, left + tech.VIA3.size, middle + half, STRAP_VIA_PITCH)
+    outline = via_outline("via3", centres)
+    enclosure = tech.VIA3.enc_above
+    return centres, (outline[0] - enclosure, outline[1] - enclosure, outline[2] + enclosure, outline[3] + enclosure)
+
+
+def draw_bridge(drawing, x, y, side, own_side):
+    """A MIM of its own side centred in a unit slot at (x, y), with the tab on top. A via3 in the tab takes the bottom
+    plate up to met4, so the plate joins the other top net without a bottom-plate track. Returns pad and landing."""
+    offset = (side - own_side) / 2
+    centres, pad = bridge_contacts(x, y, side, own_side)
+    drawing.box("capm", x + offset, y + offset, x + offset + own_side, y + offset + own_side)
+    for cx, cy in centres:
+        drawing.via("via3", cx, cy)
+    drawing.box("met3", x + offset - PLATE_SIDE, y + offset - PLATE_SIDE, x + side - offset + PLATE_SIDE, y + side + TAB)
+    link_x, link_y = x + side - LINK_INSET, y + side - TAB_VIA_Y
+    drawing.via("via3", link_x, link_y)
+    landing = (link_x - VIA3_HALF_M4, link_y - VIA3_HALF_M4, link_x + VIA3_HALF_M4, link_y + VIA3_HALF_M4)
+    drawing.box("met4", *pad)
+    drawing.box("met4", *landing)
+    return pad, landing
 
 
 def _um_name(value):
@@ -122,12 +189,12 @@ def _um_name(value):
 
 @dataclass(frozen=True)
 class MimArrayParams:
+    groups: tuple
+    unit_um: float
     rows: int = 6
     cols: int = 8
     dummies: int = 1
     centroid: bool = True
-    unit_um: float = UNIT_SIDE_UM
-    groups: tuple = DAC_SIDE_GROUPS
     name: str = "unitarray"
 
 
@@ -160,8 +227,12 @@ class MimUnitArray:
     def centre(self):
         return ((self.params.rows - 1) / 2, (self.params.cols - 1) / 2)
 
+    def group(self, name):
+        return next(group for group in self.params.groups if group.name == name)
+
     def nets(self):
-        return [group.name for group in self.params.groups]
+        """Bottom-plate ports, one for each switched group."""
+        return [group.name for group in self.params.groups if not group.bottom]
 
     def top_nets(self):
         seen = []
@@ -170,6 +241,9 @@ class MimUnitArray:
                 seen.append(group.top)
         return seen
 
+    def joined(self):
+        return next((group for group in self.params.groups if group.bottom), None)
+
     # SCHEMATIC
     def module(self):
         params = self.params
@@ -177,14 +251,15 @@ class MimUnitArray:
         for net in self.top_nets() + self.nets() + ["vss"]:
             module.add(h.Inout(name=net))
         device = self.unit.device()
-        tops = {group.name: group.top for group in params.groups}
         for row, line in enumerate(self.grid):
             for col, name in enumerate(line):
                 if name == SPARE:
-                    top = bottom = module.vss
-                else:
-                    top, bottom = module.get(tops[name]), module.get(name)
-                module.add(device(p=top, n=bottom), name=f"c_{row}_{col}")
+                    module.add(device(p=module.vss, n=module.vss), name=f"c_{row}_{col}")
+                    continue
+                group = self.group(name)
+                own = mim_device(group.side_um) if group.side_um else device
+                top, bottom = module.get(group.top), module.get(group.bottom or group.name)
+                module.add(own(p=top, n=bottom), name=f"c_{row}_{col}")
         for index in range(self.dummy_count()):
             module.add(device(p=module.vss, n=module.vss), name=f"d_{index}")
         return module
@@ -208,8 +283,8 @@ class MimUnitArray:
 def _check(params):
     if params.rows < 1 or params.cols < 1:
         raise ValueError(f"grid {params.rows} x {params.cols} has no slot")
-    if params.dummies < 0:
-        raise ValueError(f"dummies must be 0 or more, not {params.dummies}")
+    if params.dummies < 1:
+        raise ValueError(f"dummies must be 1 or more, not {params.dummies}: the vss shields and ties run in the ring")
     names = [group.name for group in params.groups]
     if len(set(names)) != len(names) or SPARE in names or "vss" in names:
         raise ValueError("group names must be distinct and not 'spare' or 'vss'")
@@ -219,17 +294,28 @@ def _check(params):
     tops = {group.top for group in params.groups}
     if len(tops) > 2 or tops & set(names):
         raise ValueError("the array takes one or two top-plate nets, named apart from the groups")
+    joined = [group for group in params.groups if group.bottom]
+    if joined:
+        group = joined[0]
+        if len(joined) > 1 or group.units != 1 or group.binary or group.bottom not in tops or group.bottom == group.top:
+            raise ValueError("one group of one unit, outside the binary ratio, may join its bottom plate to the other top net")
+    for group in params.groups:
+        if group.side_um:
+            check_side(group.side_um, f"side of {group.name}")
+            margin = params.unit_um - group.side_um
+            if margin < 0 or abs(snap(margin / 2) - margin / 2) > 1e-9:
+                raise ValueError(f"group {group.name} of {group.side_um} um does not centre on the grid in a {params.unit_um} um slot")
     needed = 2.2 + (params.rows - 1) * TRACK_PITCH + TRACK_WIDTH
     if params.unit_um < needed:
         raise ValueError(f"a {params.unit_um} um unit cannot carry {params.rows} bottom-plate tracks (needs {needed:.2f} um)")
 
 
 def place(params):
-    """Assigns every active slot to a group or to a spare. Returns the row bands of each top net and the grid."""
+    """Assigns every active slot to a group or to a spare. Returns the rows of each top net's band and the grid."""
     rows, cols = params.rows, params.cols
     units = {}
     for group in params.groups:
-        units[group.top] = units.get(group.top, 0) + group.units
+        units[group.band] = units.get(group.band, 0) + group.units
     nets = sorted(units, key=lambda net: -units[net])
     needed = {net: math.ceil(units[net] / cols) for net in nets}
     if sum(needed.values()) > rows:
@@ -267,11 +353,28 @@ def place(params):
     bands = {net: [row for row, entry in enumerate(order) if entry == net] for net in nets}
 
     grid = [[SPARE] * cols for _ in range(rows)]
-    for net in nets:
-        slots = [(row, col) for row in bands[net] for col in range(cols)]
-        groups = [group for group in params.groups if group.top == net]
+    reserved = set()
+    top_inner = max(bands[nets[0]])
+    bridge_row = None
+    for group in params.groups:
+        if group.bottom:
+            if group.top != nets[0]:
+                raise ValueError(f"group {group.name} must have its top plate on the larger net, {nets[0]}")
+            above = [r for r in bands[group.band] if r > top_inner]
+            if not above:
+                raise ValueError(f"group {group.name} needs a row of {group.band} above the {nets[0]} band")
+            bridge_row = min(above)
+            grid[bridge_row][0] = group.name
+            reserved.add((bridge_row, 0))
+
+    for index, net in enumerate(nets):
+        slots = [(row, col) for row in bands[net] for col in range(cols) if (row, col) not in reserved]
+        groups = [group for group in params.groups if group.band == net and not group.bottom]
+        count = len(slots) - sum(group.units for group in groups)
+        spares = _inner_spares(slots, count) if index == 0 else _outer_spares(slots, count, top_inner, rows, cols)
+        slots = [slot for slot in slots if slot not in spares]
         if params.centroid:
-            assignment = _assign_centroid(slots, groups, rows, cols)
+            assignment = _assign_centroid(slots, groups, rows, cols, beside=(bridge_row, 1) if index else None)
         else:
             assignment = _assign_in_order(slots, groups)
         for (row, col), name in assignment.items():
@@ -279,12 +382,37 @@ def place(params):
     return bands, grid
 
 
+def _inner_spares(slots, count):
+    """Spares of the middle band go to the left end of its top row, under the bridge, so no switched bottom plate
+    lies beside the bridge's bottom plate. That row's strap passes over them to the riser."""
+    return set(sorted(slots, key=lambda slot: (-slot[0], slot[1]))[:count])
+
+
+def _outer_spares(slots, count, top_inner, rows, cols):
+    """Spares of the outer band go in point-symmetric pairs, from the left end of its lowest row below the middle
+    band, so every row below keeps one run to its right end and the row above carries the rest on its band."""
+    inside = set(slots)
+    spares = []
+    for slot in sorted(slots, key=lambda s: (s[0] > top_inner, s[0], s[1])):
+        if len(spares) >= count:
+            break
+        if slot in spares:
+            continue
+        spares.append(slot)
+        partner = (rows - 1 - slot[0], cols - 1 - slot[1])
+        if len(spares) < count and partner in inside and partner not in spares:
+            spares.append(partner)
+    return set(spares)
+
+
 def _assign_in_order(slots, groups):
     names = [group.name for group in groups for _ in range(group.units)]
     return dict(zip(slots, names))
 
 
-def _assign_centroid(slots, groups, rows, cols):
+def _assign_centroid(slots, groups, rows, cols, beside=None):
+    """beside: a slot next to the bridge, whose bottom plate couples to the bridge's. Its pair goes to the band's
+    largest group, where the coupling weighs least per unit."""
     centre = ((rows - 1) / 2, (cols - 1) / 2)
     inside = set(slots)
 
@@ -318,6 +446,13 @@ def _assign_centroid(slots, groups, rows, cols):
 
     # even remainders share the pairs in proportion, nearest pairs first
     wanted = {g.name: g.units // 2 for g in groups}
+    held = [pair for pair in pairs if beside in pair]
+    if held and max(wanted.values()) > 0:
+        largest = max(wanted, key=lambda n: wanted[n])
+        pairs.remove(held[0])
+        wanted[largest] -= 1
+        for slot in held[0]:
+            assignment[slot] = largest
     total = sum(wanted.values())
     if total > len(pairs):
         raise ValueError("the band has too few symmetric pairs for the groups")
@@ -335,171 +470,195 @@ def _assign_centroid(slots, groups, rows, cols):
 
 
 class ArrayDrawing:
+    """Top plates on met4, each net over its own units only: every row's strap runs over the spares and dummies at
+    its end to a riser outside the dummy ring, left for the middle net (x), right for the outer net (y). A met4 vss
+    line runs in every row gap between the two bands. Bottom plates of switched groups leave on met2 tracks to met1
+    buses below the array; the bridge's bottom plate goes up to met4 in its own slot."""
+
     def __init__(self, array, layout):
         self.array = array
         self.params = array.params
         self.drawing = Drawing(layout, self.params.name)
-        side = self.params.unit_um
-        self.side = side
-        self.pitch_x = snap(side + PITCH_X_EXTRA)
-        self.pitch_y = snap(side + PITCH_Y_EXTRA)
-        self.tops = {group.name: group.top for group in self.params.groups}
-        self.top_nets = array.top_nets()
+        self.side = self.params.unit_um
+        self.pitch_x = snap(self.side + PITCH_X_EXTRA)
+        self.pitch_y = snap(self.side + PITCH_Y_EXTRA)
+        self.groups = {group.name: group for group in self.params.groups}
+        nets = list(array.bands)  # largest first
+        self.inner = nets[0]
+        self.outer = nets[1] if len(nets) > 1 else None
+        self.bridge = array.joined()
+        self.bridge_row = array.slots(self.bridge.name)[0][0] if self.bridge else None
+        _, self.unit_pad = top_contacts(0.0, 0.0, self.side)
+        self.met4 = {}  # slot: its met4, pad or tie
+        self.pads = {}  # active slot: its top-plate pad
 
-    # coordinates of slot (row, col) of the active grid; dummies have negative or outer indices
+    # SLOTS
     def slot_x(self, col):
-        d = self.params.dummies
-        x = (col + d) * self.pitch_x
-        if col >= 0:
-            x += RISER_GAP
-        if col >= self.params.cols and len(self.top_nets) > 1:
-            x += RISER_GAP
-        return x
+        return (col + self.params.dummies) * self.pitch_x
 
     def slot_y(self, row):
-        d = self.params.dummies
-        y = (row + d) * self.pitch_y
-        for gap_row in self.bypass_rows:
-            if row > gap_row:
-                y += RISER_GAP
-        return y
+        return (row + self.params.dummies) * self.pitch_y
+
+    def top_net(self, row, col):
+        name = self.array.grid[row][col]
+        return None if name == SPARE else self.groups[name].top
+
+    def run(self, row, net):
+        return [col for col in range(self.params.cols) if self.top_net(row, col) == net]
+
+    def _plan(self):
+        """Each row's run of top plates, and the spares and dummies that its strap passes over to the riser: the
+        middle net leaves on the left, the outer net on the right."""
+        p = self.params
+        self.runs = {}
+        self.crossed = set()
+        for net, rows in self.array.bands.items():
+            for row in rows:
+                cols = self.run(row, net)
+                if not cols or cols != list(range(cols[0], cols[0] + len(cols))):
+                    raise ValueError(f"row {row} of the {net} band is not one run")
+                before = [col for col in range(cols[0]) if self.array.grid[row][col] != SPARE]
+                if before and not (row == self.bridge_row and before == [0] and cols[0] == 1):
+                    raise ValueError(f"row {row} of the {net} band has units ahead of its run")
+                self.runs[row] = cols
+                if net == self.inner:
+                    self.crossed |= {(row, col) for col in range(-p.dummies, cols[0])}
+                else:
+                    self.crossed |= {(row, col) for col in range(cols[-1] + 1, p.cols + p.dummies)}
+        if self.bridge:
+            self.crossed |= {(self.bridge_row, col) for col in range(-p.dummies, 0)}
 
     def draw(self):
         p = self.params
-        self.segments, self.bypass_rows = self._segments()
         d = p.dummies
-        dummy_slots = [
-            (row, col)
-            for row in range(-d, p.rows + d)
-            for col in range(-d, p.cols + d)
-            if not (0 <= row < p.rows and 0 <= col < p.cols)
-        ]
+        self._plan()
         self.ring = self._ring_box()
-
-        # units
-        for row in range(p.rows):
-            for col in range(p.cols):
-                name = self.array.grid[row][col]
+        for row in range(-d, p.rows + d):
+            for col in range(-d, p.cols + d):
                 x, y = self.slot_x(col), self.slot_y(row)
+                active = 0 <= row < p.rows and 0 <= col < p.cols
+                name = self.array.grid[row][col] if active else SPARE
                 if name == SPARE:
-                    draw_unit(self.drawing, x, y, self.side, via2_x=STUB_X, tie=True)
-                    self._spare_to_ring(x, y)
+                    self.met4[(row, col)] = draw_tied(self.drawing, x, y, self.side, (row, col) in self.crossed)
+                    if active:
+                        self._spare_to_ring(x, y, row)
+                    else:
+                        self._stub(x, y)
+                elif self.groups[name].bottom:
+                    pad, self.landing = draw_bridge(self.drawing, x, y, self.side, self.groups[name].side_um)
+                    self.pads[(row, col)] = self.met4[(row, col)] = pad
                 else:
-                    draw_unit(self.drawing, x, y, self.side, via2_x=self._track_x(row), tie=False)
-        for row, col in dummy_slots:
-            x, y = self.slot_x(col), self.slot_y(row)
-            draw_unit(self.drawing, x, y, self.side, via2_x=STUB_X, tie=True)
-            self._stub(x, y)
+                    pad = draw_unit(self.drawing, x, y, self.side, via2_x=self._track_x(row))
+                    self.pads[(row, col)] = self.met4[(row, col)] = pad
 
         self._vss_ring()
         self._top_plates()
+        if self.outer:
+            self._shields()
         self._bottom_plates()
         self._boundary()
         return self.drawing.cell
 
+    def row_top(self, row):
+        return max(self.met4[(row, col)][3] for col in range(-self.params.dummies, self.params.cols + self.params.dummies))
+
+    def row_bottom(self, row):
+        return min(self.met4[(row, col)][1] for col in range(-self.params.dummies, self.params.cols + self.params.dummies))
+
     # TOP PLATES
-    def _segments(self):
-        """Runs of same-net units in each row, from the riser side; rows whose runs need a bypass."""
-        p = self.params
-        segments, bypass = {}, []
-        for row in range(p.rows):
-            line = self.array.grid[row]
-            nets = {self.tops[name] for name in line if name != SPARE}
-            for net in nets:
-                cols = [c for c, name in enumerate(line) if name != SPARE and self.tops[name] == net]
-                runs = [[cols[0]]]
-                for col in cols[1:]:
-                    if col == runs[-1][-1] + 1:
-                        runs[-1].append(col)
-                    else:
-                        runs.append([col])
-                segments[(row, net)] = runs
-                riser_left = self._riser_side(net) == "left"
-                end_gap = cols[0] > 0 if riser_left else cols[-1] < p.cols - 1
-                if len(runs) > 1 or end_gap:
-                    bypass.append(row)
-        return segments, sorted(set(bypass))
-
-    def _riser_side(self, net):
-        return "left" if net == self.top_nets[0] else "right"
-
-    def _riser_x(self, net):
-        if self._riser_side(net) == "left":
-            right_pad = self.slot_x(0) - PLATE_SIDE - PAD_OVERHANG
-            x1 = right_pad - tech.MET4_WIDE_SPACE
-        else:
-            left_pad = self.slot_x(self.params.cols - 1) + self.side + PLATE_SIDE + PAD_OVERHANG
-            x1 = left_pad + tech.MET4_WIDE_SPACE + RISER_WIDTH
-        return x1 - RISER_WIDTH, x1
-
-    def _pad_box(self, row, col):
-        x, y = self.slot_x(col), self.slot_y(row)
-        return (
-            x - PLATE_SIDE - PAD_OVERHANG,
-            y - TAB - PAD_OVERHANG,
-            x + self.side + PLATE_SIDE + PAD_OVERHANG,
-            y + self.side + PLATE_SIDE + PAD_OVERHANG,
-        )
-
     def _top_plates(self):
+        """Straps at pad mid-height join each run and carry on over the crossed slots to a riser outside the dummy
+        ring. The unit at the far end of a run gets a stub, so every unit has a strap on both sides."""
         p = self.params
-        top_y = self._top_edge()
-        for net in self.top_nets:
-            rows = sorted({row for (row, n) in self.segments if n == net})
-            if not rows:
-                continue
-            rx0, rx1 = self._riser_x(net)
-            low = self._pad_box(rows[0], 0)
-            self.drawing.box("met4", rx0, low[1] + (low[3] - low[1] - STRAP_HEIGHT) / 2, rx1, top_y)
-            self.drawing.label("met4", (rx0 + rx1) / 2, top_y - 0.5, net)
-            for row in rows:
-                runs = self.segments[(row, net)]
-                if self._riser_side(net) == "right":
-                    runs = [list(reversed(run)) for run in reversed(runs)]
-                for run in runs:
-                    for a, b in zip(run, run[1:]):
-                        self._strap(self._pad_box(row, a), self._pad_box(row, b))
-                # the run nearest the riser joins it; the others jump to the next run over a bypass
-                first = self._pad_box(row, runs[0][0])
-                reaches = (runs[0][0] == 0) if self._riser_side(net) == "left" else (runs[0][0] == p.cols - 1)
-                if reaches:
-                    self._strap((rx0, 0, rx1, 0), first)
-                else:
-                    self._bypass((rx0, rx1), first, riser=True)
-                for previous, run in zip(runs, runs[1:]):
-                    a = self._pad_box(row, previous[-1])
-                    b = self._pad_box(row, run[0])
-                    self._bypass((a[0], a[2]), b)
+        d = p.dummies
+        left_riser = self.slot_x(-d) - PLATE_SIDE - RISER_CLEAR
+        right_riser = self.slot_x(p.cols + d - 1) + self.side + PLATE_SIDE + RISER_CLEAR
+        spans = {net: [] for net in self.array.bands}
+        for row, cols in self.runs.items():
+            net = self.top_net(row, cols[0])
+            for a, b in zip(cols, cols[1:]):
+                self._strap(self.pads[(row, a)], self.pads[(row, b)])
+            first, last = self.pads[(row, cols[0])], self.pads[(row, cols[-1])]
+            mid = (first[1] + first[3]) / 2
+            if net == self.inner:
+                self._hline(left_riser - RISER_WIDTH, first[0] + 0.1, mid)
+                self._hline(last[2] - 0.1, self.met4[(row, cols[-1] + 1)][0] - tech.MET4_WIDE_SPACE, mid)
+            else:
+                self._hline(last[2] - 0.1, right_riser + RISER_WIDTH, mid)
+                if row != self.bridge_row:
+                    self._hline(self.met4[(row, cols[0] - 1)][2] + tech.MET4_WIDE_SPACE, first[0] + 0.1, mid)
+            spans[net].append(mid)
+        if self.bridge:
+            pad = self.pads[(self.bridge_row, 0)]
+            mid = (pad[1] + pad[3]) / 2
+            self._hline(left_riser - RISER_WIDTH, pad[2], mid)
+            spans[self.inner].append(mid)
+            self._bridge_link()
 
+        for net, mids in spans.items():
+            x0 = left_riser - RISER_WIDTH if net == self.inner else right_riser
+            low, high = min(mids) - STRAP_WIDTH / 2, max(mids) + STRAP_WIDTH / 2
+            self.drawing.box("met4", x0, low, x0 + RISER_WIDTH, high)
+            self.drawing.label("met4", x0 + RISER_WIDTH / 2, (low + high) / 2, net)
+
+    def _bridge_link(self):
+        """From the via3 in the bridge's tab, down the next column gap, to a strap into the first unit of the row."""
+        row = self.bridge_row
+        pad = self.pads[(row, 1)]
+        x0 = self.slot_x(0) + self.side  # over the bridge's own bottom plate, clear of its capm
+        mid = (pad[1] + pad[3]) / 2
+        landing = self.landing
+        self.drawing.box("met4", landing[0], landing[1], x0 + RISER_WIDTH, landing[3])
+        self.drawing.box("met4", x0, mid - STRAP_WIDTH / 2, x0 + RISER_WIDTH, landing[3])
+        self._hline(x0, pad[0] + 0.1, mid)
+
+    def _hline(self, x0, x1, mid):
+        if x1 - x0 < tech.MET4_WIDTH:
+            raise ValueError(f"no room for a strap at y = {mid:.3f} um between x = {x0:.3f} and {x1:.3f} um")
+        self.drawing.box("met4", x0, mid - STRAP_WIDTH / 2, x1, mid + STRAP_WIDTH / 2)
+
+    # VSS SHIELDS
+    def _shields(self):
+        p = self.params
+        d = p.dummies
+        band_of = {row: net for net, rows in self.array.bands.items() for row in rows}
+        for row in range(p.rows - 1):
+            if {band_of.get(row), band_of.get(row + 1)} != {self.inner, self.outer}:
+                continue
+            y0, y1 = self._crossing(self.row_top(row), self.row_bottom(row + 1), f"the shield above row {row}")
+            left, right = self.met4[(row + 1, -d)], self.met4[(row + 1, p.cols + d - 1)]
+            self.drawing.box("met4", left[0], y0, right[2], y1)
+            for box in (left, right):
+                self.drawing.box("met4", box[0], y0, box[2], box[1] + 0.1)
+
+    # HELPERS
     def _strap(self, a, b):
-        """Horizontal met4 strap at pad mid-height between box a and pad b."""
+        """Horizontal met4 strap at pad mid-height between pads a and b of one row."""
         mid = (b[1] + b[3]) / 2
         x0, x1 = sorted((a[2], b[0]) if a[2] <= b[0] else (b[2], a[0]))
-        self.drawing.box("met4", x0, mid - STRAP_HEIGHT / 2, x1, mid + STRAP_HEIGHT / 2)
+        self.drawing.box("met4", x0 - 0.1, mid - STRAP_WIDTH / 2, x1 + 0.1, mid + STRAP_WIDTH / 2)
 
-    def _bypass(self, span, pad, riser=False):
-        """A met4 band in the widened gap above the row, from span (x0, x1) to pad; a riser needs no drop."""
-        band_y0 = pad[3] + tech.MET4_WIDE_SPACE
-        band_y1 = band_y0 + RISER_WIDTH
-        x0 = min(span[0], pad[0])
-        x1 = max(span[1], pad[2])
-        self.drawing.box("met4", x0, band_y0, x1, band_y1)
-        drops = [(pad[0], pad[2])] if riser else [span, (pad[0], pad[2])]
-        for box in drops:
-            centre = (box[0] + box[1]) / 2
-            self.drawing.box("met4", centre - STRAP_HEIGHT / 2, pad[3] - 0.5, centre + STRAP_HEIGHT / 2, band_y0 + 0.5)
+    def _crossing(self, lower, upper, what):
+        """A met4 line of CROSS_WIDTH centred between met4 edges at lower and upper, with wide spacing to both."""
+        self._fits(upper - lower, CROSS_WIDTH, what)
+        y0 = snap((lower + upper) / 2 - CROSS_WIDTH / 2)
+        return y0, y0 + CROSS_WIDTH
+
+    @staticmethod
+    def _fits(room, width, what):
+        if room < width + 2 * tech.MET4_WIDE_SPACE - 1e-9:
+            raise ValueError(f"{what} needs {width + 2 * tech.MET4_WIDE_SPACE:.2f} um of met4 room, and the unit leaves {room:.2f} um")
 
     # BOTTOM PLATES
     def _track_x(self, row):
         return snap(self.side / 2 + (row - (self.params.rows - 1) / 2) * TRACK_PITCH)
 
     def _bus_y(self, index):
-        lowest_pad = self.slot_y(-self.params.dummies) - TAB - PAD_OVERHANG
-        return lowest_pad - BUS_CLEARANCE - index * BUS_PITCH - BUS_WIDTH / 2
+        return self.ring[1] - RING_WIDTH / 2 - BUS_CLEARANCE - index * BUS_PITCH - BUS_WIDTH / 2
 
     def _bottom_plates(self):
-        p = self.params
-        for index, group in enumerate(p.groups):
+        switched = [group for group in self.params.groups if not group.bottom]
+        for index, group in enumerate(switched):
             y = self._bus_y(index)
             for row, col in self.array.slots(group.name):
                 x = self.slot_x(col) + self._track_x(row)
@@ -513,33 +672,27 @@ class ArrayDrawing:
 
     # VSS
     def _ring_box(self):
-        """Centre line of the met1 vss ring: through the dummies' via stacks, or just outside the units."""
+        """Centre line of the met1 vss ring, through the via stacks of the outermost dummies."""
         p = self.params
         d = p.dummies
-        if d:
-            x0 = self.slot_x(-d) + STUB_X
-            x1 = self.slot_x(p.cols + d - 1) + STUB_X
-            y0 = self.slot_y(-d) + TAB_VIA_Y - 0.4
-            y1 = self.slot_y(p.rows + d - 1) + TAB_VIA_Y - 0.4
-        else:
-            margin = 2.0
-            x0 = self.slot_x(0) - PLATE_SIDE - PAD_OVERHANG - RISER_GAP - margin
-            x1 = self.slot_x(p.cols - 1) + self.side + RISER_GAP + margin
-            y0 = self.slot_y(0) - TAB - margin
-            y1 = self.slot_y(p.rows - 1) + self.side + margin
+        x0 = self.slot_x(-d) + STUB_X
+        x1 = self.slot_x(p.cols + d - 1) + STUB_X
+        y0 = self.slot_y(-d) + TAB_VIA_Y - 0.4
+        y1 = self.slot_y(p.rows + d - 1) + TAB_VIA_Y - 0.4
         return (x0, y0, x1, y1)
 
     def _stub(self, x, y):
-        """met2 from a dummy's via2 down to a via1 on the ring."""
+        """met2 from a tied unit's via2 down to a via1 on met1."""
         cx, cy = x + STUB_X, y + TAB_VIA_Y
         self.drawing.box("met2", cx - TRACK_WIDTH / 2, cy - 0.4 - 0.16, cx + TRACK_WIDTH / 2, cy + 0.2)
         self.drawing.via("via1", cx, cy - 0.4)
 
-    def _spare_to_ring(self, x, y):
+    def _spare_to_ring(self, x, y, row):
+        """A spare's stub joins the nearer of the ring's lower and upper lines on met1."""
         cx, cy = x + STUB_X, y + TAB_VIA_Y
         self._stub(x, y)
-        ring_top = self.ring[3]
-        self.drawing.box("met1", cx - RING_WIDTH / 2, cy - 0.4 - RING_WIDTH / 2, cx + RING_WIDTH / 2, ring_top + RING_WIDTH / 2)
+        line = self.ring[3] if row >= self.params.rows / 2 else self.ring[1]
+        self.drawing.box("met1", cx - RING_WIDTH / 2, min(line, cy - 0.4) - RING_WIDTH / 2, cx + RING_WIDTH / 2, max(line, cy - 0.4) + RING_WIDTH / 2)
 
     def _vss_ring(self):
         """met1 lines through every dummy row and column; they close into a ring around the array."""
@@ -549,15 +702,11 @@ class ArrayDrawing:
         d = p.dummies
         ys = [self.slot_y(row) + TAB_VIA_Y - 0.4 for row in list(range(-d, 0)) + list(range(p.rows, p.rows + d))]
         xs = [self.slot_x(col) + STUB_X for col in list(range(-d, 0)) + list(range(p.cols, p.cols + d))]
-        for y in ys or [y0, y1]:
+        for y in ys:
             self.drawing.box("met1", x0 - w, y - w, x1 + w, y + w)
-        for x in xs or [x0, x1]:
+        for x in xs:
             self.drawing.box("met1", x - w, y0 - w, x + w, y1 + w)
         self.drawing.label("met1", x0, (y0 + y1) / 2, "vss")
-
-    def _top_edge(self):
-        p = self.params
-        return self.slot_y(p.rows + p.dummies - 1) + self.side + PLATE_SIDE + PAD_OVERHANG
 
     def _boundary(self):
         box = self.drawing.cell.bbox()
