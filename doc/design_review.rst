@@ -1,7 +1,7 @@
 Design review
 =============
 
-This note lists the findings of the review of the plan (R1 to R9) and the cases of a second review of the plan, filed as issue 8 (C1 to C3). For each one we give the fix we adopted and what covers it. So far the MIM unit, the common-centroid unit array, the sizing script, the thick-oxide device generator ``Mos``, the three-level switch ``sw3`` and its break-before-make bench are built. Most rows therefore name the pending row that will hold their test until it exists.
+This note lists the findings of the review of the plan (R1 to R9), the findings of the unit array's first extraction, filed as issue 10 (R10 to R13), and the cases of a second review of the plan, filed as issue 8 (C1 to C3). For each one we give the fix we adopted and what covers it. So far the MIM unit, the common-centroid unit array, the sizing script, the thick-oxide device generator ``Mos``, the three-level switch ``sw3`` and its break-before-make bench are built. Most rows therefore name the pending row that will hold their test until it exists.
 
 Findings of the plan review
 ---------------------------
@@ -36,7 +36,7 @@ Findings of the plan review
      - At tt a bridge drawn as a unit in the grid gives Cb(0) = Cu + Cxy = 105 fF, already above the ideal Cb* of about 103 fF. Every trim code only adds capacitance, so subdac_step fails at every code.
      - high
      - Cb0 is a MIM of its own size, about Cb* - 3.5 Ct with the X-Y coupling counted in the bridge, and is sized from the first extraction. The study must show the best code t* inside 1 to 6 at nominal and at both MIM corners (edge growth 0.055 and 0.245 um).
-     - Not built yet (``crumbcap:bridge``). The sizing and bridge study, then linearity at the 18 points.
+     - The unit array holds Cb0 as a MIM of its own size in the bridge slot, 7.4 um for now (``doc/unit_array.md``, R11). Not built yet (``crumbcap:bridge``): the sizing and bridge study, then linearity at the 18 points.
      - open, fix planned
    * - R4
      - Trim step at the MIM corners
@@ -79,6 +79,51 @@ Findings of the plan review
      - high
      - ``inverted_comparator`` runs as a unit-test fault. A weight run solves 16 states instead of 72 (the nine bits at one trim code, then the sub array at each other code). The primitives' rows run at tt, ss and ff only. Every item is timed on 2 cores, and the budget table keeps 15 % slack.
      - ``doc/ci_budget.md``, updated at every step.
+     - covered
+
+Findings of the unit array extraction
+-------------------------------------
+
+These come from the Magic extraction of the 6 x 8 unit array at tt (``arrayratio`` in ``signoff/prims.toml`` at 42da9a8). The figures before and after the fix are in ``doc/unit_array.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 26 7 30 14 7
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R10
+     - X-Y wiring in parallel with the bridge
+     - 16.9 fF of wiring from X to Y and 6.2 fF from X to the bridge's bottom plate add about 23 fF to the bridge, 8.7 trim steps of 2.65 fF and more than the trim range. Wiring does not follow the MIM corners, so at cap high it alone moves the best trim code by about 1.3 codes. The met4 pads overhung the met3 plates, so X and Y pads faced each other across the band boundary, and the Y riser ran beside the X band for four rows.
+     - high
+     - Met4 pads inside the capm. Each row's strap runs over the spares and dummies at its end to a riser outside the dummy ring, on the left for X and on the right for Y. A met4 vss line in each row gap between the bands. The bridge's top plate is reached by one column of via3 under the X strap.
+     - Row ``xy_coupling`` (at most 4 fF) at tt, ss and ff, 0.379 fF in ``signoff run signoff/prims.toml``. ``tests/test_arrayratio.py`` compares the figure with the extracted netlist summed by hand and tests 3.999 and 4.001 fF. ``tests/test_mim.py`` checks the vss line in each gap and that neither top net's met4 comes within 1 um of a unit of the other net.
+     - covered
+   * - R11
+     - Bridge bottom plate in the bus channel
+     - The bridge's bottom plate (Y in the DAC) left the centre slot on a met2 track and ran about 90 um as a met1 bus between switched buses, with 7.1 fF to s8, 5.9 fF to m1, 4.8 fF to m8 and 4.5 fF to m16. The array's figures could not see it, because the bridge had a port of its own.
+     - high
+     - The bridge sits at the left end of the upper Y row, with its tab on top. A via3 in the tab takes the bottom plate to met4, and a link joins the first Y unit of the row. The X band's spare lies under the bridge, and the slot beside it goes to s8. The bridge is a MIM of its own size (Cb0, 7.4 um for now) centred in a slot of the unit pitch, and the schematic ties it from X to Y with no port of its own.
+     - ``tests/test_mim.py``: Y holds the bridge's plate and no met1 or met2, and the bridge has its own size in the netlist and the layout. ``arrayratio`` drives every switched group with the bridge in place, so rows ``cross_coupling``, ``carry_err`` and ``ratio_err`` see any such coupling.
+     - covered
+   * - R12
+     - Switched bottom plates onto the other top net
+     - Sub bottom plates reached X (s8 1.09 fF, s4 0.46 fF, s2 0.25 fF) and main bottom plates reached Y (m16 0.70 fF, m8 0.52 fF). Such coupling is a weight error that no trim code corrects.
+     - medium
+     - The vss lines and the straps of R10 keep each net off the other band's plates.
+     - Row ``cross_coupling`` (at most 0.5 fF) at tt, ss and ff, 0.193 fF (s8 onto X). ``tests/test_arrayratio.py`` fails a fixture with 1 fF from s1 onto X, tests 0.4999 and 0.5001 fF on a sub and a main group, and picks the greatest in both orders.
+     - covered
+   * - R13
+     - Ratio error against a mean that holds the group
+     - ``ratio_errors`` compares each group with the mean unit of its net, which includes the group. An m16 0.09 % heavy reads 0.0435 % and passes although its carry error is about 0.23 LSB, while an m1 0.06 % heavy fails although it is worth 0.01 LSB.
+     - medium
+     - ``carry_err_lsb``: each binary group's unit against the mean unit of the other groups on its net, times the group's weight in LSB (16 a main unit, 1 a sub unit). ``ratio_err`` stays as it was. When the lower groups are off rather than the group itself, the figure counts them as if they held as many units as the group, so it reads the carry into m16 at 16/15 of its size.
+     - Row ``carry_err`` (at most 0.1 LSB) at tt, ss and ff, 0.0230 LSB at ff (m8). ``tests/test_arrayratio.py`` reads a heavy m16 at its full 0.2304 LSB, tests 0.0999 and 0.1001 LSB in both signs, picks the greater of m16 and s8 in both orders, and compares the figure with the extracted netlist summed by hand.
      - covered
 
 Cases of issue 8

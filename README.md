@@ -23,7 +23,7 @@ Both create `.venv` on first use, with the pinned versions of `pyproject.toml` (
 
 | command | result |
 |---|---|
-| `python -m crumbcap prim mimarray --rows 6 --cols 8 --dummies 1 --centroid --out build/gds/unitarray.gds` | common-centroid array of `cap_mim_m3_1` units with its SPICE netlist beside the GDS; prints unit size, group map and area |
+| `python -m crumbcap prim mimarray --rows 6 --cols 8 --dummies 1 --centroid --out build/gds/unitarray.gds` | one side of the DAC (groups of `crumbcap/dac/array.py`, bridge included) as a common-centroid array of `cap_mim_m3_1` units, with its SPICE netlist beside the GDS; prints unit size, group map and area |
 | `python -m crumbcap cells --out build/cells` | the schematics that sign-off reads; `make cells` copies them to `cells/` |
 | `python -m crumbcap.dac.sizing` | the three lower bounds on the unit capacitor at the kit's nominal, cap-high and cap-low MIM parameters, with the chosen unit |
 
@@ -38,4 +38,4 @@ Bad input gives one line on stderr and exit status 2, and leaves existing files 
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `benches/` | ngspice decks that sign-off runs on the extracted cells; `crumbcap/analysis/bbm.py` reads the waveforms of the break-before-make decks |
 | `tests/` | unit tests, with inputs we wrote in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design review table, CI budget and design notes (`sw3.md`) |
+| `doc/` | design review table, CI budget and design notes (`sw3.md`, `unit_array.md`) |
