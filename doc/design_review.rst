@@ -102,7 +102,7 @@ These come from the Magic extraction of the 6 x 8 unit array at tt (``arrayratio
      - 16.9 fF of wiring from X to Y and 6.2 fF from X to the bridge's bottom plate add about 23 fF to the bridge, 8.7 trim steps of 2.65 fF and more than the trim range. Wiring does not follow the MIM corners, so at cap high it alone moves the best trim code by about 1.3 codes. The met4 pads overhung the met3 plates, so X and Y pads faced each other across the band boundary, and the Y riser ran beside the X band for four rows.
      - high
      - Met4 pads inside the capm. Each row's strap runs over the spares and dummies at its end to a riser outside the dummy ring, on the left for X and on the right for Y. A met4 vss line in each row gap between the bands. The bridge's top plate is reached by one column of via3 under the X strap.
-     - Row ``xy_coupling`` (at most 4 fF) at tt, ss and ff, 0.379 fF in ``signoff run signoff/prims.toml``. ``tests/test_arrayratio.py`` compares the figure with the extracted netlist summed by hand and tests 3.999 and 4.001 fF. ``tests/test_mim.py`` checks the vss line in each gap and that neither top net's met4 comes within 1 um of a unit of the other net.
+     - Row ``xy_coupling`` (at most 4 fF) at tt, ss and ff, 0.379 fF in ``signoff run signoff/prims.toml``. ``tests/test_arrayratio.py`` compares the figure with a sum, computed in the test, of the extracted netlist's capacitors between each pair of nets and tests 3.999 and 4.001 fF. ``tests/test_mim.py`` checks the vss line in each gap and that neither top net's met4 comes within 1 um of a unit of the other net.
      - covered
    * - R11
      - Bridge bottom plate in the bus channel
@@ -123,7 +123,7 @@ These come from the Magic extraction of the 6 x 8 unit array at tt (``arrayratio
      - ``ratio_errors`` compares each group with the mean unit of its net, which includes the group. An m16 0.09 % heavy reads 0.0435 % and passes although its carry error is about 0.23 LSB, while an m1 0.06 % heavy fails although it is worth 0.01 LSB.
      - medium
      - ``carry_err_lsb``: each binary group's unit against the mean unit of the other groups on its net, times the group's weight in LSB (16 a main unit, 1 a sub unit). ``ratio_err`` stays as it was. When the lower groups are off rather than the group itself, the figure counts them as if they held as many units as the group, so it reads the carry into m16 at 16/15 of its size.
-     - Row ``carry_err`` (at most 0.1 LSB) at tt, ss and ff, 0.0230 LSB at ff (m8). ``tests/test_arrayratio.py`` reads a heavy m16 at its full 0.2304 LSB, tests 0.0999 and 0.1001 LSB in both signs, picks the greater of m16 and s8 in both orders, and compares the figure with the extracted netlist summed by hand.
+     - Row ``carry_err`` (at most 0.1 LSB) at tt, ss and ff, 0.0230 LSB at ff (m8). ``tests/test_arrayratio.py`` reads a heavy m16 at its full 0.2304 LSB, tests 0.0999 and 0.1001 LSB in both signs, picks the greater of m16 and s8 in both orders, and compares the figure with a sum, computed in the test, of the extracted netlist's capacitors between each pair of nets.
      - covered
 
 Cases of issue 8

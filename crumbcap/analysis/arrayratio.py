@@ -49,7 +49,7 @@ def deck(header, netlist, cell, ports, groups):
 
     lines += [".control", "set noaskquit"]
 
-    def measure(driven, reads):
+    def drive(driven, reads):
         lines.append(f"alter @v_{driven}[acmag] = 1")
         lines.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
         for source, name in reads:
@@ -58,12 +58,12 @@ def deck(header, netlist, cell, ports, groups):
         lines.append(f"alter @v_{driven}[acmag] = 0")
 
     for group in switched:
-        measure(group.name, [(top, f"c_{group.name}_{top}_ff") for top in tops])
+        drive(group.name, [(top, f"c_{group.name}_{top}_ff") for top in tops])
     if len(tops) == 2:
-        measure(tops[1], [(tops[0], f"c_{tops[0]}_{tops[1]}_ff")])
+        drive(tops[1], [(tops[0], f"c_{tops[0]}_{tops[1]}_ff")])
     for group in groups:
         if group.bottom:
-            measure(f"ref_{group.name}_a", [(f"ref_{group.name}_b", f"c_ref_{group.name}_ff")])
+            drive(f"ref_{group.name}_a", [(f"ref_{group.name}_b", f"c_ref_{group.name}_ff")])
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -383,8 +383,8 @@ def place(params):
 
 
 def _inner_spares(slots, count):
-    """Spares of the middle band go to the left end of its top row, under the bridge, so no switched bottom plate
-    lies beside the bridge's bottom plate. That row's strap passes over them to the riser."""
+    """Spares of the middle band go to the left end of its top row, so the slot under the bridge holds no switched
+    bottom plate. That row's strap passes over them to the riser."""
     return set(sorted(slots, key=lambda slot: (-slot[0], slot[1]))[:count])
 
 
@@ -488,7 +488,6 @@ class ArrayDrawing:
         self.outer = nets[1] if len(nets) > 1 else None
         self.bridge = array.joined()
         self.bridge_row = array.slots(self.bridge.name)[0][0] if self.bridge else None
-        _, self.unit_pad = top_contacts(0.0, 0.0, self.side)
         self.met4 = {}  # slot: its met4, pad or tie
         self.pads = {}  # active slot: its top-plate pad
 
