@@ -9,15 +9,20 @@ def snap(value):
     return round(round(value / tech.GRID) * tech.GRID, 6)
 
 
+def cut_centres(low, high, size, pitch):
+    """Centres of as many cuts as fit between low and high on the given pitch, centred and on the grid."""
+    count = max(1, int((high - low - size) / pitch + 1e-9) + 1)
+    start = snap((low + high) / 2 - (count - 1) * pitch / 2)
+    if start - size / 2 < low - 1e-9:
+        start = snap(start + tech.GRID)
+    return [snap(start + index * pitch) for index in range(count)]
+
+
 def via_centres(layer, x0, y0, x1, y1, pitch):
     """Centres of vias on the given pitch, centred in the box (x0, y0, x1, y1) and kept inside it."""
-    size = VIA_RULES[layer].size
-    pitch = max(pitch, size + VIA_RULES[layer].space)
-    count_x = max(1, int((x1 - x0 - size) // pitch) + 1)
-    count_y = max(1, int((y1 - y0 - size) // pitch) + 1)
-    start_x = (x0 + x1) / 2 - (count_x - 1) * pitch / 2
-    start_y = (y0 + y1) / 2 - (count_y - 1) * pitch / 2
-    return [(snap(start_x + i * pitch), snap(start_y + j * pitch)) for i in range(count_x) for j in range(count_y)]
+    rule = VIA_RULES[layer]
+    pitch = max(pitch, rule.size + rule.space)
+    return [(x, y) for x in cut_centres(x0, x1, rule.size, pitch) for y in cut_centres(y0, y1, rule.size, pitch)]
 
 
 def via_outline(layer, centres):
@@ -58,13 +63,6 @@ class Drawing:
     def via(self, layer, cx, cy):
         half = VIA_RULES[layer].size / 2
         self.box(layer, cx - half, cy - half, cx + half, cy + half)
-
-    def via_array(self, layer, x0, y0, x1, y1, pitch):
-        """Vias on the given pitch, centred in the box (x0, y0, x1, y1) and kept inside it. Returns their outline."""
-        centres = via_centres(layer, x0, y0, x1, y1, pitch)
-        for x, y in centres:
-            self.via(layer, x, y)
-        return via_outline(layer, centres)
 
     def label(self, layer, x, y, text):
         self.cell.shapes(self.layer(f"{layer}_label")).insert(db.Text(text, self.dbu(snap(x)), self.dbu(snap(y))))

@@ -5,7 +5,7 @@ import hdl21 as h
 import sky130_hdl21 as sky130
 
 from crumbcap import tech
-from crumbcap.prims.draw import Drawing, snap
+from crumbcap.prims.draw import Drawing, cut_centres, snap
 
 DEVICES = {"n": sky130.primitives.NMOS_5p5V_D10_STD, "p": sky130.primitives.PMOS_5p5V_D10_STD}
 MODELS = {"n": "nfet_g5v0d10v5", "p": "pfet_g5v0d10v5"}
@@ -150,7 +150,7 @@ class Mos:
         strap_x = (gates[0], gates[-1] + p.l)
         self._add("poly", strap_x[0], gate_y - POLY_STRAP / 2, strap_x[1], gate_y + POLY_STRAP / 2)
         half = tech.LICON.size / 2
-        licons = _centres(strap_x[0] + tech.LICON_POLY_ENCLOSURE, strap_x[1] - tech.LICON_POLY_ENCLOSURE,
+        licons = cut_centres(strap_x[0] + tech.LICON_POLY_ENCLOSURE, strap_x[1] - tech.LICON_POLY_ENCLOSURE,
                           tech.LICON.size, tech.LICON.size + tech.LICON.space)
         for x in licons:
             self._add("licon", x - half, gate_y - half, x + half, gate_y + half)
@@ -158,7 +158,7 @@ class Mos:
         self._add("li", li[0], gate_y - half, li[1], gate_y + half)
         self._add("npc", licons[0] - half - tech.NPC_LICON_ENCLOSURE, gate_y - half - tech.NPC_LICON_ENCLOSURE,
                   licons[-1] + half + tech.NPC_LICON_ENCLOSURE, gate_y + half + tech.NPC_LICON_ENCLOSURE)
-        mcons = _centres(li[0], li[1], tech.MCON.size, tech.MCON.size + tech.MCON.space)
+        mcons = cut_centres(li[0], li[1], tech.MCON.size, tech.MCON.size + tech.MCON.space)
         for x in mcons:
             self._add("mcon", x - half, gate_y - half, x + half, gate_y + half)
         rail = (min(strap_x[0], mcons[0] - half - tech.MCON.enc_above_end), gate_rail[0],
@@ -189,13 +189,13 @@ class Mos:
         if p.tie:
             self._add("tap", 0, tap[0], diff_length, tap[1])
             self._add(tie_implant, -enclosure, tap[0] - enclosure, diff_length + enclosure, border)
-            tap_licons = _centres(tech.LICON_TAP_ENCLOSURE_END, diff_length - tech.LICON_TAP_ENCLOSURE_END,
+            tap_licons = cut_centres(tech.LICON_TAP_ENCLOSURE_END, diff_length - tech.LICON_TAP_ENCLOSURE_END,
                                   tech.LICON.size, tech.LICON.size + tech.LICON.space)
             for x in tap_licons:
                 self._add("licon", x - half, tie_y - half, x + half, tie_y + half)
             tie_li = (tap_licons[0] - half - tech.LICON.enc_above_end, tap_licons[-1] + half + tech.LICON.enc_above_end)
             self._add("li", tie_li[0], tie_y - half, tie_li[1], tie_y + half)
-            for x in _centres(tie_li[0], tie_li[1], tech.MCON.size, tech.MCON.size + tech.MCON.space):
+            for x in cut_centres(tie_li[0], tie_li[1], tech.MCON.size, tech.MCON.size + tech.MCON.space):
                 self._add("mcon", x - half, tie_y - half, x + half, tie_y + half)
             # the tie rail runs to both sides of the outline, so abutted devices share one rail
             rail = (left, tie_rail[0], right, tie_rail[1])
@@ -209,8 +209,8 @@ class Mos:
         width = self.params.w
         half = tech.LICON.size / 2
         band = (CONTACT_INSET, width - CONTACT_INSET)
-        licons = _centres(*band, tech.LICON.size, tech.LICON.size + tech.LICON.space)
-        mcons = _centres(*band, tech.MCON.size, tech.MCON.size + tech.MCON.space)
+        licons = cut_centres(*band, tech.LICON.size, tech.LICON.size + tech.LICON.space)
+        mcons = cut_centres(*band, tech.MCON.size, tech.MCON.size + tech.MCON.space)
         for y in licons:
             self._add("licon", centre - half, y - half, centre + half, y + half)
         for y in mcons:
@@ -273,15 +273,6 @@ def _module(params, name, areas):
         terminals = {port: module.get(port) for port in ("d", "g", "s", "b")}
         module.add(device(sizes)(**terminals), name=f"m{index}")
     return module
-
-
-def _centres(low, high, size, pitch):
-    """Centres of as many cuts as fit between low and high on the given pitch, centred and on the grid."""
-    count = max(1, int((high - low - size) / pitch + 1e-9) + 1)
-    start = snap((low + high) / 2 - (count - 1) * pitch / 2)
-    if start - size / 2 < low - 1e-9:
-        start = snap(start + tech.GRID)
-    return [snap(start + index * pitch) for index in range(count)]
 
 
 def _number(value):
