@@ -4,17 +4,23 @@ import klayout.db as db
 import pytest
 
 from crumbcap import tech
+from crumbcap.analysis.overlap import LayoutNets
 from crumbcap.dac.array import BRIDGE_SIDE_UM, SIDE_GROUPS, side_array
 from crumbcap.dac.sizing import UNIT_SIDE_UM
 from crumbcap.prims.mim import (
+    LEAD_WIDTH,
     SPARE,
+    STRAP_WIDTH,
     ArrayDrawing,
     Group,
     MimArrayParams,
+    MimTrim,
     MimUnit,
     MimUnitArray,
     MimUnitParams,
+    TrimParams,
     bridge_contacts,
+    top_band,
     top_contacts,
 )
 
@@ -35,46 +41,11 @@ def _module_counts(module):
     return counts
 
 
-class Connectivity:
-    """The drawn cell's nets from its metal, via and capm shapes and its port labels."""
-
-    NAMES = ["met1", "via1", "met2", "via2", "met3", "via3", "met4", "capm"]
+class Connectivity(LayoutNets):
+    """The drawn cell's nets, with every MIM's plates."""
 
     def __init__(self, cell, layout):
-        self.cell, self.layout = cell, layout
-        iterator = db.RecursiveShapeIterator(layout, cell, [])
-        l2n = db.LayoutToNetlist(iterator)
-        regions = {name: l2n.make_layer(layout.layer(*tech.LAYERS[name]), name) for name in self.NAMES}
-        labels = {
-            name: l2n.make_text_layer(layout.layer(*tech.LAYERS[f"{name}_label"]), f"{name}_label") for name in ["met1", "met4"]
-        }
-        # a via3 on a capm contacts the top plate; one off it ties met4 to the met3 below (dummies, spares, bridge)
-        regions["via3_top"] = regions["via3"] & regions["capm"]
-        regions["via3_tie"] = regions["via3"] - regions["capm"]
-        l2n.register(regions["via3_top"], "via3_top")
-        l2n.register(regions["via3_tie"], "via3_tie")
-        stacks = [["met1", "via1", "met2", "via2", "met3", "via3_tie", "met4"], ["capm", "via3_top", "met4"]]
-        for stack in stacks:
-            for name in stack:
-                l2n.connect(regions[name])
-            for lower, upper in zip(stack, stack[1:]):
-                l2n.connect(regions[lower], regions[upper])
-        l2n.connect(regions["met1"], labels["met1"])
-        l2n.connect(regions["met4"], labels["met4"])
-        l2n.extract_netlist()
-        self.l2n, self.regions = l2n, regions
-
-    def net_at(self, name, box):
-        net = self.l2n.probe_net(self.regions[name], db.Point(box.center().x, box.center().y))
-        return net.expanded_name() if net else None
-
-    def shapes(self, net_name, name):
-        """The shapes of one named net on one layer, as a region."""
-        net = next(net for net in self.l2n.netlist().top_circuit().each_net() if net.expanded_name() == net_name)
-        return self.l2n.shapes_of_net(net, self.regions[name], True)
-
-    def layer(self, name):
-        return db.Region(db.RecursiveShapeIterator(self.layout, self.cell, self.layout.layer(*tech.LAYERS[name])))
+        super().__init__(layout, cell)
 
     def capms(self):
         """(box, top net, bottom net) of every MIM, the bottom net read where its met3 reaches below the capm."""
@@ -85,7 +56,7 @@ class Connectivity:
             tab = db.Box(box.left, box.bottom - 1, box.right, box.bottom)
             plates = met3.interacting(db.Region(tab))
             assert plates.count() == 1
-            found.append((box, self.net_at("capm", box), self.net_at("met3", plates.bbox())))
+            found.append((box, self.name_at("capm", box.center()), self.name_at("met3", plates.bbox().center())))
         return found
 
 
@@ -255,16 +226,81 @@ def test_without_centroid_bands_need_no_symmetry():
 
 
 @pytest.mark.parametrize("side", [UNIT_SIDE_UM, 2.0])
-def test_unit_pad_stays_inside_its_capm(side):
+def test_tied_pad_stays_inside_its_capm(side):
     _, pad = top_contacts(0.0, 0.0, side)
     assert 0.0 < pad[0] and 0.0 < pad[1] and pad[2] < side and pad[3] < side
 
 
-def test_bridge_contacts_stay_inside_its_capm():
+@pytest.mark.parametrize("side", [UNIT_SIDE_UM, BRIDGE_SIDE_UM, 2.0])
+def test_band_spans_its_capm_with_contacts_inside(side):
+    centres, band = top_band(0.0, 0.0, side)
+    assert band == pytest.approx((0.0, side / 2 - STRAP_WIDTH / 2, side, side / 2 + STRAP_WIDTH / 2))
+    half = tech.VIA3.size / 2
+    for x, y in centres:
+        assert tech.CAPM_VIA3_ENCLOSURE <= x - half + 1e-9 and x + half <= side - tech.CAPM_VIA3_ENCLOSURE + 1e-9
+        assert band[1] + tech.VIA3.enc_above <= y - half + 1e-9 and y + half <= band[3] - tech.VIA3.enc_above + 1e-9
+
+
+def test_bridge_band_is_the_units_band_across_its_own_capm():
     offset = (UNIT_SIDE_UM - BRIDGE_SIDE_UM) / 2
-    _, pad = bridge_contacts(0.0, 0.0, UNIT_SIDE_UM, BRIDGE_SIDE_UM)
-    assert offset < pad[0] and offset < pad[1] and pad[2] < offset + BRIDGE_SIDE_UM and pad[3] < offset + BRIDGE_SIDE_UM
-    assert pad[2] - pad[0] < 1.0  # one column of contacts at the left edge
+    _, band = bridge_contacts(0.0, 0.0, UNIT_SIDE_UM, BRIDGE_SIDE_UM)
+    _, unit = top_band(0.0, 0.0, UNIT_SIDE_UM)
+    assert (band[0], band[2]) == pytest.approx((offset, offset + BRIDGE_SIDE_UM))
+    assert (band[1], band[3]) == pytest.approx((unit[1], unit[3]))  # on the row's strap
+
+
+def test_only_the_band_lies_over_each_unit_and_the_bridge():
+    # review R14 and R16: no pad, so Magic's count over the capm is one band of STRAP_WIDTH on every device
+    array = MimUnitArray(side_array())
+    layout = _layout()
+    connectivity = Connectivity(array.cell(layout), layout)
+    met4 = connectivity.layer("met4")
+    active = [(box, top, bottom) for box, top, bottom in connectivity.capms() if top != "vss"]
+    assert len(active) == 47
+    for box, top, bottom in active:
+        over = (met4 & db.Region(box)).merged()
+        assert over.count() == 1, (top, bottom)
+        band = over.bbox()
+        assert (band.width(), band.height()) == (box.width(), round(STRAP_WIDTH * 1000)), (top, bottom)
+
+
+def test_trim_capacitor_has_one_via3_under_a_least_lead():
+    layout = _layout()
+    trim = MimTrim(TrimParams())
+    cell = trim.cell(layout)
+    capm = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["capm"])))
+    via3 = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["via3"])))
+    met4 = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["met4"])))
+    assert capm.bbox().width() == capm.bbox().height() == round(tech.CAPM_MIN_WIDTH * 1000)
+    assert via3.count() == 1 and (via3 & capm).count() == 1
+    lead = (met4 & capm).merged()
+    assert lead.count() == 1 and lead.bbox().width() == round(LEAD_WIDTH * 1000)
+    assert LEAD_WIDTH == pytest.approx(tech.VIA3.size + 2 * tech.VIA3.enc_above)
+
+
+def test_trim_copies_agree_between_netlist_and_layout():
+    trim = MimTrim(TrimParams(copies=(1, 2, 4), nodes=("t1", "t2", "t4"), top="x", name="trimcaps"))
+    layout = _layout()
+    connectivity = Connectivity(trim.cell(layout), layout)
+    from_layout = {}
+    for box, top, bottom in connectivity.capms():
+        assert box.width() == box.height() == round(tech.CAPM_MIN_WIDTH * 1000)
+        from_layout[(top, bottom)] = from_layout.get((top, bottom), 0) + 1
+    assert from_layout == _module_counts(trim.module()) == {("x", "t1"): 1, ("x", "t2"): 2, ("x", "t4"): 4}
+
+
+@pytest.mark.parametrize(
+    "params, message",
+    [
+        (TrimParams(copies=(1, 2), nodes=("t1",)), "one node name"),
+        (TrimParams(copies=(0,), nodes=("t1",)), "one copy or more"),
+        (TrimParams(copies=(1, 1), nodes=("t1", "t1")), "distinct"),
+        (TrimParams(side_um=0.5), "least capm"),
+    ],
+)
+def test_bad_trim_parameters_fail(params, message):
+    with pytest.raises(ValueError, match=message):
+        MimTrim(params)
 
 
 @pytest.fixture(scope="module")
@@ -279,7 +315,7 @@ def drawn():
 def test_vss_line_in_every_gap_between_the_bands(drawn):
     array, drawing, connectivity = drawn
     p = array.params
-    vss = connectivity.shapes("vss", "met4")
+    vss = connectivity.shapes_named("vss", "met4")
     band_of = {row: net for net, rows in array.bands.items() for row in rows}
     gaps = [row for row in range(p.rows - 1) if band_of.get(row) != band_of.get(row + 1)]
     assert gaps == [0, 4]
@@ -302,7 +338,7 @@ def test_each_top_net_keeps_off_the_other_nets_units(drawn):
     for net, other in [("x", "y"), ("y", "x")]:
         theirs = db.Region([box for box, top, bottom in capms if top == other and bottom != net])
         assert theirs.count() > 0
-        near = connectivity.shapes(net, "met4").sized(1000) & theirs
+        near = connectivity.shapes_named(net, "met4").sized(1000) & theirs
         assert near.is_empty(), (net, near.bbox())
 
 
@@ -310,7 +346,7 @@ def test_top_nets_have_no_bottom_plate_routing(drawn):
     # x holds no met3 at all; y holds the bridge's bottom plate and no track or bus below it
     _, _, connectivity = drawn
     for name in ["met1", "met2", "met3"]:
-        assert connectivity.shapes("x", name).is_empty(), name
+        assert connectivity.shapes_named("x", name).is_empty(), name
     for name in ["met1", "met2"]:
-        assert connectivity.shapes("y", name).is_empty(), name
-    assert connectivity.shapes("y", "met3").count() == 1
+        assert connectivity.shapes_named("y", name).is_empty(), name
+    assert connectivity.shapes_named("y", "met3").count() == 1

@@ -13,17 +13,23 @@ PLATE_SIDE = tech.CAPM_MET3_ENCLOSURE  # met3 beyond capm on three sides
 TAB = 0.45  # met3 beyond capm on the fourth side, carrying via2 and the tie or link via3
 TAB_VIA_Y = -(tech.CAPM_VIA3_SPACE + tech.VIA3.size / 2)  # via centre in the tab, from the capm edge
 VIA3_PITCH = 1.2
-STRAP_VIA_PITCH = 0.6  # via3 under a strap, where few contacts must do
 VIA3_HALF_M4 = tech.VIA3.size / 2 + tech.VIA3.enc_above  # met4 around a via3
 PITCH_X_EXTRA = 1.5  # capm to capm across a column gap (capm.11 to the next bottom plate)
 PITCH_Y_EXTRA = 1.8  # capm to capm across a row gap, tab included
 
 # TOP-PLATE ROUTING (met4)
-STRAP_WIDTH = 2.0  # pad to pad, and the drops onto pads
+STRAP_WIDTH = 2.0  # the band across every unit and the bridge, and the straps between them
 RISER_WIDTH = 0.8  # the risers outside the dummy ring, and the bridge link down a column gap
 CROSS_WIDTH = 0.5  # the vss shield in a row gap between the two bands
 RISER_CLEAR = 0.4  # outer riser beyond the dummy column's met3
 LINK_INSET = 0.5  # bridge link via3, from the slot's right capm edge
+
+# TRIM CAPACITOR
+LEAD_WIDTH = 2 * VIA3_HALF_M4  # the least met4 over a via3
+TRIM_VIA_Y = -(tech.CAPM_VIA3_ENCLOSURE + tech.VIA3.size / 2)  # via3 centre, from the capm's top edge
+TRIM_RAIL_CLEAR = 0.5  # met4 rail above the copies' bottom plates
+TRIM_RAIL_WIDTH = 0.8
+NODE_WIDTH = 0.4  # met2 under the copies' via2
 
 # BOTTOM-PLATE ROUTING
 TRACK_WIDTH = 0.32
@@ -61,28 +67,37 @@ SPARE = "spare"
 @dataclass(frozen=True)
 class MimUnitParams:
     side_um: float
+    name: str = ""
 
 
 class MimUnit:
+    """One unit as a row of the array holds it: the band runs on as a strap to the middle of each column gap."""
+
     def __init__(self, params: MimUnitParams):
         check_side(params.side_um, "unit side")
         self.params = params
+
+    @property
+    def name(self):
+        return self.params.name or f"mim_unit_{_um_name(self.params.side_um)}"
 
     def device(self):
         return mim_device(self.params.side_um)
 
     def module(self):
-        module = h.Module(name=f"mim_unit_{_um_name(self.params.side_um)}")
+        module = h.Module(name=self.name)
         module.top = h.Inout()
         module.bot = h.Inout()
         module.c = self.device()(p=module.top, n=module.bot)
         return module
 
     def cell(self, layout):
-        drawing = Drawing(layout, f"mim_unit_{_um_name(self.params.side_um)}")
+        drawing = Drawing(layout, self.name)
         side = self.params.side_um
-        pad = draw_unit(drawing, 0.0, 0.0, side, via2_x=side / 2)
-        drawing.label("met4", (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2, "top")
+        band = draw_unit(drawing, 0.0, 0.0, side, via2_x=side / 2)
+        drawing.box("met4", -PITCH_X_EXTRA / 2, band[1], side + PITCH_X_EXTRA / 2, band[3])
+        _via2_landing(drawing, side / 2, TAB_VIA_Y)
+        drawing.label("met4", side / 2, (band[1] + band[3]) / 2, "top")
         drawing.label("met3", side / 2, TAB_VIA_Y, "bot")
         return drawing.cell
 
@@ -98,8 +113,21 @@ def mim_device(side):
     return sky130.primitives.MIM_M3(sky130.Sky130MimParams(w=side, l=side))
 
 
+def top_band(x0, y0, side, middle=None):
+    """Via3 centres on a capm at (x0, y0), and the met4 band of STRAP_WIDTH across it at height middle (the capm's
+    middle by default). Magic counts the met4 over a capm as coupling to the bottom plate, so every unit and the
+    bridge carry this same band and nothing else, which keeps that error one fraction of each (review R14, R16)."""
+    middle = y0 + side / 2 if middle is None else middle
+    band = (x0, middle - STRAP_WIDTH / 2, x0 + side, middle + STRAP_WIDTH / 2)
+    inset, enclosure = tech.CAPM_VIA3_ENCLOSURE, tech.VIA3.enc_above
+    low = max(band[1] + enclosure, y0 + inset)
+    high = min(band[3] - enclosure, y0 + side - inset)
+    centres = via_centres("via3", x0 + inset, low, x0 + side - inset, high, VIA3_PITCH)
+    return centres, band
+
+
 def top_contacts(x0, y0, side):
-    """Via3 centres on a capm at (x0, y0), and the met4 pad that just encloses them."""
+    """Via3 centres over a whole capm at (x0, y0), and the met4 pad that just encloses them (dummies and spares)."""
     inset = tech.CAPM_VIA3_ENCLOSURE
     centres = via_centres("via3", x0 + inset, y0 + inset, x0 + side - inset, y0 + side - inset, VIA3_PITCH)
     outline = via_outline("via3", centres)
@@ -108,22 +136,24 @@ def top_contacts(x0, y0, side):
     return centres, pad
 
 
-def _top_plate(drawing, x0, y0, side):
-    centres, pad = top_contacts(x0, y0, side)
-    drawing.box("capm", x0, y0, x0 + side, y0 + side)
-    for x, y in centres:
-        drawing.via("via3", x, y)
-    return pad
-
-
 def draw_unit(drawing, x, y, side, via2_x):
     """A switched unit at capm origin (x, y): tab below, bottom-plate via2 at via2_x from the capm's left edge.
-    Returns the met4 pad, which stays inside the capm."""
-    pad = _top_plate(drawing, x, y, side)
+    Returns the met4 band, which spans the capm from edge to edge."""
+    centres, band = top_band(x, y, side)
+    drawing.box("capm", x, y, x + side, y + side)
+    for cx, cy in centres:
+        drawing.via("via3", cx, cy)
     drawing.box("met3", x - PLATE_SIDE, y - TAB, x + side + PLATE_SIDE, y + side + PLATE_SIDE)
     drawing.via("via2", x + via2_x, y + TAB_VIA_Y)
-    drawing.box("met4", *pad)
-    return pad
+    drawing.box("met4", *band)
+    return band
+
+
+def _via2_landing(drawing, x, y):
+    """met2 under a via2 that no track reaches, for cells that hold one MIM."""
+    half = tech.VIA2.size / 2
+    drawing.box("met2", x - half - tech.VIA2.enc_below_end, y - half - tech.VIA2.enc_below_end,
+                x + half + tech.VIA2.enc_below_end, y + half + tech.VIA2.enc_below_end)
 
 
 def draw_tied(drawing, x, y, side, crossed=False):
@@ -149,24 +179,17 @@ def draw_tied(drawing, x, y, side, crossed=False):
 
 
 def bridge_contacts(x, y, side, own_side):
-    """Via3 centres and met4 pad of a bridge of own_side centred in a slot at (x, y). The contacts stand in one
-    column at the capm's left edge, under a strap of STRAP_WIDTH, so little met4 lies over the bottom plate."""
+    """Via3 centres and met4 band of a bridge of own_side centred in a slot at (x, y): the units' band, at the
+    slot's middle, across the bridge's own capm."""
     offset = (side - own_side) / 2
-    inset = tech.CAPM_VIA3_ENCLOSURE
-    left = x + offset + inset
-    middle = y + side / 2
-    half = STRAP_WIDTH / 2 - tech.VIA3.enc_above
-    centres = via_centres("via3", left, middle - half, left + tech.VIA3.size, middle + half, STRAP_VIA_PITCH)
-    outline = via_outline("via3", centres)
-    enclosure = tech.VIA3.enc_above
-    return centres, (outline[0] - enclosure, outline[1] - enclosure, outline[2] + enclosure, outline[3] + enclosure)
+    return top_band(x + offset, y + offset, own_side, middle=y + side / 2)
 
 
 def draw_bridge(drawing, x, y, side, own_side):
     """A MIM of its own side centred in a unit slot at (x, y), with the tab on top. A via3 in the tab takes the bottom
-    plate up to met4, so the plate joins the other top net without a bottom-plate track. Returns pad and landing."""
+    plate up to met4, so the plate joins the other top net without a bottom-plate track. Returns band and landing."""
     offset = (side - own_side) / 2
-    centres, pad = bridge_contacts(x, y, side, own_side)
+    centres, band = bridge_contacts(x, y, side, own_side)
     drawing.box("capm", x + offset, y + offset, x + offset + own_side, y + offset + own_side)
     for cx, cy in centres:
         drawing.via("via3", cx, cy)
@@ -174,9 +197,97 @@ def draw_bridge(drawing, x, y, side, own_side):
     link_x, link_y = x + side - LINK_INSET, y + side - TAB_VIA_Y
     drawing.via("via3", link_x, link_y)
     landing = (link_x - VIA3_HALF_M4, link_y - VIA3_HALF_M4, link_x + VIA3_HALF_M4, link_y + VIA3_HALF_M4)
-    drawing.box("met4", *pad)
+    drawing.box("met4", *band)
     drawing.box("met4", *landing)
-    return pad, landing
+    return band, landing
+
+
+# ----------------------------------------------------------------------------
+# TRIM CAPACITOR
+
+
+def draw_trim(drawing, x, y, rail_y, side=None):
+    """One trim capacitor Ct at capm origin (x, y): the smallest MIM, a single via3 near its top edge under a lead of
+    the least met4 width that runs up to a rail at rail_y, and a via2 in the tab below. Returns the lead."""
+    side = tech.CAPM_MIN_WIDTH if side is None else side
+    check_side(side, "trim side")
+    centre_x, via_y = x + side / 2, y + side + TRIM_VIA_Y
+    drawing.box("capm", x, y, x + side, y + side)
+    drawing.via("via3", centre_x, via_y)
+    drawing.box("met3", x - PLATE_SIDE, y - TAB, x + side + PLATE_SIDE, y + side + PLATE_SIDE)
+    drawing.via("via2", centre_x, y + TAB_VIA_Y)
+    lead = (centre_x - LEAD_WIDTH / 2, via_y - VIA3_HALF_M4, centre_x + LEAD_WIDTH / 2, rail_y)
+    drawing.box("met4", *lead)
+    return lead
+
+
+def trim_pitch(side):
+    return snap(side + PITCH_X_EXTRA)
+
+
+def draw_trim_group(drawing, x, y, copies, rail_y, side=None):
+    """copies of Ct in a row from capm origin (x, y), leads up to the rail at rail_y and via2 joined by a met2 node
+    under the tabs. Returns the node's met2 box."""
+    side = tech.CAPM_MIN_WIDTH if side is None else side
+    pitch = trim_pitch(side)
+    for index in range(copies):
+        draw_trim(drawing, x + index * pitch, y, rail_y, side)
+    node_y = y + TAB_VIA_Y
+    half = tech.VIA2.size / 2 + tech.VIA2.enc_below_end
+    node = (x + side / 2 - half, node_y - NODE_WIDTH / 2, x + (copies - 1) * pitch + side / 2 + half, node_y + NODE_WIDTH / 2)
+    drawing.box("met2", *node)
+    return node
+
+
+@dataclass(frozen=True)
+class TrimParams:
+    copies: tuple = (1,)  # Ct in each group, one bottom-plate node a group
+    nodes: tuple = ("bot",)
+    top: str = "top"
+    side_um: float = 0.0  # 0 takes the smallest legal MIM
+    name: str = "mim_trim"
+
+
+class MimTrim:
+    """Groups of trim capacitors Ct on one top net: each group is that many copies of the one Ct drawing, side by
+    side, under one met4 rail that carries the top net."""
+
+    def __init__(self, params: TrimParams):
+        if len(params.copies) != len(params.nodes) or not params.copies:
+            raise ValueError("give one node name for each group of trim copies")
+        if any(count < 1 for count in params.copies):
+            raise ValueError("every trim group needs one copy or more")
+        if len(set(params.nodes)) != len(params.nodes) or params.top in params.nodes:
+            raise ValueError("trim nodes and the top net must have distinct names")
+        self.params = params
+        self.side = params.side_um or tech.CAPM_MIN_WIDTH
+        check_side(self.side, "trim side")
+
+    def module(self):
+        params = self.params
+        module = h.Module(name=params.name)
+        for net in (params.top, *params.nodes):
+            module.add(h.Inout(name=net))
+        device = mim_device(self.side)
+        for node, count in zip(params.nodes, params.copies):
+            for index in range(count):
+                module.add(device(p=module.get(params.top), n=module.get(node)), name=f"c_{node}_{index}")
+        return module
+
+    def cell(self, layout):
+        params = self.params
+        drawing = Drawing(layout, params.name)
+        pitch = trim_pitch(self.side)
+        rail_y = self.side + PLATE_SIDE + TRIM_RAIL_CLEAR
+        x = 0.0
+        for node, count in zip(params.nodes, params.copies):
+            box = draw_trim_group(drawing, x, 0.0, count, rail_y + TRIM_RAIL_WIDTH / 2, self.side)
+            drawing.label("met2", (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, node)
+            x += count * pitch
+        # the rail spans every copy's pitch, so an end copy sees the same met4 as one in the middle
+        drawing.box("met4", -PITCH_X_EXTRA / 2, rail_y, x - pitch + self.side + PITCH_X_EXTRA / 2, rail_y + TRIM_RAIL_WIDTH)
+        drawing.label("met4", self.side / 2, rail_y + TRIM_RAIL_WIDTH / 2, params.top)
+        return drawing.cell
 
 
 def _um_name(value):
@@ -488,8 +599,8 @@ class ArrayDrawing:
         self.outer = nets[1] if len(nets) > 1 else None
         self.bridge = array.joined()
         self.bridge_row = array.slots(self.bridge.name)[0][0] if self.bridge else None
-        self.met4 = {}  # slot: its met4, pad or tie
-        self.pads = {}  # active slot: its top-plate pad
+        self.met4 = {}  # slot: its met4, band, band or tie
+        self.bands = {}  # active slot: its top-plate band
 
     # SLOTS
     def slot_x(self, col):
@@ -544,11 +655,11 @@ class ArrayDrawing:
                     else:
                         self._stub(x, y)
                 elif self.groups[name].bottom:
-                    pad, self.landing = draw_bridge(self.drawing, x, y, self.side, self.groups[name].side_um)
-                    self.pads[(row, col)] = self.met4[(row, col)] = pad
+                    band, self.landing = draw_bridge(self.drawing, x, y, self.side, self.groups[name].side_um)
+                    self.bands[(row, col)] = self.met4[(row, col)] = band
                 else:
-                    pad = draw_unit(self.drawing, x, y, self.side, via2_x=self._track_x(row))
-                    self.pads[(row, col)] = self.met4[(row, col)] = pad
+                    band = draw_unit(self.drawing, x, y, self.side, via2_x=self._track_x(row))
+                    self.bands[(row, col)] = self.met4[(row, col)] = band
 
         self._vss_ring()
         self._top_plates()
@@ -566,7 +677,7 @@ class ArrayDrawing:
 
     # TOP PLATES
     def _top_plates(self):
-        """Straps at pad mid-height join each run and carry on over the crossed slots to a riser outside the dummy
+        """Straps at band height join each run and carry on over the crossed slots to a riser outside the dummy
         ring. The unit at the far end of a run gets a stub, so every unit has a strap on both sides."""
         p = self.params
         d = p.dummies
@@ -576,8 +687,8 @@ class ArrayDrawing:
         for row, cols in self.runs.items():
             net = self.top_net(row, cols[0])
             for a, b in zip(cols, cols[1:]):
-                self._strap(self.pads[(row, a)], self.pads[(row, b)])
-            first, last = self.pads[(row, cols[0])], self.pads[(row, cols[-1])]
+                self._strap(self.bands[(row, a)], self.bands[(row, b)])
+            first, last = self.bands[(row, cols[0])], self.bands[(row, cols[-1])]
             mid = (first[1] + first[3]) / 2
             if net == self.inner:
                 self._hline(left_riser - RISER_WIDTH, first[0] + 0.1, mid)
@@ -588,9 +699,9 @@ class ArrayDrawing:
                     self._hline(self.met4[(row, cols[0] - 1)][2] + tech.MET4_WIDE_SPACE, first[0] + 0.1, mid)
             spans[net].append(mid)
         if self.bridge:
-            pad = self.pads[(self.bridge_row, 0)]
-            mid = (pad[1] + pad[3]) / 2
-            self._hline(left_riser - RISER_WIDTH, pad[2], mid)
+            band = self.bands[(self.bridge_row, 0)]
+            mid = (band[1] + band[3]) / 2
+            self._hline(left_riser - RISER_WIDTH, band[2], mid)
             spans[self.inner].append(mid)
             self._bridge_link()
 
@@ -603,13 +714,13 @@ class ArrayDrawing:
     def _bridge_link(self):
         """From the via3 in the bridge's tab, down the next column gap, to a strap into the first unit of the row."""
         row = self.bridge_row
-        pad = self.pads[(row, 1)]
-        x0 = self.slot_x(0) + self.side  # over the bridge's own bottom plate, clear of its capm
-        mid = (pad[1] + pad[3]) / 2
+        band = self.bands[(row, 1)]
+        x0 = self.bands[(row, 0)][2] + tech.MET4_WIDE_SPACE  # clear of the x band, which ends at the bridge's capm edge
+        mid = (band[1] + band[3]) / 2
         landing = self.landing
         self.drawing.box("met4", landing[0], landing[1], x0 + RISER_WIDTH, landing[3])
         self.drawing.box("met4", x0, mid - STRAP_WIDTH / 2, x0 + RISER_WIDTH, landing[3])
-        self._hline(x0, pad[0] + 0.1, mid)
+        self._hline(x0, band[0] + 0.1, mid)
 
     def _hline(self, x0, x1, mid):
         if x1 - x0 < tech.MET4_WIDTH:
@@ -632,7 +743,7 @@ class ArrayDrawing:
 
     # HELPERS
     def _strap(self, a, b):
-        """Horizontal met4 strap at pad mid-height between pads a and b of one row."""
+        """Horizontal met4 strap between the bands a and b of one row."""
         mid = (b[1] + b[3]) / 2
         x0, x1 = sorted((a[2], b[0]) if a[2] <= b[0] else (b[2], a[0]))
         self.drawing.box("met4", x0 - 0.1, mid - STRAP_WIDTH / 2, x1 + 0.1, mid + STRAP_WIDTH / 2)
