@@ -4,6 +4,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
+from conftest import write_cell
 
 from crumbcap.analysis import arrayratio, spice
 from crumbcap.dac.array import SIDE_GROUPS
@@ -23,11 +24,20 @@ def _header(folder):
     return path
 
 
-def _run(monkeypatch, capsys, folder, netlist):
+@pytest.fixture(scope="module")
+def layouts(tmp_path_factory):
+    """The unit array and the trim capacitor as the cells command draws them."""
+    folder = tmp_path_factory.mktemp("layouts")
+    for name in ("unitarray", "mim_trim"):
+        write_cell(folder, name)
+    return folder
+
+
+def _run(monkeypatch, capsys, folder, netlist, layouts):
     monkeypatch.setenv("SIGNOFF_HEADER", str(_header(folder)))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = arrayratio.main(["unitarray"])
+    status = arrayratio.main(["unitarray", "--gds", str(layouts / "unitarray.gds"), "--trim", str(layouts / "mim_trim.gds")])
     captured = capsys.readouterr()
     return status, _figures(captured.out), captured
 
@@ -42,23 +52,33 @@ def _femto(word):
     return float(word) * 1e15
 
 
+def _ohms(word):
+    scale = {"m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
+    return float(word[:-1]) * scale[word[-1].lower()] if word[-1].lower() in scale else float(word)
+
+
 def _by_hand(netlist, groups=SIDE_GROUPS):
     """Every figure read off an extracted netlist by summing its elements: MIM area with the kit's nominal growth,
     and each wiring capacitor between the two nets it joins."""
     nominal = read_mim_corner("nom")
     pair = {}
     inside = False
+    grounded = {"0"}
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt":
             inside = words[1] == "unitarray"
+            grounded.update(words[2:])
             continue
         if not inside or words[0].startswith("."):
             continue
         if words[0][0] in "Rr":
-            continue  # signoff's tie of the untied substrate to ground: no capacitance between two nets
+            # signoff's tie of the untied substrate to ground (1 mOhm) grounds it; its 1e15 Ohm partner does not
+            if "0" in words[1:3] and _ohms(words[3]) < 1.0:
+                grounded.update(words[1:3])
+            continue
         a, b = words[1], words[2]
         if words[0].startswith("X"):
             size = dict(word.split("=") for word in words[4:])
@@ -87,6 +107,15 @@ def _by_hand(netlist, groups=SIDE_GROUPS):
         mean = sum(figures[f"c_{h.name}_ff"] for h in others) / sum(h.units for h in others)
         figures[f"carry_{g.name}_lsb"] = (figures[f"c_{g.name}_ff"] / g.units / mean - 1) * g.units * g.weight
     figures["carry_err_lsb"] = max(abs(figures[f"carry_{g.name}_lsb"]) for g in switched)
+
+    # all that y sees but its own groups and x, to a grounded net (a port, or a node tied to ground)
+    besides = grounded - {"x", "y"} - {g.name for g in switched if g.top == "y"}
+    figures["cp_y_ff"] = 0.0
+    for (nets, _), value in pair.items():
+        if "y" in nets and len(nets) == 2 and set(nets) - {"y"} <= besides:
+            figures["cp_y_ff"] += value
+    model = nominal.capacitance_ff(7.6)
+    figures["unit_excess_pct"] = (sum(figures[f"c_{g.name}_ff"] for g in switched) / 46 / model - 1) * 100
     return figures
 
 
@@ -97,9 +126,9 @@ def _met(row, value):
 # AGAINST A HAND CALCULATION
 
 
-def test_figures_match_the_netlist_read_by_hand(monkeypatch, capsys, tmp_path):
+def test_figures_match_the_netlist_read_by_hand(monkeypatch, capsys, tmp_path, layouts):
     netlist = CASES / "arrayratio_wired.spice"
-    status, figures, captured = _run(monkeypatch, capsys, tmp_path, netlist)
+    status, figures, captured = _run(monkeypatch, capsys, tmp_path, netlist, layouts)
     assert status == 0, captured.err
 
     expected = _by_hand(netlist)
@@ -108,6 +137,7 @@ def test_figures_match_the_netlist_read_by_hand(monkeypatch, capsys, tmp_path):
     assert expected["cross_s1_ff"] == pytest.approx(0.3)
     assert expected["cross_m8_ff"] == pytest.approx(0.21)
     assert expected["xy_coupling_ff"] == pytest.approx(1.65)
+    assert expected["cp_y_ff"] == pytest.approx(0.21)  # to m8; the untied substrate floats in this case
     for name, value in expected.items():
         # a carry multiplies a per-unit ratio by up to 256 LSB, so it carries the model's last digits that far
         tolerance = 2e-3 if name.startswith("carry") else 1e-5
@@ -137,15 +167,21 @@ def extracted(tmp_path_factory):
 def test_extracted_array_matches_its_netlist_read_by_hand(extracted):
     netlist, figures = extracted
     expected = _by_hand(netlist)
-    for name in ["c_m16_ff", "c_m1_ff", "c_s8_ff", "c_s1_ff", "cross_s8_ff", "cross_m16_ff", "cross_coupling_ff"]:
+    for name in ["c_m16_ff", "c_m1_ff", "c_s8_ff", "c_s1_ff", "cross_s8_ff", "cross_m16_ff", "cross_coupling_ff", "cp_y_ff"]:
         assert figures[name] == pytest.approx(expected[name], rel=1e-3, abs=2e-4), name
+    assert figures["unit_excess_pct"] == pytest.approx(expected["unit_excess_pct"], abs=2e-3)  # a factor of 2 is 1 %
     assert figures["xy_coupling_ff"] == pytest.approx(expected["xy_coupling_ff"], rel=1e-3, abs=2e-4)
     assert figures["carry_err_lsb"] == pytest.approx(expected["carry_err_lsb"], abs=2e-3)  # a factor of 2 is 0.01 LSB
 
 
-def test_committed_schematic_has_no_error_and_no_coupling(monkeypatch, capsys, tmp_path):
-    status, figures, captured = _run(monkeypatch, capsys, tmp_path, ROOT / "cells" / "unitarray.spice")
+def test_committed_schematic_has_no_error_and_no_coupling(monkeypatch, capsys, tmp_path, layouts):
+    status, figures, captured = _run(monkeypatch, capsys, tmp_path, ROOT / "cells" / "unitarray.spice", layouts)
     assert status == 0, captured.err
+    assert figures["c_y_y_ff"] == pytest.approx(15 * 2.0 * 7.75**2 + 2.0 * 7.55**2, rel=1e-4)
+    assert figures["cp_y_ff"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["unit_excess_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["c_ref_unit_ff"] == pytest.approx(2.0 * 7.75**2, rel=1e-4)
+    assert figures["c_ref_trim_ff"] == pytest.approx(2.0 * 1.15**2, rel=1e-4)
     assert figures["c_m16_ff"] == pytest.approx(16 * 2.0 * 7.75**2, rel=1e-4)
     assert figures["c_ref_bridge_ff"] == pytest.approx(2.0 * 7.55**2, rel=1e-4)
     assert figures["ratio_err_pct"] == pytest.approx(0.0, abs=1e-5)
@@ -154,11 +190,11 @@ def test_committed_schematic_has_no_error_and_no_coupling(monkeypatch, capsys, t
     assert figures["cross_coupling_ff"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_one_femtofarad_from_s1_onto_x_fails_cross_coupling(monkeypatch, capsys, tmp_path):
+def test_one_femtofarad_from_s1_onto_x_fails_cross_coupling(monkeypatch, capsys, tmp_path, layouts):
     text = (CASES / "arrayratio_wired.spice").read_text().replace(".ends", "Cfault s1 x 1e-15\n.ends")
     netlist = tmp_path / "unitarray.spice"
     netlist.write_text(text)
-    status, figures, captured = _run(monkeypatch, capsys, tmp_path, netlist)
+    status, figures, captured = _run(monkeypatch, capsys, tmp_path, netlist, layouts)
     assert status == 0, captured.err
     assert figures["cross_s1_ff"] == pytest.approx(1.3, rel=1e-4)
     assert not _met("cross_coupling", figures["cross_coupling_ff"])
@@ -291,46 +327,46 @@ def test_carry_needs_two_groups_on_a_net():
 # MISSING OR GARBLED INPUT
 
 
-def test_missing_netlist_fails(monkeypatch, capsys, tmp_path):
-    status, figures, captured = _run(monkeypatch, capsys, tmp_path, tmp_path / "none.spice")
+def test_missing_netlist_fails(monkeypatch, capsys, tmp_path, layouts):
+    status, figures, captured = _run(monkeypatch, capsys, tmp_path, tmp_path / "none.spice", layouts)
     assert status == 1
     assert not figures
     assert "not found" in captured.err
 
 
-def test_netlist_without_the_cell_fails(monkeypatch, capsys, tmp_path):
+def test_netlist_without_the_cell_fails(monkeypatch, capsys, tmp_path, layouts):
     netlist = tmp_path / "other.spice"
     netlist.write_text(".subckt other x y vss\n.ends\n")
-    status, figures, captured = _run(monkeypatch, capsys, tmp_path, netlist)
+    status, figures, captured = _run(monkeypatch, capsys, tmp_path, netlist, layouts)
     assert status == 1 and not figures
 
 
 @pytest.mark.parametrize("port", ["s1", "y"])
-def test_cell_missing_a_net_fails(monkeypatch, capsys, tmp_path, port):
+def test_cell_missing_a_net_fails(monkeypatch, capsys, tmp_path, port, layouts):
     lines = (CASES / "arrayratio_wired.spice").read_text().splitlines()
     lines[1] = " ".join(word for word in lines[1].split() if word != port)
     netlist = tmp_path / "unitarray.spice"
     netlist.write_text("\n".join(lines) + "\n")
-    status, figures, captured = _run(monkeypatch, capsys, tmp_path, netlist)
+    status, figures, captured = _run(monkeypatch, capsys, tmp_path, netlist, layouts)
     assert status == 1 and not figures
     assert f"no port {port}" in captured.err
 
 
 @pytest.mark.parametrize("garbled", ["Cw4 s1 x", "Cw4 s1 x 0.3e-15x", "Cw4 s1 x nan"])
-def test_garbled_capacitor_line_fails(monkeypatch, capsys, tmp_path, garbled):
+def test_garbled_capacitor_line_fails(monkeypatch, capsys, tmp_path, garbled, layouts):
     text = (CASES / "arrayratio_wired.spice").read_text().replace("Cw4 s1 x 0.3e-15", garbled)
     netlist = tmp_path / "unitarray.spice"
     netlist.write_text(text)
-    status, figures, captured = _run(monkeypatch, capsys, tmp_path, netlist)
+    status, figures, captured = _run(monkeypatch, capsys, tmp_path, netlist, layouts)
     assert status == 1 and not figures
     assert "ngspice" in captured.err
 
 
-def test_simulation_error_fails(monkeypatch, capsys, tmp_path):
+def test_simulation_error_fails(monkeypatch, capsys, tmp_path, layouts):
     text = (CASES / "arrayratio_wired.spice").read_text().replace("sky130_fd_pr__cap_mim_m3_1 l=7.6 w=7.6", "nokit_cap l=7.6 w=7.6", 1)
     netlist = tmp_path / "unitarray.spice"
     netlist.write_text(text)
-    status, figures, captured = _run(monkeypatch, capsys, tmp_path, netlist)
+    status, figures, captured = _run(monkeypatch, capsys, tmp_path, netlist, layouts)
     assert status == 1 and not figures
 
 
