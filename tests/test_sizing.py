@@ -71,8 +71,9 @@ def test_trim_bound_at_cap_high():
 
 def test_chosen_unit_meets_every_bound():
     lines = sizing.report()
-    assert "worst half step" in lines[-1]
-    assert "at cap high" in lines[-1]
+    assert "worst half step" in lines[-2]
+    assert "at cap high" in lines[-2]
+    assert lines[-1].startswith("trim code 3 to 4 at cap low")
 
 
 def _bridge_for(step_lsb, trim_ff=3.0, coupling_ff=0.5):
@@ -125,4 +126,27 @@ def test_unit_side_at_the_design_limit():
     # 0.22 LSB at cap high needs 14.0625 * 3.957 / 0.44 = 126.5 fF, so s = 7.286 um
     with pytest.raises(sizing.SizingError, match="at cap high"):
         sizing.report(unit_um=7.25)
-    assert "at cap high" in sizing.report(unit_um=7.30)[-1]
+    assert "at cap high" in sizing.report(unit_um=7.30)[-2]
+
+
+# SMALLEST TRIM INCREMENT (REVIEW R17)
+
+
+def test_increment_by_hand():
+    # Ct 1.98 fF at cap low and 0.7 fF on each node: 1.28 fF against half of 2.68 fF, so it fails
+    assert sizing.smallest_increment(1.98, 0.7) == pytest.approx((1.28, 2.68))
+    with pytest.raises(sizing.SizingError, match="under half the designed step"):
+        sizing.check_increment(1.98, 0.7)
+
+
+@pytest.mark.parametrize("margin, passes", [(-1e-4, True), (1e-4, False)])
+def test_node_coupling_just_past_the_increment_bound(margin, passes):
+    # Ct - c >= (Ct + c) / 2 holds up to c = Ct / 3
+    trim = sizing.read_mim_corner("low").capacitance_ff(sizing.TRIM_SIDE_UM)
+    coupling = trim / 3 + margin
+    if passes:
+        increment, step = sizing.check_increment(trim, coupling)
+        assert increment > step / 2
+    else:
+        with pytest.raises(sizing.SizingError, match="cap low"):
+            sizing.check_increment(trim, coupling)

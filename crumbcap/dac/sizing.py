@@ -5,6 +5,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from crumbcap import tech
+
 # DAC
 BITS = 10
 MAIN_BITS = 5
@@ -12,7 +14,7 @@ SUB_UNITS = 15  # 8 + 4 + 2 + 1 Cu on Y
 
 # CHOSEN UNIT
 UNIT_SIDE_UM = 7.6
-TRIM_SIDE_UM = 1.0  # capm.1, the smallest legal MIM
+TRIM_SIDE_UM = tech.CAPM_MIN_WIDTH  # the smallest legal MIM
 TRIM_COUPLING_FF = 0.5  # estimate of the coupling onto a trim node, until the bridge study extracts it
 
 # LIMITS
@@ -157,6 +159,24 @@ def check_half_step(figures, limit=HALF_STEP_DESIGN_LIMIT_LSB):
     return name, value
 
 
+def smallest_increment(trim_ff, coupling_ff=TRIM_COUPLING_FF):
+    """Code 3 to 4 switches the 1 and 2 Ct nodes off and the 4 Ct node on. Each node adds its own coupling to X
+    while it is on, and that coupling does not scale 1:2:4, so this increment is about Ct - c against a designed step
+    of Ct + c (review R17). Returns both in fF."""
+    return trim_ff - coupling_ff, trim_ff + coupling_ff
+
+
+def check_increment(trim_ff, coupling_ff=TRIM_COUPLING_FF, corner="low"):
+    """The smallest increment must reach half the designed step, or trim_monotonic fails there first."""
+    increment, step = smallest_increment(trim_ff, coupling_ff)
+    if increment < step / 2:
+        raise SizingError(
+            f"trim code 3 to 4 moves the bridge by {increment:.4f} fF at cap {corner}, under half the designed step "
+            f"of {step:.4f} fF with {coupling_ff:g} fF of coupling on each trim node"
+        )
+    return increment, step
+
+
 # ----------------------------------------------------------------------------
 # REPORT
 
@@ -187,7 +207,13 @@ def report(folder=None, unit_um=UNIT_SIDE_UM):
         if cu < value:
             raise SizingError(f"Cu of {cu:.1f} fF at cap {corner.name} is below the {governing} bound of {value:.1f} fF")
     name, value = check_half_step(steps)
-    lines += ["", f"bounds and Cu in fF; worst half step {value:.4f} LSB at cap {name}, limit {HALF_STEP_DESIGN_LIMIT_LSB} LSB"]
+    low = next(corner for corner in corners if corner.name == "low")
+    increment, step = check_increment(low.capacitance_ff(TRIM_SIDE_UM))
+    lines += [
+        "",
+        f"bounds and Cu in fF; worst half step {value:.4f} LSB at cap {name}, limit {HALF_STEP_DESIGN_LIMIT_LSB} LSB",
+        f"trim code 3 to 4 at cap low: {increment:.3f} fF against half the designed step, {step / 2:.3f} fF",
+    ]
     return lines
 
 
