@@ -1,7 +1,7 @@
 Design review
 =============
 
-This note lists the findings of the review of the plan (R1 to R9), the findings of the unit array's first extraction, filed as issue 10 (R10 to R13), and the cases of a second review of the plan, filed as issue 8 (C1 to C3). For each one we give the fix we adopted and what covers it. So far the MIM unit, the common-centroid unit array, the sizing script, the thick-oxide device generator ``Mos``, the three-level switch ``sw3`` and its break-before-make bench are built. Most rows therefore name the pending row that will hold their test until it exists.
+This note lists the findings of the review of the plan (R1 to R9), the findings of the unit array's first extraction, filed as issue 10 (R10 to R13), the findings on Magic's reading of the MIM and on the next steps (R14 to R18), and the cases of a second review of the plan, filed as issue 8 (C1 to C3). For each one we give the fix we adopted and what covers it. So far the MIM unit, the common-centroid unit array, the trim capacitor, the sizing script, the thick-oxide device generator ``Mos``, the three-level switch ``sw3`` and its break-before-make bench are built. Most rows therefore name the pending row that will hold their test until it exists.
 
 Findings of the plan review
 ---------------------------
@@ -102,7 +102,7 @@ These come from the Magic extraction of the 6 x 8 unit array at tt (``arrayratio
      - 16.9 fF of wiring from X to Y and 6.2 fF from X to the bridge's bottom plate add about 23 fF to the bridge, 8.7 trim steps of 2.65 fF and more than the trim range. Wiring does not follow the MIM corners, so at cap high it alone moves the best trim code by about 1.3 codes. The met4 pads overhung the met3 plates, so X and Y pads faced each other across the band boundary, and the Y riser ran beside the X band for four rows.
      - high
      - Met4 pads inside the capm. Each row's strap runs over the spares and dummies at its end to a riser outside the dummy ring, on the left for X and on the right for Y. A met4 vss line in each row gap between the bands. The bridge's top plate is reached by one column of via3 under the X strap.
-     - Row ``xy_coupling`` (at most 4 fF) at tt, ss and ff, 0.379 fF in ``signoff run signoff/prims.toml``. ``tests/test_arrayratio.py`` compares the figure with a sum, computed in the test, of the extracted netlist's capacitors between each pair of nets and tests 3.999 and 4.001 fF. ``tests/test_mim.py`` checks the vss line in each gap and that neither top net's met4 comes within 1 um of a unit of the other net.
+     - Row ``xy_coupling`` (at most 4 fF) at tt, ss and ff, 2.491 fF in ``signoff run signoff/prims.toml`` on the band of R16, of which 2.158 fF is Magic's count of the band over the bridge (0.379 fF at 423e6e3). ``tests/test_arrayratio.py`` compares the figure with a sum, computed in the test, of the extracted netlist's capacitors between each pair of nets and tests 3.999 and 4.001 fF. ``tests/test_mim.py`` checks the vss line in each gap and that neither top net's met4 comes within 1 um of a unit of the other net.
      - covered
    * - R11
      - Bridge bottom plate in the bus channel
@@ -116,15 +116,67 @@ These come from the Magic extraction of the 6 x 8 unit array at tt (``arrayratio
      - Sub bottom plates reached X (s8 1.09 fF, s4 0.46 fF, s2 0.25 fF) and main bottom plates reached Y (m16 0.70 fF, m8 0.52 fF). Such coupling is a weight error that no trim code corrects.
      - medium
      - The vss lines and the straps of R10 keep each net off the other band's plates.
-     - Row ``cross_coupling`` (at most 0.5 fF) at tt, ss and ff, 0.193 fF (s8 onto X). ``tests/test_arrayratio.py`` fails a fixture with 1 fF from s1 onto X, tests 0.4999 and 0.5001 fF on a sub and a main group, and picks the greatest in both orders.
+     - Row ``cross_coupling`` (at most 0.5 fF) at tt, ss and ff, 0.142 fF (s8 onto X) in ``signoff run signoff/prims.toml`` on the band of R16. ``tests/test_arrayratio.py`` fails a fixture with 1 fF from s1 onto X, tests 0.4999 and 0.5001 fF on a sub and a main group, and picks the greatest in both orders.
      - covered
    * - R13
      - Ratio error against a mean that holds the group
      - ``ratio_errors`` compares each group with the mean unit of its net, which includes the group. An m16 0.09 % heavy reads 0.0435 % and passes although its carry error is about 0.23 LSB, while an m1 0.06 % heavy fails although it is worth 0.01 LSB.
      - medium
      - ``carry_err_lsb``: each binary group's unit against the mean unit of the other groups on its net, times the group's weight in LSB (16 a main unit, 1 a sub unit). ``ratio_err`` stays as it was. When the lower groups are off rather than the group itself, the figure counts them as if they held as many units as the group, so it reads the carry into m16 at 16/15 of its size.
-     - Row ``carry_err`` (at most 0.1 LSB) at tt, ss and ff, 0.0230 LSB at ff (m8). ``tests/test_arrayratio.py`` reads a heavy m16 at its full 0.2304 LSB, tests 0.0999 and 0.1001 LSB in both signs, picks the greater of m16 and s8 in both orders, and compares the figure with a sum, computed in the test, of the extracted netlist's capacitors between each pair of nets.
+     - Row ``carry_err`` (at most 0.1 LSB) at tt, ss and ff, 0.0191 LSB at ff (m8) in ``signoff run signoff/prims.toml`` on the band of R16. ``tests/test_arrayratio.py`` reads a heavy m16 at its full 0.2304 LSB, tests 0.0999 and 0.1001 LSB in both signs, picks the greater of m16 and s8 in both orders, and compares the figure with a sum, computed in the test, of the extracted netlist's capacitors between each pair of nets.
      - covered
+
+Findings on Magic's reading of the MIM and on the next steps
+-------------------------------------------------------------
+
+R14 comes from a probe of Magic's extraction with single MIM cells beside control cells without ``capm`` and via3. R15 to R18 come from a reading of the plan for the MIM repair, the guard ring, the bridge study and the DAC layout. The figures of the repair are in ``doc/unit_array.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 26 7 30 14 7
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R14
+     - Magic counts met4 over a capm
+     - Magic's sky130A tech puts ``capm`` on its own plane with no parasitic entry, so met4 over a MIM couples to its met3 as if nothing lay between. The landed units, with a pad over the whole plate, read 125.06 fF against 120.125 fF from the model, while the bridge with one via3 column read close to its model, which moves the best trim code read from the extraction about 1.6 steps from silicon's. A via4 on a via3 over ``capm`` makes Magic drop the MIM's top contact.
+     - high
+     - Every unit and Cb0 carry the same met4 band with via3 beneath and no pad, so the excess is nearly one fraction of each. ``crumbcap/analysis/overlap.py`` computes what Magic counts inside each capm outline from the layout and the tech's coefficients, and the row ``trim_shift`` holds the shift of the best code at 0.25 step at tt, ss and ff. No via4 is drawn.
+     - Row ``trim_shift`` in ``signoff run signoff/prims.toml``: -0.035, -0.012 and -0.047 step at tt, ss and ff; the fault ``bridge_full_pad`` reads -1.17 step at ff and is caught. ``tests/test_overlap.py`` holds the unit's C_ov within 10 % of Magic's extraction of the probe cell ``mim_unit`` (7.6 % under), the whole plate's count within 2 % for ``mim_unit`` and 5 % for ``mim_trim``, and the fringe form within 1 % of Magic on three met4 squares. Listed miss: Ct's C_ov inside the outline is half of what Magic extracts for ``mim_trim``, because the lead's crossing of the plate border lies outside the outline. ``tests/test_mim.py`` checks that each unit and the bridge have exactly the band over their capm.
+     - covered
+   * - R15
+     - Area of the switch rows
+     - The ``sw3`` cells of one side (52.32, 42.70, 39.70 and 38.92 um wide) come to about 370 um in one row, four times the 92 um array, so two sides give a box of about 72,700 um2 before rings and trim, against 50,000.
+     - high
+     - Each side's cells fold into five rows no wider than the array with its ring, about 95 by 173 um a side.
+     - The locked ``area`` row on the DAC's layout. Not built yet (``dac:spec:area``).
+     - open, fix planned
+   * - R16
+     - Which contact is the same on every MIM
+     - A full pad on every MIM puts the bridge's own overlap (about 4.6 fF) into ``xy_coupling``, over its 4 fF. One via3 column on every MIM leaves the row straps over each unit (about 1.8 fF) and not over the bridge (0.4 fF), a shift of 0.53 step at nominal and 0.7 at cap low.
+     - high
+     - The same met4 band across every unit and Cb0, with via3 beneath and no pad. Ct is one cell with one via3 under a least met4 lead, and 2 Ct and 4 Ct are two and four copies of it.
+     - Rows ``xy_coupling`` (2.491 fF) and ``trim_shift`` (above). C_ov is 2.226 fF for the mean unit and 2.158 fF for the bridge. The cells ``mim_unit``, ``mim_trim`` and ``trimcaps`` pass drc, lvs and pex; ``tests/test_mim.py`` checks Ct's one via3 and lead and the copies per node in netlist and layout, and ``tests/test_overlap.py`` holds every copy's C_ov within 8 % of the lone Ct's.
+     - covered
+   * - R17
+     - Smallest trim increment
+     - A trim node's own coupling c to X does not scale 1:2:4, so code 3 to 4 moves Cb by Ct - c. With c = 0.7 fF, which the half-step test passes, the increment at cap low is 1.28 fF against half the designed step (1.34 fF), and ``trim_monotonic`` fails at all six ff points.
+     - medium
+     - ``sizing.py`` bounds the code 3 to 4 increment, Ct - c, at cap low against half the designed step Ct + c, with c as an input. The bridge study extracts each node's c.
+     - ``python -m crumbcap.dac.sizing`` prints 1.481 fF against 1.241 fF with the 0.5 fF estimate. ``tests/test_sizing.py`` works the finding's case by hand and fails a coupling 0.1 aF past Ct / 3 while one 0.1 aF inside passes. The extracted c waits for the bridge study (``crumbcap:bridge``).
+     - covered for the estimate, open for the extracted coupling
+   * - R18
+     - Two vss nets under a guard ring
+     - A psub ring around the unit array taps the substrate, while the array ties its dummies to a met1 vss with no tap. Nothing joins the two, so LVS of ``guardring_psub`` sees the top vss pin on the ring alone and the array's vss as a second net.
+     - medium
+     - The ring joins the contents' net of its own name on met1, and a test finds one vss net.
+     - Not built yet (``crumbcap:cell:guardring_psub``).
+     - open, fix planned
 
 Cases of issue 8
 ----------------

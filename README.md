@@ -1,6 +1,6 @@
 # crumbcap
 
-SKY130 layout primitives (MIM unit arrays, 3.3 V devices, and in time matched pairs, mirrors and guard rings) and a trimmable 10-bit split-capacitor DAC built from them, the first block of a 3.3 V SAR ADC. The plan is in the team's architecture note; the project's own review table is `doc/design_review.rst`.
+SKY130 layout primitives (MIM unit arrays and trim capacitors, 3.3 V devices, and in time matched pairs, mirrors and guard rings) and a trimmable 10-bit split-capacitor DAC built from them, the first block of a 3.3 V SAR ADC. The plan is in the team's architecture note; the project's own review table is `doc/design_review.rst`.
 
 ## Getting started
 
@@ -25,7 +25,8 @@ Both create `.venv` on first use, with the pinned versions of `pyproject.toml` (
 |---|---|
 | `python -m crumbcap prim mimarray --rows 6 --cols 8 --dummies 1 --centroid --out build/gds/unitarray.gds` | one side of the DAC (groups of `crumbcap/dac/array.py`, bridge included) as a common-centroid array of `cap_mim_m3_1` units, with its SPICE netlist beside the GDS; prints unit size, group map and area |
 | `python -m crumbcap cells --out build/cells` | the schematics that sign-off reads; `make cells` copies them to `cells/` |
-| `python -m crumbcap.dac.sizing` | the three lower bounds on the unit capacitor at the kit's nominal, cap-high and cap-low MIM parameters, with the chosen unit |
+| `python -m crumbcap.dac.sizing` | the three lower bounds on the unit capacitor at the kit's nominal, cap-high and cap-low MIM parameters, with the chosen unit and the smallest trim increment |
+| `python -m crumbcap.analysis.overlap build/gds/unitarray.gds` | every MIM of a layout with its nets, and the met4 coupling that Magic adds between its plates inside and around the capm |
 
 Bad input gives one line on stderr and exit status 2, and leaves existing files as they were.
 

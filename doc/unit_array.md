@@ -13,16 +13,56 @@ Every even group has its centroid on the array's centre. m1 and s1 have one unit
 
 ## Wiring
 
-- Top plates are met4 pads inside the capm, no larger than the via3 enclosure needs. Straps join the pads of a row at mid-height and continue over the spares and dummies at the row's end to a riser outside the dummy ring, on the left for x and on the right for y. No top net runs beside a unit of the other net.
-- A met4 vss line runs in each row gap between the x band and the y band, tied to the left and right dummies.
-- Switched bottom plates leave on met2 tracks to met1 buses below the array. The bridge's bottom plate goes up to met4 through a via3 in its own tab and joins the first y unit of its row, so it never enters the bus channel.
-- The bridge's top plate is reached by one column of via3 at its left edge under the x strap. In a trial layout of this change with a full pad over the bridge, `arrayratio` read 4.68 fF of x-y coupling, because Magic counts the pad against the bridge's own bottom plate (see below).
+- Every unit and the bridge carry the same met4 band across the capm, 2 um wide at the slot's middle, with two rows of via3 beneath it and no pad. The band runs on as the row's strap over the spares and dummies at the row's end to a riser outside the dummy ring, on the left for x and on the right for y. No top net runs beside a unit of the other net.
+- A met4 vss line runs in each row gap between the x band and the y band, tied to the left and right dummies. Dummies and spares keep a full pad over their capm, since both their plates are on vss.
+- Switched bottom plates leave on met2 tracks to met1 buses below the array. The bridge's bottom plate goes up to met4 through a via3 in its own tab and joins the first y unit of its row, so it never enters the bus channel. The link runs down the column gap 0.4 um clear of the end of the x band.
+- No via4 is drawn anywhere, so none stands on a via3 over a capm.
 
-## Couplings
+## Magic and the capm plate
 
-Before is the array at 4b6f400, whose `crumbcap/prims/mim.py` is the same as at 42da9a8: `signoff sim signoff/prims.toml arrayratio --corner tt` on a clone at that commit, read by summing the capacitors of its extracted netlist between each pair of nets. That array had a bridge port of its own, which the DAC would tie to y, so its bridge figures count as y. After is `signoff run signoff/prims.toml` on this change (the figures printed by `arrayratio` at tt, and the same netlist summed by pair).
+Magic's sky130A tech puts `capm` on a plane of its own with no parasitic entry, so it counts met4 over a MIM as coupling to the MIM's met3 as if nothing lay between. In silicon the top plate lies between them at the met4 potential. Probe cells with and without `capm` and via3 extract the same values. The landed array had a met4 pad over each unit's whole plate and one via3 column on the bridge, so the extraction read every unit about 4 % heavy and the bridge almost at its model. A trim search on that extraction would choose a code well away from silicon's.
 
-| coupling (fF, tt) | before | after |
+Every unit and the bridge now carry the same band, so Magic's excess is nearly one fraction f of each. `crumbcap/analysis/overlap.py` computes that excess from the layout with KLayout: for each capm, the area of its top net's met4 inside the capm outline at the tech's 84.03 aF/um2, and each met4 edge's fringe at 70.52 aF/um onto the plate beyond it inside the outline. Magic spreads a fringe coefficient over the distance d beyond the edge as (2/π) atan(k d), with k the pair's area coefficient over 50 aF/um. That form is not in the tech file. It was read off Magic's extraction of 2 um squares of met4 over met3 (margins 0.1 to 10 um, k = 1.680 /um) and of met2 over met1 (margins 0.5 to 2 um, k = 2.67 /um). `tests/test_overlap.py` reruns three of the met4 squares through Magic and holds the computed figure within 1 %.
+
+The same calculation over the whole plate, the border outside the capm included, agrees with Magic's extraction of the probe cells `mim_unit` (2.3877 fF computed, 2.3876 fF extracted) and `mim_trim` (0.1107 against 0.1124 fF). The part inside the capm outline, C_ov, is 2.206 fF for the unit, within 10 % of the extracted figure as planned. For Ct it is 0.054 fF, half of the extracted 0.112 fF: the lead's crossing of the 0.14 um plate border and the plate edge under it make up the rest, and they lie outside the outline. That case stays in the tests as a listed miss. We count the border as real coupling, so it is not taken out of the trim shift.
+
+## Extracted and model values
+
+Before is the array at 423e6e3, `signoff sim signoff/prims.toml arrayratio --corner tt` (and ss, ff) on a clean clone at that commit. After is `signoff run signoff/prims.toml` on this change. The extracted unit is the mean of the switched groups' capacitance onto their own top net per unit, and the extracted bridge is all the capacitance between x and y. The model values are the kit's MIM simulated alone at that corner. C_ov comes from `python -m crumbcap.analysis.overlap` on each GDS.
+
+| figure (fF) | before tt | after tt | after ss | after ff |
+|---|---|---|---|---|
+| unit, model | 120.125 | 120.125 | 137.243 | 104.306 |
+| unit, extracted | 125.061 | 122.586 | 139.704 | 106.767 |
+| unit, C_ov (mean of 46) | 4.556 | 2.226 | 2.226 | 2.226 |
+| bridge, model | 114.005 | 114.005 | 130.335 | 98.927 |
+| bridge, extracted with x-y wiring | 114.384 | 116.496 | 132.826 | 101.418 |
+| bridge, C_ov | 0.268 | 2.158 | 2.158 | 2.158 |
+| Ct, model | | 2.645 | 3.457 | 1.981 |
+| Ct, C_ov | | 0.0536 | 0.0536 | 0.0536 |
+
+The unit's excess falls from 4.11 % to 2.05 % at tt (`unit_excess_pct`), and f is now 1.85 % for the unit, 1.89 % for the bridge and 2.03 % for Ct. The units' C_ov runs from 2.206 to 2.320 fF, the highest being the s8 unit beside the bridge's link, whose met4 edge lies 0.4 um from that unit's capm.
+
+## Trim shift
+
+The row `trim_shift` holds the shift of the best trim code that this excess causes, (Cu f_u - Cb0 f_b - t0 Ct f_t) / Ct, within 0.25 step at tt, ss and ff. t0 is the code that the model values choose for the bridge as drawn: Cb* = Cu + CpY / 15 against Cb0 plus the x-y wiring, the bridge's C_ov taken out. CpY is read from the same extraction (22.5 fF).
+
+| | tt | ss | ff |
+|---|---|---|---|
+| t0 (unrounded) | 3 (2.76) | 2 (2.34) | 3 (3.31) |
+| `trim_shift_steps` | -0.035 | -0.012 | -0.047 |
+
+With today's Ct the landed array would have shifted the code by (4.556 - 0.268 - 3 x 0.054) / 2.645 = +1.56 steps at tt. The planted fault `bridge_full_pad` puts a pad back over the bridge beside its band. It reads -0.88 step at tt and -1.17 at ff and fails the row, and `xy_coupling` reads 5.02 fF.
+
+## Trim capacitor
+
+Ct is the smallest legal MIM, 1 um square, with a single via3 0.24 um inside its top edge under a met4 lead of 0.33 um, the least that encloses a via3. The lead runs up to a met4 rail 0.5 um above the plate, and the rail spans each copy's whole pitch of 2.5 um. 2 Ct and 4 Ct are two and four copies of the same drawing (`draw_trim_group`), with their via2 joined on a met2 node, so each copy sees the same met4. The cells `mim_trim` (Ct alone) and `trimcaps` (1, 2 and 4 Ct on x, nodes t1, t2 and t4) pass drc, lvs and pex in `signoff/prims.toml`. In `trimcaps` Magic reads 0.114, 0.241 and 0.490 fF between x and the three nodes, 1 : 2.11 : 4.29. The inner copies see their neighbours' plates as well.
+
+## Couplings of the landed array
+
+These figures are the change of issue 10, from the array at 4b6f400 to the one at 423e6e3, read with `signoff sim ... arrayratio --corner tt` and by summing the extracted netlist's capacitors between each pair of nets. The old array had a bridge port of its own, which the DAC would tie to y, so its bridge figures count as y.
+
+| coupling (fF, tt) | 4b6f400 | 423e6e3 |
 |---|---|---|
 | x to y, wiring | 16.90 | 0.38 |
 | x to the bridge's bottom plate (y in the DAC) | 6.18 | part of x to y |
@@ -38,27 +78,24 @@ Before is the array at 4b6f400, whose `crumbcap/prims/mim.py` is the same as at 
 | y to vss | 22.20 | 21.21 |
 | x to vss | 7.31 | 25.57 |
 
-The x-y wiring in parallel with the bridge falls from about 23 fF to 0.38 fF, a seventh of a trim step. The bridge's plate no longer reaches any main bottom plate, which before put 15.2 fF of main-array coupling on y. The 7.12 fF from the bridge's plate onto s8 would have added 0.7 % to s8 once the DAC ties that plate to y, and the array's own `ratio_err` could not see it while the bridge had a port of its own. x gains 18 fF to vss from the shields, which only scales the main array's full scale and does not enter the bridge equation.
+## Rows
 
-The rows of `signoff/prims.toml` from the same run:
+The rows of `signoff/prims.toml` from `signoff run signoff/prims.toml` on this change:
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| `xy_coupling` | 4 fF | 0.379 | 0.379 | 0.379 |
-| `cross_coupling` | 0.5 fF | 0.193 (s8 onto x) | 0.193 | 0.193 |
-| `carry_err` | 0.1 LSB | 0.0197 (m8) | 0.0179 | 0.0230 |
-| `ratio_err` | 0.05 % | 0.0355 (s1) | 0.0310 | 0.0407 |
+| `xy_coupling` | 4 fF | 2.491 | 2.491 | 2.491 |
+| `cross_coupling` | 0.5 fF | 0.142 (s8 onto x) | 0.142 | 0.142 |
+| `carry_err` | 0.1 LSB | 0.0166 (m8) | 0.0143 | 0.0191 |
+| `ratio_err` | 0.05 % | 0.0317 (s1) | 0.0273 | 0.0357 |
+| `trim_shift` | 0.25 step | -0.035 | -0.012 | -0.047 |
 
-`ratio_err` was 0.0201 % at tt before. Both figures come mostly from Magic's wiring capacitance between each unit's top net and its own bottom plate, 4.88 to 4.96 fF a unit after and 6.07 to 6.18 fF before. s1 at the corner reads the least of it, 0.06 fF under the mean of its net, and is the worst group. The row is still met with 0.009 % to spare at ff.
-
-## Magic and the capm plate
-
-Magic's extraction gives each unit about 4.9 fF from its met4 pad to its met3 bottom plate beside the MIM itself, although the pad lies over the capm, which stands between the two. We have not separated the part that is real fringe at the capm edge from the part that the capm would shield in silicon. Because the figure is nearly the same for every unit, it moves the ratio by hundredths of a percent only. It does matter for the bridge: an extracted unit reads 125.07 fF against 120.10 fF for the MIM model, while the bridge, with its narrow contact column, reads almost exactly its model value.
+`xy_coupling` rises from 0.379 fF at 423e6e3, because Magic now counts the band over the bridge (2.158 fF) as x-y coupling. In silicon that part is the bridge's own top plate, so the wiring in parallel with the bridge is about 0.33 fF. The other three rows read lower than at 423e6e3 (`cross_coupling` 0.193, `carry_err` 0.0230 and `ratio_err` 0.0407 at their worst corner then).
 
 ## Bridge size
 
-The bridge is 7.4 um, 114.0 fF at tt from the model, and reads 114.38 fF with the x-y wiring. The slot keeps the unit pitch, so the bridge study of the next issue can change the side without moving anything else. With CpY from this extraction (21.21 fF to vss, 6.74 fF to the tied substrate and 0.14 fF from the main bottom plates, 28.1 fF in all), Cb* = Cu + CpY / 15 is 126.9 fF if the extracted unit of 125.07 fF is taken as Cu, and 122.0 fF if the model's 120.10 fF is. Those put the best trim code near 4.7 and 2.9 in steps of 2.65 fF, so 7.4 um sits between the two readings. The study will settle Cb0 at both MIM corners and over mismatch.
+The bridge is still 7.4 um, 114.0 fF at tt from the model, and the slot keeps the unit pitch, so the bridge study can change the side without moving anything else. With the model's unit, CpY = 22.5 fF from this extraction and the x-y wiring less the band, the best code is 2.76 at tt, 2.34 at cap high and 3.31 at cap low. The study of issue 5 settles Cb0 at both MIM corners and over mismatch.
 
 ## Pitch and area
 
-The pitch stays 9.1 x 9.4 um (capm to capm 1.5 um across a column gap and 1.8 um across a row gap). The array shrinks from 93.38 x 84.49 um (7889.7 um2) to 92.18 x 81.89 um (7548.6 um2) on the 6 x 8 grid, and from 8767.4 um2 to 8415.1 um2 on the 7 x 8 grid (area rows of the same `signoff run`). Before, the risers widened the column gaps on both sides of the active grid, and the met4 bands that took a run past units of the other net widened their row gaps. Now no gap is widened, and the risers stand just outside the dummy ring, so the array shrinks.
+The pitch stays 9.1 x 9.4 um (capm to capm 1.5 um across a column gap and 1.8 um across a row gap), and the array is 92.18 x 81.89 um (7548.6 um2) on the 6 x 8 grid and 8415.1 um2 on the 7 x 8 grid, the same as at 423e6e3.
