@@ -168,7 +168,7 @@ R14 comes from a probe of Magic's extraction with single MIM cells beside contro
      - A trim node's own coupling c to X does not scale 1:2:4, so code 3 to 4 moves Cb by Ct - c. With c = 0.7 fF, which the half-step test passes, the increment at cap low is 1.28 fF against half the designed step (1.34 fF), and ``trim_monotonic`` fails at all six ff points.
      - medium
      - ``sizing.py`` bounds the code 3 to 4 increment, Ct - c, at cap low against half the designed step Ct + c, with c as an input. The bridge study extracts each node's c.
-     - ``python -m crumbcap.dac.sizing`` prints 1.481 fF against 1.241 fF with the 0.5 fF estimate. ``tests/test_sizing.py`` works the finding's case by hand and fails a coupling 0.1 aF past Ct / 3 while one 0.1 aF inside passes. The extracted c waits for the bridge study (``crumbcap:bridge``).
+     - ``python -m crumbcap.dac.sizing`` prints 1.481 fF against 1.241 fF with the 0.5 fF estimate. ``tests/test_sizing.py`` checks the finding's case (1.28 fF against half of 2.68 fF fails) and fails a coupling 0.1 aF past Ct / 3 while one 0.1 aF inside passes. The extracted c waits for the bridge study (``crumbcap:bridge``).
      - covered for the estimate, open for the extracted coupling
    * - R18
      - Two vss nets under a guard ring
