@@ -13,7 +13,7 @@ DEFAULT_VARIANT = "()"  # the extraction style that signoff's Magic runs
 
 # Magic spreads a side-overlap coefficient over the distance d beyond an edge as (2/pi) atan(k d), with k the area
 # coefficient of the same pair over 50 aF/um. The form and the constant were read off Magic's extraction of square
-# probes, met4 over met3 and met2 over met1, at seven margins (doc/unit_array.md); the tech file does not hold them.
+# probes, met4 over met3 and met2 over met1, at margins of 0.1 to 10 um (doc/unit_array.md); the tech file does not hold them.
 FRINGE_SCALE_AF_UM = 50.0
 
 STATEMENTS = {
@@ -191,7 +191,7 @@ def _outward(edge):
     return db.Trans.R90 if normal[0] > 0 else db.Trans.R270
 
 
-def fringe_af(edges, target, halo_um, dbu, fraction):
+def fringe_um(edges, target, halo_um, dbu, fraction):
     """Sum over the edges of the integral of Magic's fringe share over the parts of target beyond each edge, in
     coefficient units (um of full fringe)."""
     total = 0.0
@@ -216,10 +216,10 @@ def plate_coupling(top_metal, plate, coefficients, dbu, outline=None):
     inside its plate)."""
     target = plate & outline if outline is not None else plate
     area = (top_metal & target).area() * dbu**2 * coefficients.area_af_um2
-    edge = fringe_af(top_metal.edges(), target - top_metal, coefficients.halo_um, dbu, coefficients.fraction)
+    edge = fringe_um(top_metal.edges(), target - top_metal, coefficients.halo_um, dbu, coefficients.fraction)
     total = area + edge * coefficients.edge_af_um
     if outline is None:
-        lower = fringe_af(plate.edges(), top_metal - plate, coefficients.halo_um, dbu, coefficients.fraction)
+        lower = fringe_um(plate.edges(), top_metal - plate, coefficients.halo_um, dbu, coefficients.fraction)
         total += lower * coefficients.lower_edge_af_um
     return total * 1e-3
 
