@@ -13,7 +13,8 @@ DEFAULT_VARIANT = "()"  # the extraction style that signoff's Magic runs
 
 # Magic spreads a side-overlap coefficient over the distance d beyond an edge as (2/pi) atan(k d), with k the area
 # coefficient of the same pair over 50 aF/um. The form and the constant were read off Magic's extraction of square
-# probes, met4 over met3 and met2 over met1, at margins of 0.1 to 10 um (doc/unit_array.md); the tech file does not hold them.
+# probes, met4 over met3 and met2 over met1, at margins of 0.1 to 10 um (doc/unit_array.md); the tech file does not
+# hold them.
 FRINGE_SCALE_AF_UM = 50.0
 
 STATEMENTS = {
