@@ -11,3 +11,9 @@ def write_cell(folder, name):
     path = folder / f"{name}.gds"
     layout.write(str(path))
     return path
+
+
+def femto(word):
+    """A capacitance as Magic writes it (0.45f) or as signoff does (4.5e-16), in fF."""
+    scale = {"f": 1.0, "a": 1e-3, "p": 1e3}
+    return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word) * 1e15

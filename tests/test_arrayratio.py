@@ -4,7 +4,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
-from conftest import write_cell
+from conftest import femto, write_cell
 
 from crumbcap.analysis import arrayratio, spice
 from crumbcap.dac.array import SIDE_GROUPS
@@ -14,7 +14,6 @@ from crumbcap.prims.mim import Group
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 KIT_LIBRARY = kit_folder() / "sky130.lib.spice"
-SUFFIX = {"f": 1.0, "a": 1e-3, "p": 1e3}
 ROWS = {spec["name"]: spec for spec in tomllib.loads((ROOT / "signoff/prims.toml").read_text())["spec"]}
 
 
@@ -44,12 +43,6 @@ def _run(monkeypatch, capsys, folder, netlist, layouts):
 
 def _figures(text):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
-
-
-def _femto(word):
-    if word[-1] in SUFFIX:
-        return float(word[:-1]) * SUFFIX[word[-1]]
-    return float(word) * 1e15
 
 
 def _ohms(word):
@@ -85,7 +78,7 @@ def _by_hand(netlist, groups=SIDE_GROUPS):
             value = nominal.density_ff_um2 * (float(size["w"]) + nominal.growth_um) * (float(size["l"]) + nominal.growth_um)
             kind = "mim"
         elif words[0][0] in "Cc":
-            value = _femto(words[3])
+            value = femto(words[3])
             kind = "wire"
         else:
             raise ValueError(f"no reading for {line}")

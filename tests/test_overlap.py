@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
-from conftest import write_cell
+from conftest import femto, write_cell
 
 from crumbcap.analysis import arrayratio, overlap, trimshift
 from crumbcap.dac.array import SIDE_GROUPS
@@ -141,19 +141,13 @@ def probes():
     return found
 
 
-def _femto(word):
-    """A capacitance as Magic writes it (0.45f) or as signoff does (4.5e-16), in fF."""
-    scale = {"f": 1.0, "a": 1e-3, "p": 1e3}
-    return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word) * 1e15
-
-
 def _between_plates(netlist):
     """Magic's wiring capacitance between top and bot, in fF: the extraction less the MIM's model."""
     total = 0.0
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
         if words and words[0].startswith("C") and {words[1], words[2]} == {"top", "bot"}:
-            total += _femto(words[3])
+            total += femto(words[3])
     assert total > 0, f"{netlist} has no capacitor between top and bot"
     return total
 

@@ -206,10 +206,9 @@ def draw_bridge(drawing, x, y, side, own_side):
 # TRIM CAPACITOR
 
 
-def draw_trim(drawing, x, y, rail_y, side=None):
+def draw_trim(drawing, x, y, rail_y, side=tech.CAPM_MIN_WIDTH):
     """One trim capacitor Ct at capm origin (x, y): the smallest MIM, a single via3 near its top edge under a lead of
     the least met4 width that runs up to a rail at rail_y, and a via2 in the tab below. Returns the lead."""
-    side = tech.CAPM_MIN_WIDTH if side is None else side
     check_side(side, "trim side")
     centre_x, via_y = x + side / 2, y + side + TRIM_VIA_Y
     drawing.box("capm", x, y, x + side, y + side)
@@ -225,10 +224,9 @@ def trim_pitch(side):
     return snap(side + PITCH_X_EXTRA)
 
 
-def draw_trim_group(drawing, x, y, copies, rail_y, side=None):
+def draw_trim_group(drawing, x, y, copies, rail_y, side=tech.CAPM_MIN_WIDTH):
     """copies of Ct in a row from capm origin (x, y), leads up to the rail at rail_y and via2 joined by a met2 node
     under the tabs. Returns the node's met2 box."""
-    side = tech.CAPM_MIN_WIDTH if side is None else side
     pitch = trim_pitch(side)
     for index in range(copies):
         draw_trim(drawing, x + index * pitch, y, rail_y, side)
