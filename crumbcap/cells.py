@@ -12,16 +12,20 @@ def library():
     from crumbcap.dac.array import side_array
     from crumbcap.dac.sw3 import Sw3, Sw3Params
     from crumbcap.dac.sizing import UNIT_SIDE_UM
+    from crumbcap.prims.guardring import GuardRing, GuardRingParams
     from crumbcap.prims.mim import MimTrim, MimUnit, MimUnitArray, MimUnitParams, TrimParams
     from crumbcap.prims.mos import Mos, MosParams
 
+    mos_p = Mos(MosParams(kind="p", w=2.0, l=0.5, fingers=4, name="mos_p"))
     yield "unitarray", MimUnitArray(side_array("unitarray"))
     yield "unitarray_7x8", MimUnitArray(side_array("unitarray_7x8", rows=7))
     yield "mim_unit", MimUnit(MimUnitParams(UNIT_SIDE_UM, name="mim_unit"))
     yield "mim_trim", MimTrim(TrimParams(name="mim_trim"))
     yield "trimcaps", MimTrim(TrimParams(copies=(1, 2, 4), nodes=("t1", "t2", "t4"), top="x", name="trimcaps"))
+    yield "guardring_psub", GuardRing(GuardRingParams("psub", MimUnitArray(side_array("unitarray")), name="guardring_psub"))
+    yield "guardring_nwell", GuardRing(GuardRingParams("nwell", mos_p, name="guardring_nwell"))
     yield "mos_n", Mos(MosParams(kind="n", w=2.0, l=0.5, fingers=4, name="mos_n"))
-    yield "mos_p", Mos(MosParams(kind="p", w=2.0, l=0.5, fingers=4, name="mos_p"))
+    yield "mos_p", mos_p
     yield "sw3_msb", Sw3(Sw3Params(units=16, name="sw3_msb"))
     yield "sw3_lsb", Sw3(Sw3Params(units=1, name="sw3_lsb"))
 

@@ -52,21 +52,7 @@ def mimarray(args):
         raise UsageError(str(error)) from error
     netlist = spice_text(array.module(), "python -m crumbcap prim mimarray")
 
-    spice_path = out.with_suffix(".spice")
-    written = []
-    try:
-        gds_temporary = files.prepare(out)
-        written.append(gds_temporary)
-        spice_temporary = files.prepare(spice_path)
-        written.append(spice_temporary)
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        layout.write(str(gds_temporary), options)
-        spice_temporary.write_text(netlist)
-        files.commit([(gds_temporary, out), (spice_temporary, spice_path)])
-    except (files.OutputError, OSError, RuntimeError) as error:
-        files.discard(written)
-        raise UsageError(f"cannot write {out}: {error}") from error
+    spice_path = write_views(layout, out, netlist)
 
     box = cell.bbox()
     width, height = box.width() * layout.dbu, box.height() * layout.dbu
@@ -89,6 +75,76 @@ def mimarray(args):
     print(f"area: {width:.2f} x {height:.2f} um = {width * height:.1f} um2")
     print(f"wrote {out} and {spice_path}")
     return 0
+
+
+# ----------------------------------------------------------------------------
+# PRIM GUARDRING
+
+
+def guardring(args):
+    import klayout.db as db
+
+    from crumbcap.prims.guardring import GdsContents, GuardRing, GuardRingParams
+
+    around = Path(args.around)
+    if not around.is_file():
+        raise UsageError(f"--around {args.around}: no such file")
+    out = Path(args.out) if args.out else around.with_name(f"{around.stem}_{args.kind}.gds")
+    if out.suffix != ".gds":
+        raise UsageError(f"--out must name a .gds file, not {out}")
+    if not re.fullmatch(r"[A-Za-z_]\w*", out.stem):
+        raise UsageError(f"--out file name {out.stem} is not a legal cell name")
+    if out.resolve() == around.resolve():
+        raise UsageError("--out must not name the --around file")
+    contents = GdsContents(around, around.with_suffix(".spice"))
+    try:
+        sizes = {key: value for key, value in (("space", args.space), ("width", args.width)) if value is not None}
+        ring = GuardRing(GuardRingParams(args.kind, contents, name=out.stem, **sizes))
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = ring.cell(layout)
+        netlist = ring.spice("python -m crumbcap prim guardring")
+    except ValueError as error:
+        raise UsageError(str(error)) from error
+
+    write_views(layout, out, netlist)
+
+    x0, y0, x1, y1 = ring.outline
+    box = cell.bbox()
+    width, height = box.width() * layout.dbu, box.height() * layout.dbu
+    implant = "p+" if args.kind == "psub" else "n+"
+    where = "in its own HV n-well " if args.kind == "nwell" else ""
+    print(f"ring: {implant} tap {where}on {ring.net}, {ring.params.width:g} um wide, {ring.space:g} um from {contents.top_name()}")
+    if ring.joins:
+        print(f"joined: the contents' {ring.net} on met1, to the {ring.joins[0]} side")
+    else:
+        print(f"new port: {ring.net}")
+    print(f"outline: ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f}) um, the tap's outer edge")
+    print(f"area: {width:.2f} x {height:.2f} um = {width * height:.1f} um2")
+    print(f"wrote {out} and {out.with_suffix('.spice')}")
+    return 0
+
+
+def write_views(layout, out, netlist):
+    """Writes the GDS and the netlist beside it, both or neither, and returns the netlist's path."""
+    import klayout.db as db
+
+    spice_path = out.with_suffix(".spice")
+    written = []
+    try:
+        gds_temporary = files.prepare(out)
+        written.append(gds_temporary)
+        spice_temporary = files.prepare(spice_path)
+        written.append(spice_temporary)
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        layout.write(str(gds_temporary), options)
+        spice_temporary.write_text(netlist)
+        files.commit([(gds_temporary, out), (spice_temporary, spice_path)])
+    except (files.OutputError, OSError, RuntimeError) as error:
+        files.discard(written)
+        raise UsageError(f"cannot write {out}: {error}") from error
+    return spice_path
 
 
 # ----------------------------------------------------------------------------
@@ -134,6 +190,13 @@ def parser():
     array.add_argument("--unit", type=float, default=None, help="unit side in um")
     array.add_argument("--out", default="build/gds/unitarray.gds")
     array.set_defaults(run=mimarray)
+    ring = kinds.add_parser("guardring", help="a closed tap ring around the top cell of a GDS")
+    ring.add_argument("--around", required=True, help="GDS with its netlist beside it")
+    ring.add_argument("--kind", required=True, choices=["psub", "nwell"])
+    ring.add_argument("--space", type=float, default=None, help="um from the contents to the tap")
+    ring.add_argument("--width", type=float, default=None, help="tap width in um")
+    ring.add_argument("--out", default=None, help="default: AROUND_KIND.gds beside the input")
+    ring.set_defaults(run=guardring)
 
     schematic = commands.add_parser("cells", help="write the schematics and layouts that sign-off reads")
     schematic.add_argument("--out", default="build/cells")

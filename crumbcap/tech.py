@@ -90,3 +90,10 @@ LICON_POLY_ENCLOSURE_END = 0.08  # licon.8a
 NPC_LICON_ENCLOSURE = 0.1  # licon.15
 NPC_SPACE = 0.27  # npc.2
 LI_MIN_AREA = 0.0561  # li.6
+
+# GUARD RINGS
+RING_CELL_SUFFIX = "_ring"  # a placed cell of this name ending is a guard ring, and its parent's other cells its contents
+RING_TAP_WIDTH = round(LICON.size + 2 * LICON_TAP_ENCLOSURE_END, 3)  # licon.7 on both sides, so a corner licon is enclosed too
+RING_CONTACT_GAP = 5.0  # um, longest stretch of a ring's tap or met1 without a contact
+HV_NWELL_SPACE = 2.0  # nwell.8, between HV nwells on different nets
+PTAP_NWELL_SPACE = 0.13  # difftap.11
