@@ -1,7 +1,7 @@
 Design review
 =============
 
-This note lists the findings of the review of the plan (R1 to R9), the findings of the unit array's first extraction, filed as issue 10 (R10 to R13), the findings on Magic's reading of the MIM and on the next steps (R14 to R18), and the cases of a second review of the plan, filed as issue 8 (C1 to C3). For each one we give the fix we adopted and what covers it. So far the MIM unit, the common-centroid unit array, the trim capacitor, the sizing script, the thick-oxide device generator ``Mos``, the three-level switch ``sw3`` and its break-before-make bench are built. Most rows therefore name the pending row that will hold their test until it exists.
+This note lists the findings of the review of the plan (R1 to R9), the findings of the unit array's first extraction, filed as issue 10 (R10 to R13), the findings on Magic's reading of the MIM and on the next steps (R14 to R18), and the cases of a second review of the plan, filed as issue 8 (C1 to C3). For each one we give the fix we adopted and what covers it. So far the MIM unit, the common-centroid unit array, the trim capacitor, the sizing script, the thick-oxide device generator ``Mos``, the three-level switch ``sw3`` and its break-before-make bench, and the guard ring with its ring check are built. Most rows therefore name the pending row that will hold their test until it exists.
 
 Findings of the plan review
 ---------------------------
@@ -175,8 +175,8 @@ R14 comes from a probe of Magic's extraction with single MIM cells beside contro
      - A psub ring around the unit array taps the substrate, while the array ties its dummies to a met1 vss with no tap. Nothing joins the two, so LVS of ``guardring_psub`` sees the top vss pin on the ring alone and the array's vss as a second net.
      - medium
      - The ring joins the contents' net of its own name on met1, and a test finds one vss net.
-     - Not built yet (``crumbcap:cell:guardring_psub``).
-     - open, fix planned
+     - ``GuardRing`` joins the array's vss line with a met1 strap (``doc/guardring.md``). ``tests/test_guardring.py`` extracts ``guardring_psub`` with Magic's ``extract unique`` and finds one vss net, and the same probe finds two on a small array whose join was taken out. ``guardring_psub`` passes drc, lvs and pex in ``signoff/prims.toml``.
+     - covered
 
 Cases of issue 8
 ----------------

@@ -4,15 +4,15 @@ CI must end within 60 minutes on a 2-core machine. We keep 15 % slack, so the me
 
 ## Measured
 
-Run: `.ci/run` on a clean clone of main at 3189ce1, under `taskset -c 0,1`, with an empty HOME and no `.venv`, on 2026-12-25. The tools were already on the machine, so nothing was installed through apt.
+Run: `.ci/run` on a clean clone of main at 36cfd43, under `taskset -c 0,1`, with an empty HOME and no `.venv`, on 2026-12-25. The tools were already on the machine, so nothing was installed through apt.
 
 | item | budget | measured | notes |
 |---|---|---|---|
-| tools (apt where missing) | 4 min with the venv | 1 s | every tool present |
-| venv (pip, pinned versions) | | 22 s | hdl21, sky130-hdl21, klayout, numpy, pytest |
-| `make test` | 3 min | 53 s | 231 tests and one listed miss. The ngspice runs are the `sw3` truth tables and on-resistance check, the `arrayratio` cases, and the tests that call `signoff sim`: bbm on the extracted cells at both row points, the bbm rule against drain currents on the schematic, and `arrayratio` on the extracted unit array at tt. Magic runs in `tests/test_overlap.py`: three probe squares and `signoff extract` of `mim_unit` and `mim_trim` |
-| `make signoff`: build of views, `signoff run signoff/prims.toml` and `signoff/dac.toml` | 3 min for prims, 8 min for DAC drc, lvs and extraction | 43 s | not timed apart. prims reported drc 6 s, lvs 4 s, pex 4 s (nine cells), spec 21 s (`arrayratio` with five rows and `sw3_levels` at tt, ss and ff, `bbm` at ff 3.63 V and two temperatures) and faults 19 s (`no_break_before_make`: rebuild, extraction and two bbm runs; `bridge_full_pad`: rebuild, extraction and three `arrayratio` runs). dac.toml has no layout and no bench yet, and every row is pending |
-| whole run | 52 min | 118 s | tools 1 s, venv 22 s, test 53 s, signoff 43 s |
+| tools (apt where missing) | 4 min with the venv | 0 s | every tool present |
+| venv (pip, pinned versions) | | 19 s | hdl21, sky130-hdl21, klayout, numpy, pytest |
+| `make test` | 3 min | 61 s | 281 tests and one listed miss. The ngspice runs are the `sw3` truth tables and on-resistance check, the `arrayratio` cases, and the tests that call `signoff sim`: bbm on the extracted cells at both row points, the bbm rule against drain currents on the schematic, and `arrayratio` on the extracted unit array at tt. Magic runs in `tests/test_overlap.py` (three probe squares, `signoff extract` of `mim_unit` and `mim_trim`) and in `tests/test_guardring.py` (two extractions with `extract unique`, under a second each). The ring check's own tests take under a second |
+| `make signoff`: build of views, `make rings`, `signoff run signoff/prims.toml` and `signoff/dac.toml` | 3 min for prims, 8 min for DAC drc, lvs and extraction | 44 s | not timed apart. prims reported drc 5 s, lvs 4 s, pex 4 s (eleven cells), spec 20 s (`arrayratio` with five rows and `sw3_levels` at tt, ss and ff, `bbm` at ff 3.63 V and two temperatures, and the `rings` bench that signoff refuses) and faults 21 s (`no_break_before_make`: rebuild, extraction and two bbm runs; `bridge_full_pad`: rebuild, extraction and three `arrayratio` runs; `ring_open`: rebuild and `make rings`). dac.toml has no layout and no bench yet, and every row is pending |
+| whole run | 52 min | 125 s | tools 0 s, venv 19 s, test 61 s, signoff 44 s |
 
 The step times are those that `.ci/run` printed, and the check times those that `signoff run` reported in the same run. Checks report their own seconds and may overlap, since signoff runs some of them side by side, so the step times are the figures that count.
 
