@@ -115,8 +115,8 @@ def guardring(args):
     implant = "p+" if args.kind == "psub" else "n+"
     where = "in its own HV n-well " if args.kind == "nwell" else ""
     print(f"ring: {implant} tap {where}on {ring.net}, {ring.params.width:g} um wide, {ring.space:g} um from {contents.top_name()}")
-    if ring.joins:
-        print(f"joined: the contents' {ring.net} on met1, to the {ring.joins[0]} side")
+    if ring.join:
+        print(f"joined: the contents' {ring.net} on met1, to the {ring.join} side")
     else:
         print(f"new port: {ring.net}")
     print(f"outline: ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f}) um, the tap's outer edge")

@@ -142,7 +142,7 @@ def test_vss_port_without_a_met1_label_fails():
 def test_join_takes_the_shortest_clear_way():
     ring = dict(library())["guardring_psub"]
     _drawn(ring)
-    assert ring.joins == ["west"]  # the array's vss label sits on its left met1 line
+    assert ring.join == "west"  # the array's vss label sits on its left met1 line
 
 
 @pytest.mark.parametrize("name", ["guardring_psub", "guardring_nwell"])

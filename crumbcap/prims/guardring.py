@@ -27,6 +27,7 @@ DEFAULT_SPACE = {"psub": 1.0, "nwell": 2.5}
 
 LI_WIDTH = tech.LICON.size  # li on the centre line
 JOIN_WIDTH = 0.5  # met1 from the ring to the contents' net of its name
+JOIN_OVERLAP = 0.1  # of that strap over the ring's met1
 LABELS = ["met1", "met2", "met3", "met4"]
 
 
@@ -52,7 +53,7 @@ class GuardRing:
         self.space = DEFAULT_SPACE[params.kind] if params.space is None else params.space
         self.name = params.name or f"{_contents_name(params.contents)}_{params.kind}"
         self.outline = None  # the tap's outer edge, set by cell()
-        self.joins = []
+        self.join = None  # the side of the contents that the join strap leaves from, set by cell()
 
     def ports(self):
         inner = _port_names(self.params.contents.module())
@@ -101,7 +102,7 @@ class GuardRing:
         top.cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
         self._copy_labels(layout, inner, top)
         if self.net in _port_names(p.contents.module()):
-            self.joins = [self._join(layout, inner, top, hole)]
+            self.join = self._join(layout, inner, top, hole)
         x0, y0, x1, y1 = self.outline
         top.label("met1", x0 + width / 2, (y0 + y1) / 2, self.net)
         top.raw_box("prbndry", top.cell.bbox())
@@ -147,10 +148,10 @@ class GuardRing:
             x, y = point.x * dbu, point.y * dbu
             half = JOIN_WIDTH / 2
             ways = {
-                "west": (hole[0] - 0.1, y - half, x, y + half),
-                "east": (x, y - half, hole[2] + 0.1, y + half),
-                "south": (x - half, hole[1] - 0.1, x + half, y),
-                "north": (x - half, y, x + half, hole[3] + 0.1),
+                "west": (hole[0] - JOIN_OVERLAP, y - half, x, y + half),
+                "east": (x, y - half, hole[2] + JOIN_OVERLAP, y + half),
+                "south": (x - half, hole[1] - JOIN_OVERLAP, x + half, y),
+                "north": (x - half, y, x + half, hole[3] + JOIN_OVERLAP),
             }
             for way, strap in ways.items():
                 box = db.Box(*(top.dbu(snap(value)) for value in strap))
