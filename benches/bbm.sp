@@ -9,9 +9,9 @@ vcm vcm 0 {vdd/2}
 ven en 0 pwl(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0 50n 0 50.1n {vdd} 70n {vdd} 70.1n 0)
 vd d 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
 
-xmsb en d bmsb vrefp vrefn vcm vdd 0 sw3_msb
+xmsb en d bmsb vrefp vrefn vcm vdd 0 msb_s0 sw3_msb
 cmsb bmsb vcm 1.92p
-xlsb en d blsb vrefp vrefn vcm vdd 0 sw3_lsb
+xlsb en d blsb vrefp vrefn vcm vdd 0 lsb_s0 sw3_lsb
 clsb blsb vcm 120f
 
 * REPLICAS
@@ -38,12 +38,12 @@ xrlsb_s2 blsb vrefn 0 replica_n w=0.5
 
 .control
 save v(en) v(d) v(vcm) v(vrefp) v(vrefn)
-save v(bmsb) v(xmsb.s0) v(xmsb.s0_b) v(xmsb.s1_b) v(xmsb.s2)
+save v(bmsb) v(msb_s0) v(xmsb.s0_b) v(xmsb.s1_b) v(xmsb.s2)
 save @m.xrmsb_s0n.xm.msky130_fd_pr__nfet_g5v0d10v5[vth]
 save @m.xrmsb_s0p.xm.msky130_fd_pr__pfet_g5v0d10v5[vth]
 save @m.xrmsb_s1.xm.msky130_fd_pr__pfet_g5v0d10v5[vth]
 save @m.xrmsb_s2.xm.msky130_fd_pr__nfet_g5v0d10v5[vth]
-save v(blsb) v(xlsb.s0) v(xlsb.s0_b) v(xlsb.s1_b) v(xlsb.s2)
+save v(blsb) v(lsb_s0) v(xlsb.s0_b) v(xlsb.s1_b) v(xlsb.s2)
 save @m.xrlsb_s0n.xm.msky130_fd_pr__nfet_g5v0d10v5[vth]
 save @m.xrlsb_s0p.xm.msky130_fd_pr__pfet_g5v0d10v5[vth]
 save @m.xrlsb_s1.xm.msky130_fd_pr__pfet_g5v0d10v5[vth]
@@ -52,6 +52,6 @@ tran 2p 90n 0 5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata bbm.data v(en) v(d) v(vcm) v(vrefp) v(vrefn) v(bmsb) v(xmsb.s0) v(xmsb.s0_b) v(xmsb.s1_b) v(xmsb.s2) @m.xrmsb_s0n.xm.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xrmsb_s0p.xm.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xrmsb_s1.xm.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xrmsb_s2.xm.msky130_fd_pr__nfet_g5v0d10v5[vth] v(blsb) v(xlsb.s0) v(xlsb.s0_b) v(xlsb.s1_b) v(xlsb.s2) @m.xrlsb_s0n.xm.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xrlsb_s0p.xm.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xrlsb_s1.xm.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xrlsb_s2.xm.msky130_fd_pr__nfet_g5v0d10v5[vth]
+wrdata bbm.data v(en) v(d) v(vcm) v(vrefp) v(vrefn) v(bmsb) v(msb_s0) v(xmsb.s0_b) v(xmsb.s1_b) v(xmsb.s2) @m.xrmsb_s0n.xm.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xrmsb_s0p.xm.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xrmsb_s1.xm.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xrmsb_s2.xm.msky130_fd_pr__nfet_g5v0d10v5[vth] v(blsb) v(lsb_s0) v(xlsb.s0_b) v(xlsb.s1_b) v(xlsb.s2) @m.xrlsb_s0n.xm.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xrlsb_s0p.xm.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xrlsb_s1.xm.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xrlsb_s2.xm.msky130_fd_pr__nfet_g5v0d10v5[vth]
 .endc
 .end

@@ -8,8 +8,10 @@ GENERATOR = "python -m crumbcap cells"
 
 def library():
     """Every cell that sign-off reads, as (cell name, generator). Each generator gives .module() and .cell(layout)
-    from one parameter set, so schematic and layout cannot drift apart."""
+    from one parameter set, so schematic and layout cannot drift apart. A generator without .cell has no layout
+    yet."""
     from crumbcap.dac.array import side_array
+    from crumbcap.dac.dac import Dac3Level, Dac3LevelParams
     from crumbcap.dac.sw3 import Sw3, Sw3Params
     from crumbcap.dac.sizing import UNIT_SIDE_UM
     from crumbcap.prims.guardring import GuardRing, GuardRingParams
@@ -28,6 +30,7 @@ def library():
     yield "mos_p", mos_p
     yield "sw3_msb", Sw3(Sw3Params(units=16, name="sw3_msb"))
     yield "sw3_lsb", Sw3(Sw3Params(units=1, name="sw3_lsb"))
+    yield "dac", Dac3Level(Dac3LevelParams())
 
 
 def write_all(folder, gds_folder=None):
@@ -40,7 +43,7 @@ def write_all(folder, gds_folder=None):
         temporary = files.prepare(path)
         temporary.write_text(spice_text(generator.module(), GENERATOR))
         outputs = [(temporary, path)]
-        if gds_folder is not None:
+        if gds_folder is not None and hasattr(generator, "cell"):
             layout = db.Layout()
             layout.dbu = 0.001
             top = generator.cell(layout)

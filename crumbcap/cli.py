@@ -148,6 +148,106 @@ def write_views(layout, out, netlist):
 
 
 # ----------------------------------------------------------------------------
+# DAC
+
+SUPPLY_RANGE = (2.97, 3.63)
+TEMP_RANGE = (0.0, 85.0)
+
+
+def dac(args):
+    from crumbcap.analysis import spice, weights
+    from crumbcap.dac import bridge, sizing
+    from crumbcap.dac.dac import Dac3Level, Dac3LevelParams
+    from crumbcap.netlist import spice_text
+
+    if not SUPPLY_RANGE[0] - 1e-9 <= args.vdd <= SUPPLY_RANGE[1] + 1e-9:
+        raise UsageError(f"--vdd {args.vdd:g} is outside the table's {SUPPLY_RANGE[0]} to {SUPPLY_RANGE[1]} V")
+    if not TEMP_RANGE[0] <= args.temp <= TEMP_RANGE[1]:
+        raise UsageError(f"--temp {args.temp:g} is outside the table's {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} degC")
+    try:
+        dac = Dac3Level(Dac3LevelParams(main_bits=args.main, sub_bits=args.sub, trim_bits=args.trim))
+        corner = sizing.read_mim_corner(spice.CORNERS[args.corner][1])
+        k_sigma = sizing.read_matching()
+    except (ValueError, sizing.KitError) as error:
+        raise UsageError(str(error)) from error
+    p = dac.params
+    bits = p.main_bits + p.sub_bits + 1
+    point = f"{args.corner}_{args.temp:g}C_{args.vdd:g}V"
+    folder = Path("build/dac") / point
+
+    # SIZING
+    unit = corner.capacitance_ff(p.unit_um)
+    ct = corner.capacitance_ff(p.trim_um)
+    lsb_mv = 2 * args.vdd / 2**bits * 1e3
+    print(f"dac: {p.main_bits} main and {p.sub_bits} sub bits ({bits}-bit conversion), {p.trim_bits} trim bits, "
+          f"at {args.corner}, {args.temp:g} degC, {args.vdd:g} V (MIM {corner.name})")
+    print("sizing:")
+    print(f"  unit {p.unit_um:g} um: Cu = {unit:.2f} fF; bridge Cb0 {p.bridge_um:g} um: {corner.capacitance_ff(p.bridge_um):.2f} fF; "
+          f"trim Ct {p.trim_um:g} um: {ct:.3f} fF in groups of " + ", ".join(str(2**k) for k in range(p.trim_bits)))
+    print(f"  lower bounds on Cu: mismatch {sizing.mismatch_bound_ff(k_sigma, corner.density_ff_um2, bits, p.main_bits):.2f} fF, "
+          f"kT/C {sizing.ktc_bound_ff(args.vdd, args.temp):.3f} fF, trim step {sizing.trim_bound_ff(ct):.1f} fF")
+    print(f"  half trim step {sizing.half_step_lsb(ct, unit):.4f} LSB (design limit {sizing.HALF_STEP_DESIGN_LIMIT_LSB}); "
+          f"LSB {lsb_mv:.3f} mV differential")
+    print(f"  sw3 per unit: s0 {p.s0_width:g} um, s1 {p.s1_width:g} um, s2 {p.s2_width:g} um; trim switches "
+          f"{p.trim_switch_width:g} um; Y reset {p.reset_width:g} um")
+
+    # SCHEMATIC WEIGHTS
+    netlist = folder / f"{p.name}.spice"
+    header = folder / "header.spice"
+    try:
+        texts = {netlist: spice_text(dac.module(), "python -m crumbcap dac"),
+                 header: spice.header(args.corner, args.temp, args.vdd)}
+    except spice.SpiceError as error:
+        raise UsageError(str(error)) from error
+    written = []
+    try:
+        for path, text in texts.items():
+            written.append((files.prepare(path), path))
+            written[-1][0].write_text(text)
+        files.commit(written)
+    except (files.OutputError, OSError) as error:
+        files.discard(temporary for temporary, _ in written)
+        raise UsageError(f"cannot write {folder}: {error}") from error
+    try:
+        measured = weights.measure(header, netlist, p.name, folder / "weights", args.vdd)
+        base, nodes = bridge.switch_load(measured, corner, p.unit_um, p.bridge_um, p.trim_um, p.main_bits, p.sub_bits)
+    except (OSError, spice.SpiceError, bridge.BridgeError, ValueError) as error:
+        print(f"crumbcap dac: the schematic's weight run failed: {error}", file=sys.stderr)
+        return 1
+
+    # BRIDGE STUDY
+    estimates = bridge.Estimates(cpy_switches=base, trim_ground=nodes)
+    try:
+        row = bridge.corner_lines(corner.name, corner, k_sigma, p.unit_um, p.bridge_um, p.trim_um, estimates,
+                                  p.main_bits, p.sub_bits, p.trim_bits)
+    except bridge.BridgeError as error:
+        print(f"crumbcap dac: {error}", file=sys.stderr)
+        return 1
+    print(f"bridge study (node equations; {bridge.describe(estimates)}):")
+    print(f"  Cb* = {row['cb_star']:.2f} fF = {row['cb_star_cu']:.4f} Cu; the split-array paper gives "
+          f"{bridge.PAPER_WITH_CF:.4f} Cu with a unit Cf and {bridge.PAPER_WITHOUT_CF} Cu without")
+    print("  sub-DAC step error by trim code (LSB): " + " ".join(f"{value:+.3f}" for value in row["errors"]))
+    print(f"  best code {row['code']}, crossing at {row['crossing']:.2f}, {bridge.SIGMAS:g} sigma of mismatch "
+          f"{row['low']:.2f} to {row['high']:.2f}; step {row['step']:.3f} LSB a code, each between "
+          f"{row['increments'][0]:.2f} and {row['increments'][1]:.2f} of it")
+    print(f"schematic weights (ngspice on {netlist}, MIMs and switches without wiring), at trim code {measured.code}:")
+    bit_order = list(reversed(range(measured.bits)))
+    unit = weights.lsb(measured, measured.code)
+    differential = weights.differential(measured, measured.code)
+    print("  bit       " + "".join(f"{k:>10}" for k in bit_order))
+    print("  p (V/V)   " + "".join(f"{measured.p[measured.code][k]:>10.6f}" for k in bit_order))
+    print("  n (V/V)   " + "".join(f"{measured.n[measured.code][k]:>10.6f}" for k in bit_order))
+    print("  LSB       " + "".join(f"{differential[k] / unit:>10.4f}" for k in bit_order))
+    errors = weights.step_errors(measured)
+    best = weights.best_code(errors)
+    print("  sub-DAC step error by trim code (LSB): " + " ".join(f"{errors[code]:+.3f}" for code in sorted(errors)))
+    print(f"  best code {best} ({errors[best]:+.3f} LSB), step {weights.trim_step(errors):.3f} LSB a code")
+    print("not built yet: the layout, its extraction to build/extract/dac_tt.spice and the simulation of the "
+          "extracted DAC")
+    return 0
+
+
+# ----------------------------------------------------------------------------
 # CELLS
 
 
@@ -197,6 +297,15 @@ def parser():
     ring.add_argument("--width", type=float, default=None, help="tap width in um")
     ring.add_argument("--out", default=None, help="default: AROUND_KIND.gds beside the input")
     ring.set_defaults(run=guardring)
+
+    block = commands.add_parser("dac", help="the split-capacitor DAC: sizing, bridge study and weights at one point")
+    block.add_argument("--main", type=positive, default=5, help="main array bits")
+    block.add_argument("--sub", type=positive, default=4, help="sub array bits")
+    block.add_argument("--trim", type=positive, default=3, help="bridge trim bits")
+    block.add_argument("--corner", choices=["tt", "ss", "ff"], default="tt")
+    block.add_argument("--temp", type=float, default=27.0, help="degC")
+    block.add_argument("--vdd", type=float, default=3.3, help="V, with VREFP = VDD")
+    block.set_defaults(run=dac)
 
     schematic = commands.add_parser("cells", help="write the schematics and layouts that sign-off reads")
     schematic.add_argument("--out", default="build/cells")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This note lists the findings of the review of the plan (R1 to R9), the findings of the unit array's first extraction, filed as issue 10 (R10 to R13), the findings on Magic's reading of the MIM and on the next steps (R14 to R18), and the cases of a second review of the plan, filed as issue 8 (C1 to C3). For each one we give the fix we adopted and what covers it. So far the MIM unit, the common-centroid unit array, the trim capacitor, the sizing script, the thick-oxide device generator ``Mos``, the three-level switch ``sw3`` and its break-before-make bench, and the guard ring with its ring check are built. Most rows therefore name the pending row that will hold their test until it exists.
+This note lists the findings of the review of the plan (R1 to R9), the findings of the unit array's first extraction, filed as issue 10 (R10 to R13), the findings on Magic's reading of the MIM and on the next steps (R14 to R18), and the cases of a second review of the plan, filed as issue 8 (C1 to C3). For each one we give the fix we adopted and what covers it. So far the MIM unit, the common-centroid unit array, the trim capacitor, the sizing script, the thick-oxide device generator ``Mos``, the three-level switch ``sw3`` and its break-before-make bench, the guard ring with its ring check, the bridge study with its weight measurement, and the DAC ``Dac3Level`` at schematic level are built. Most rows therefore name the pending row that will hold their test until it exists.
 
 Findings of the plan review
 ---------------------------
@@ -36,14 +36,14 @@ Findings of the plan review
      - At tt a bridge drawn as a unit in the grid gives Cb(0) = Cu + Cxy = 105 fF, already above the ideal Cb* of about 103 fF. Every trim code only adds capacitance, so subdac_step fails at every code.
      - high
      - Cb0 is a MIM of its own size, about Cb* - 3.5 Ct with the X-Y coupling counted in the bridge, and is sized from the first extraction. The study must show the best code t* inside 1 to 6 at nominal and at both MIM corners (edge growth 0.055 and 0.245 um).
-     - The unit array holds Cb0 as a MIM of its own size in the bridge slot, 7.4 um for now (``doc/unit_array.md``, R11). Not built yet (``crumbcap:bridge``): the sizing and bridge study, then linearity at the 18 points.
-     - open, fix planned
+     - ``crumbcap/dac/bridge.py`` solves the node equations of X and Y for Cb*, and the bridge study (``doc/bridge_study.md``) sets Cb0 to 7.35 um (112.50 fF at nominal). With the unit array's extraction, the switches' load fitted to the schematic and 0 to 30 fF for the route of Y, the crossing of the step error lies between 2.78 and 5.09 over 4 sigma of mismatch, so the best code stays between 3 and 5 at nominal and both MIM corners. ``tests/test_bridge.py`` checks Cb* = Cu and 16/15 Cu against their closed forms and against an ngspice run of the same network. The schematic's weights give codes 3, 3 and 4 at tt, ss and ff. Still open: the same on the extracted DAC and linearity at the 18 points (``dac:spec:subdac_step``).
+     - open, study done
    * - R4
      - Trim step at the MIM corners
      - At cap high (2.23 fF/um2, edge growth 0.245 um) Ct is 3.46 fF rather than 2.65 fF. With Cu = 100 fF the half-step error reaches 0.21 LSB against 0.25 LSB, and 0.5 fF of coupling onto the trim node uses up the rest.
      - high
      - ``sizing.py`` evaluates every bound at nom, cap high and cap low and adds the trim-node coupling to Ct (0.5 fF estimated until the bridge study extracts it). The unit grows to 7.6 um (about 120 fF at nominal), and ``python -m crumbcap.dac.sizing`` prints a worst half step of 0.2027 LSB at cap high. A test fails when the worst-corner half step exceeds the design limit of 0.22 LSB.
-     - ``tests/test_sizing.py`` fails a case at 0.2201 LSB against 0.22 LSB, in both orders. The extracted coupling is not built yet (``crumbcap:bridge``), nor are the rows at the 18 points (``dac:spec:subdac_step``, ``dac:spec:trim_monotonic``).
+     - ``tests/test_sizing.py`` fails a case at 0.2201 LSB against 0.22 LSB, in both orders. The bridge study counts Magic's reading of each trim node in ``trimcaps`` (0.114 to 0.490 fF) and finds every increment within 0.94 to 1.11 of the mean step. The coupling in the DAC's extraction waits for its layout (``crumbcap:bridge``), and the rows at the 18 points for the linearity bench (``dac:spec:subdac_step``, ``dac:spec:trim_monotonic``).
      - covered for the design limit, open for the extracted coupling
    * - R5
      - Planted VCM-switch fault may not fail
@@ -64,8 +64,8 @@ Findings of the plan review
      - At ff, 3.63 V a sampling switch that closes on the rising edge of ``smp`` moves X by up to 1.8 V while every bottom plate floats for the gap of at least 200 ps. A p-side plate is driven towards 5.4 V (clamped near 4.3 V by the s1 diode) and n-side plates below -0.6 V.
      - medium
      - The block raises ``smp_ok`` once the slowest cell's s0 conducts, and the port table states that the sampling switch must wait for it. The bbm bench adds a reset followed by a full-scale sample at ff 3.63 V and ss 2.97 V and fails if any plate leaves -0.3 V to VDD + 0.3 V. C1 and C2 below show cases that ``smp_ok`` alone does not cover.
-     - Not built yet (``crumbcap:bench:plate_excursion``, ``dac:spec:break_before_make``). The sampling case of the bbm bench.
-     - open, fix planned
+     - ``Dac3Level`` gates every cell's ``en`` with ``smp`` and raises ``smp_ok`` from an AND tree of the 18 s0 nets and ``smp``. ``tests/test_smp_ok.py`` runs the schematic from a conversion that ends on mixed codes and finds ``smp_ok`` 499 ps after the slowest s0 starts to conduct at ff, 3.63 V, 0 degC and 872 ps after at ss, 2.97 V, 85 degC. The same run shows that the plates already leave the rails before any sampling switch closes, because each floats through its gap while cells whose s0 closes earlier move X and Y: 0.78 V above VDD and 0.50 V below ground at ff. Not built yet (``crumbcap:bench:plate_excursion``, ``dac:spec:break_before_make``): the sampling case of the bbm bench on the extracted DAC and its 0.3 V row.
+     - open, ``smp_ok`` built
    * - R8
      - ``trim`` on a fresh machine
      - ``trim build/extract/dac_tt.spice`` fails on an empty ``build/``, because only ``make extract`` writes that file and the user never types it.
@@ -168,7 +168,7 @@ R14 comes from a probe of Magic's extraction with single MIM cells beside contro
      - A trim node's own coupling c to X does not scale 1:2:4, so code 3 to 4 moves Cb by Ct - c. With c = 0.7 fF, which the half-step test passes, the increment at cap low is 1.28 fF against half the designed step (1.34 fF), and ``trim_monotonic`` fails at all six ff points.
      - medium
      - ``sizing.py`` bounds the code 3 to 4 increment, Ct - c, at cap low against half the designed step Ct + c, with c as an input. The bridge study extracts each node's c.
-     - ``python -m crumbcap.dac.sizing`` prints 1.481 fF against 1.241 fF with the 0.5 fF estimate. ``tests/test_sizing.py`` checks the finding's case (1.28 fF against half of 2.68 fF fails) and fails a coupling 0.1 aF past Ct / 3 while one 0.1 aF inside passes. The extracted c waits for the bridge study (``crumbcap:bridge``).
+     - ``python -m crumbcap.dac.sizing`` prints 1.481 fF against 1.241 fF with the 0.5 fF estimate. ``tests/test_sizing.py`` checks the finding's case (1.28 fF against half of 2.68 fF fails) and fails a coupling 0.1 aF past Ct / 3 while one 0.1 aF inside passes. The bridge study counts Magic's reading of each node in ``trimcaps`` and finds the code 3 to 4 move at 0.94 of the mean step at cap low. The c in the DAC's extraction waits for its layout (``crumbcap:bridge``).
      - covered for the estimate, open for the extracted coupling
    * - R18
      - Two vss nets under a guard ring
@@ -181,7 +181,7 @@ R14 comes from a probe of Magic's extraction with single MIM cells beside contro
 Cases of issue 8
 ----------------
 
-None of these cases has been simulated. Nothing was run for them, because the DAC, its switches and its linearity bench do not exist yet.
+C1 has been run on the DAC's schematic. C2 and C3 have not been simulated, because the sampling case of the bbm bench and the linearity bench do not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +194,7 @@ None of these cases has been simulated. Nothing was run for them, because the DA
      - pending
    * - C1
      - At ff, 3.63 V a conversion ends with the p-side 8, 4 and 2 Cu sub plates at VREFN and the 1 Cu plate at VREFP, which leaves Y near 0.34 V. When ``smp`` rises the Y reset closes at once while the plates float for the gap, so Y is pulled up by as much as 1.47 V and the 1 Cu plate heads from 3.63 V towards 5.1 V, into the PMOS n-well diode. ``smp_ok`` holds back only the switch on X, and the uniform starting code moves every sub plate inward, so ``plate_excursion_v`` would still pass.
-     - not built yet
+     - Y reset built; ``tests/test_smp_ok.py`` finds it closing 670 ps (ff) and 1172 ps (ss) after the last sub cell's s0 starts to conduct, from p-side sub code 0001
      - The Y reset closes only after s0 has brought the sub plates to VCM, by which time Y is back near VCM by itself. ``plate_excursion_v`` is also run from mixed sub codes such as 1110 and 0001.
      - ``crumbcap:case:y_reset_mixed_codes``
    * - C2

@@ -7,7 +7,7 @@ import pytest
 from conftest import femto, write_cell
 
 from crumbcap.analysis import arrayratio, spice
-from crumbcap.dac.array import SIDE_GROUPS
+from crumbcap.dac.array import BRIDGE_SIDE_UM, SIDE_GROUPS
 from crumbcap.dac.sizing import kit_folder, read_mim_corner
 from crumbcap.prims.mim import Group
 
@@ -170,13 +170,13 @@ def test_extracted_array_matches_its_netlist_read_by_hand(extracted):
 def test_committed_schematic_has_no_error_and_no_coupling(monkeypatch, capsys, tmp_path, layouts):
     status, figures, captured = _run(monkeypatch, capsys, tmp_path, ROOT / "cells" / "unitarray.spice", layouts)
     assert status == 0, captured.err
-    assert figures["c_y_y_ff"] == pytest.approx(15 * 2.0 * 7.75**2 + 2.0 * 7.55**2, rel=1e-4)
+    assert figures["c_y_y_ff"] == pytest.approx(15 * 2.0 * 7.75**2 + 2.0 * (BRIDGE_SIDE_UM + 0.15) ** 2, rel=1e-4)
     assert figures["cp_y_ff"] == pytest.approx(0.0, abs=1e-3)
     assert figures["unit_excess_pct"] == pytest.approx(0.0, abs=1e-4)
     assert figures["c_ref_unit_ff"] == pytest.approx(2.0 * 7.75**2, rel=1e-4)
     assert figures["c_ref_trim_ff"] == pytest.approx(2.0 * 1.15**2, rel=1e-4)
     assert figures["c_m16_ff"] == pytest.approx(16 * 2.0 * 7.75**2, rel=1e-4)
-    assert figures["c_ref_bridge_ff"] == pytest.approx(2.0 * 7.55**2, rel=1e-4)
+    assert figures["c_ref_bridge_ff"] == pytest.approx(2.0 * (BRIDGE_SIDE_UM + 0.15) ** 2, rel=1e-4)
     assert figures["ratio_err_pct"] == pytest.approx(0.0, abs=1e-5)
     assert figures["carry_err_lsb"] == pytest.approx(0.0, abs=1e-6)
     assert figures["xy_coupling_ff"] == pytest.approx(0.0, abs=1e-4)

@@ -95,7 +95,7 @@ def synthetic_cell(tag, timing, time):
         plate[time >= max(open_start, close_start) + RAMP + 10e-12] = LEVEL[closing]
 
     vectors = {f"v(b{tag})": plate}
-    vectors.update({f"v(x{tag}.{net})": values for net, values in nets.items()})
+    vectors.update({f"v(x{tag}.{net})" if net != "s0" else f"v({tag}_s0)": values for net, values in nets.items()})
     for device, kind in (("s0n", "n"), ("s0p", "p"), ("s1", "p"), ("s2", "n")):
         vectors[f"@m.xr{tag}_{device}.xm.msky130_fd_pr__{kind}fet_g5v0d10v5[vth]"] = np.full_like(time, VTH[kind])
     return vectors

@@ -32,13 +32,13 @@ def _truth_deck(pol):
         tag = f"{en}{d}"
         lines.append(f"ven{tag} en{tag} 0 {en * VDD}")
         lines.append(f"vd{tag} d{tag} 0 {d * VDD}")
-        lines.append(f"x{tag} en{tag} d{tag} bot{tag} vrefp vrefn vcm vdd 0 sw3_{pol}")
+        lines.append(f"x{tag} en{tag} d{tag} bot{tag} vrefp vrefn vcm vdd 0 s0{tag} sw3_{pol}")
         lines.append(f"rl{tag} bot{tag} vcm 1g")
     lines += [".control", "op"]
     for en, d in SELECTED:
         tag = f"{en}{d}"
         for net in (*GATE_NETS, "bot"):
-            probe = f"v(bot{tag})" if net == "bot" else f"v(x{tag}.{net})"
+            probe = f"v({net}{tag})" if net in ("bot", "s0") else f"v(x{tag}.{net})"
             lines.append(f'echo "truth {net}_{tag} = $&{probe}"')
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -81,7 +81,7 @@ def test_ports_and_gate_nets_in_module():
     module = Sw3(Sw3Params(units=16)).module()
     assert [port for port in module.ports] == list(PORTS)
     for net in GATE_NETS:
-        assert net in module.signals
+        assert net in module.signals or net in module.ports
 
 
 def test_switches_scale_with_units():

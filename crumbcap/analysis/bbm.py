@@ -121,7 +121,7 @@ def rule_margins(waves):
     if not found:
         raise BbmError("no replica threshold vectors (@m.xr<cell>_<switch>...[vth]) in the waveforms")
     for tag, cell in found.items():
-        wanted = {"bot": f"v(b{tag})", "s0": f"v(x{tag}.s0)", "s0_b": f"v(x{tag}.s0_b)",
+        wanted = {"bot": f"v(b{tag})", "s0": f"v({tag}_s0)", "s0_b": f"v(x{tag}.s0_b)",
                   "s1_b": f"v(x{tag}.s1_b)", "s2": f"v(x{tag}.s2)"}
         wanted.update({level: f"v({level})" for level in LEVELS.values()})
         for key, vector in wanted.items():

@@ -91,3 +91,41 @@ def values(output, prefix):
             raise SpiceError(f"result {name} printed twice")
         found[name] = number
     return found
+
+
+# KIT HEADER
+# The corners of signoff/dac.toml: process, and the parameter sets of resistors and capacitors.
+CORNERS = {"tt": ("tt", "nom", "typical"), "ss": ("ss", "high", "high"), "ff": ("ff", "low", "low")}
+MODEL_FILES = ("models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")
+
+
+def kit_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
+
+
+def header(corner, temp, vdd, root=None):
+    """Model includes of one corner without mismatch, as signoff writes them for its own runs, for the runs that
+    the project makes outside signoff (the schematic at a corner)."""
+    if corner not in CORNERS:
+        raise SpiceError(f"corner {corner} is none of {', '.join(CORNERS)}")
+    root = Path(root or kit_root())
+    process, parameters, rescap = CORNERS[corner]
+    files = [
+        root / "continuous" / f"parameters_fet_{process}.spice",
+        root / "continuous" / f"parameters_res_{parameters}.spice",
+        root / "continuous" / f"parameters_cap_{parameters}.spice",
+        *(root / "continuous" / f"{name}.spice" for name in MODEL_FILES),
+        root / "corners" / f"{process}.spice",
+        root / "corners" / process / "specialized_cells.spice",
+        root / "rescap" / f"res_{rescap}__cap_{rescap}.spice",
+        root / "rescap" / f"res_{rescap}__cap_{rescap}__lin.spice",
+    ]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise SpiceError(f"the kit has no {missing[0]}")
+    lines = [f"* {corner}"]
+    lines += [f".param {name}={value}" for name, value in
+              (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1), ("mismatch_factor", 1))]
+    lines += [f".include {path}" for path in files]
+    lines += [f".temp {temp:g}", f".param vdd={vdd:g}", ""]
+    return "\n".join(lines)

@@ -1,9 +1,8 @@
-import math
 from dataclasses import dataclass
 
-import hdl21 as h
-
 from crumbcap import tech
+from crumbcap.dac import logic
+from crumbcap.dac.logic import FINGER_MAX, LOGIC_N, LOGIC_P, Gates
 from crumbcap.prims.draw import Drawing, snap
 from crumbcap.prims.mos import Mos, MosParams
 
@@ -11,16 +10,13 @@ from crumbcap.prims.mos import Mos, MosParams
 S0_WIDTH = 1.0  # each device of the VCM transmission gate
 S1_WIDTH = 1.0  # PMOS to VREFP
 S2_WIDTH = 0.5  # NMOS to VREFN, about three times stronger than the PMOS per um
-SWITCH_L = 0.5
-FINGER_MAX = 2.0  # finger width of the switches, so every device fits one row height
+SWITCH_L = logic.LENGTH
 
 # DRIVER
-LOGIC_N = 0.42
-LOGIC_P = 1.0
 DELAY_L = 1.0  # the delay inverters are long to set the break-before-make gap
 OUTPUT_FANOUT = 4.0  # switch width over the width of the stage that drives its gate
 
-PORTS = ("en", "d", "bot", "vrefp", "vrefn", "vcm", "vdd", "vss")
+PORTS = ("en", "d", "bot", "vrefp", "vrefn", "vcm", "vdd", "vss", "s0")  # s0 out, for the DAC's smp_ok
 GATE_NETS = ("s0", "s0_b", "s1_b", "s2")
 SUPPLIES = {"n": "vss", "p": "vdd"}
 BUSES = ("vcm", "vrefp", "vrefn")  # met3 along the far side of each row
@@ -48,6 +44,9 @@ class Sw3Params:
     units: int = 1  # unit capacitors on the bottom plate
     pol: str = "p"  # "n": the n array's cell, where d = 1 selects VREFN
     name: str = "sw3"
+    s0_width: float = S0_WIDTH  # um per unit capacitor
+    s1_width: float = S1_WIDTH
+    s2_width: float = S2_WIDTH
 
 
 class Sw3:
@@ -60,35 +59,21 @@ class Sw3:
 
     # SIZES
     def switch_widths(self):
-        units = self.params.units
-        return {"s0n": S0_WIDTH * units, "s0p": S0_WIDTH * units, "s1": S1_WIDTH * units, "s2": S2_WIDTH * units}
+        p = self.params
+        return {"s0n": p.s0_width * p.units, "s0p": p.s0_width * p.units, "s1": p.s1_width * p.units, "s2": p.s2_width * p.units}
 
     def drive(self):
         """Width multiplier of the stages that drive the switch gates."""
-        return max(1.0, S0_WIDTH * self.params.units / (OUTPUT_FANOUT * LOGIC_P))
+        return max(1.0, self.params.s0_width * self.params.units / (OUTPUT_FANOUT * LOGIC_P))
 
     def devices(self):
         """Every device as (name, kind, drain, gate, source, bulk, total width, length), in netlist order."""
         widths = self.switch_widths()
         drive = self.drive()
         dsel = "d" if self.params.pol == "p" else "d_b"
-        rows = []
-
-        def inverter(name, a, y, n=LOGIC_N, p=LOGIC_P, length=SWITCH_L):
-            rows.append((f"{name}_p", "p", y, a, "vdd", "vdd", p, length))
-            rows.append((f"{name}_n", "n", y, a, "vss", "vss", n, length))
-
-        def nor(name, a, b, y, n=LOGIC_N, p=2 * LOGIC_P):
-            rows.append((f"{name}_pa", "p", f"{name}_m", a, "vdd", "vdd", p, SWITCH_L))
-            rows.append((f"{name}_pb", "p", y, b, f"{name}_m", "vdd", p, SWITCH_L))
-            rows.append((f"{name}_na", "n", y, a, "vss", "vss", n, SWITCH_L))
-            rows.append((f"{name}_nb", "n", y, b, "vss", "vss", n, SWITCH_L))
-
-        def nand(name, a, b, y, n=2 * LOGIC_N, p=LOGIC_P):
-            rows.append((f"{name}_pa", "p", y, a, "vdd", "vdd", p, SWITCH_L))
-            rows.append((f"{name}_pb", "p", y, b, "vdd", "vdd", p, SWITCH_L))
-            rows.append((f"{name}_na", "n", y, a, f"{name}_m", "vss", n, SWITCH_L))
-            rows.append((f"{name}_nb", "n", f"{name}_m", b, "vss", "vss", n, SWITCH_L))
+        gates = Gates()
+        rows = gates.rows
+        inverter, nor, nand = gates.inverter, gates.nor, gates.nand
 
         # inputs
         inverter("ien", "en", "en_b")
@@ -123,22 +108,11 @@ class Sw3:
         return rows
 
     def mos(self, kind, width, length):
-        fingers = max(1, math.ceil(width / FINGER_MAX - 1e-9))
-        return Mos(MosParams(kind=kind, w=snap(width / fingers), l=length, fingers=fingers))
+        return logic.mos(kind, width, length)
 
     # VIEWS
     def module(self):
-        module = h.Module(name=self.params.name)
-        for port in PORTS:
-            module.add(h.Inout(name=port))
-        for name, kind, drain, gate, source, bulk, width, length in self.devices():
-            conns = {}
-            for terminal, net in (("d", drain), ("g", gate), ("s", source), ("b", bulk)):
-                if module.get(net) is None:
-                    module.add(h.Signal(name=net))
-                conns[terminal] = module.get(net)
-            module.add(self.mos(kind, width, length).module()(**conns), name=name)
-        return module
+        return logic.module_of(self.params.name, PORTS, self.devices())
 
     def cell(self, layout):
         return _Layout(self).draw(layout)

@@ -5,7 +5,7 @@ X1 x m8 sky130_fd_pr__cap_mim_m3_1 l=15.2 w=30.4
 X2 x m4 sky130_fd_pr__cap_mim_m3_1 l=15.2 w=15.2
 X3 x m2 sky130_fd_pr__cap_mim_m3_1 l=7.6 w=15.2
 X4 x m1 sky130_fd_pr__cap_mim_m3_1 l=7.6 w=7.6
-X5 x y sky130_fd_pr__cap_mim_m3_1 l=7.4 w=7.4
+X5 x y sky130_fd_pr__cap_mim_m3_1 l=7.35 w=7.35
 X6 y s8 sky130_fd_pr__cap_mim_m3_1 l=15.2 w=30.4
 X7 y s4 sky130_fd_pr__cap_mim_m3_1 l=15.2 w=15.2
 X8 y s2 sky130_fd_pr__cap_mim_m3_1 l=7.6 w=15.2

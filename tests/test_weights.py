@@ -1,0 +1,318 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from crumbcap.analysis import spice, weights
+from crumbcap.dac import bridge
+from crumbcap.dac.array import BRIDGE_SIDE_UM
+from crumbcap.dac.sizing import TRIM_SIDE_UM, UNIT_SIDE_UM, read_mim_corner
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+SCHEMATIC = ROOT / "cells" / "dac.spice"
+BITS, TRIM_BITS, SUB_BITS, CODE = 9, 3, 4, 3
+
+
+def _figures(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+# HAND MODEL
+def _mims(netlist, cell):
+    """(top, bottom, fF) of every MIM of one subckt, at the kit's nominal density and growth."""
+    nominal = read_mim_corner("nom")
+    lines = []
+    for raw in Path(netlist).read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    found, inside = [], False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower().startswith("x"):
+            size = {key: float(value.strip("'")) for key, value in (word.split("=") for word in words[4:])}
+            assert size["w"] == size["l"], line
+            found.append((words[1], words[2], nominal.capacitance_ff(size["w"])))
+    return found
+
+
+def _network(netlist=SCHEMATIC):
+    """Each group's capacitance on one side: m<n> and s<n>, the bridge, and t<n> for the trim nodes."""
+    groups = {}
+    for top, bottom, value in _mims(netlist, "dac_array"):
+        name = "bridge" if (top, bottom) == ("x", "y") else bottom
+        if top in ("x", "y"):
+            groups[name] = groups.get(name, 0.0) + value
+    for top, node, value in _mims(netlist, "dac_trimcaps"):
+        assert top == "x"
+        groups[node] = groups.get(node, 0.0) + value
+    return groups
+
+
+def _solve(groups, code):
+    """X and Y capacitances at a trim code: every trim node is on X, and those of the code's set bits join Y."""
+    main = sum(value for name, value in groups.items() if name.startswith("m"))
+    sub = sum(value for name, value in groups.items() if name.startswith("s"))
+    trims = [groups[f"t{2**bit}"] for bit in range(TRIM_BITS)]
+    joined = groups["bridge"] + sum(value for bit, value in enumerate(trims) if code >> bit & 1)
+    matrix = np.array([[main + groups["bridge"] + sum(trims), -joined], [-joined, sub + joined]])
+    return matrix[1, 1], -matrix[0, 1], np.linalg.det(matrix)
+
+
+def _hand_weights(groups, code):
+    """Weight of bit k (bit 0 first) from the node equations of X and Y."""
+    c_yy, c_xy, det = _solve(groups, code)
+    result = []
+    for bit in range(BITS):
+        if bit >= SUB_BITS:
+            result.append(groups[f"m{2 ** (bit - SUB_BITS)}"] * c_yy / det)
+        else:
+            result.append(groups[f"s{2**bit}"] * c_xy / det)
+    return result
+
+
+def _hand_error(groups, code):
+    total = _hand_weights(groups, code)
+    unit = sum(total) / (2**BITS - 1)
+    return (total[SUB_BITS] - sum(total[:SUB_BITS])) / unit - 1
+
+
+# SCHEMATIC AT TT
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    """The figures of one run of the command on the committed schematic at tt, 27 C, 3.3 V (about 30 s)."""
+    folder = tmp_path_factory.mktemp("weights")
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    result = subprocess.run(
+        [sys.executable, "-m", "crumbcap.analysis.weights", "--folder", str(folder)],
+        cwd=ROOT, capture_output=True, text=True, env=environment,
+    )
+    assert result.returncode == 0, result.stderr
+    figures = _figures(result.stdout)
+    figures["weights"] = weights.parse((folder / "weights.out").read_text(), BITS, TRIM_BITS, CODE, SUB_BITS)
+    return figures
+
+
+def test_schematic_weights_match_the_capacitors(schematic):
+    """Every bit's weight on both sides is within 0.5 % of the node equations on the netlist's MIMs."""
+    expected = _hand_weights(_network(), CODE)
+    assert expected[BITS - 1] == pytest.approx(0.4994, abs=1e-3)
+    for bit in range(BITS):
+        for side in ("p", "n"):
+            assert schematic[f"w_{side}_{bit}"] == pytest.approx(expected[bit], rel=5e-3), (side, bit)
+
+
+# The switches on Y (the Y reset and each trim switch that is on) add junction capacitance that the MIM-only model
+# leaves out. It reads about 4 fF at code 0 and 8 fF at code 3, which is 0.03 and 0.06 LSB of step error.
+@pytest.mark.parametrize("code", [
+    0,
+    pytest.param(3, marks=pytest.mark.xfail(reason="about 8 fF of switch junction on Y at code 3 moves e by 0.06 LSB")),
+])
+def test_schematic_step_error_matches_the_capacitors(schematic, code):
+    """The step error at one trim code is within 0.05 LSB of the node equations."""
+    assert schematic[f"subfs_err_c{code}_lsb"] == pytest.approx(_hand_error(_network(), code), abs=0.05)
+
+
+def test_schematic_step_error_matches_the_node_equations_with_the_switch_load(schematic):
+    """The switches' load on Y, fitted from the ratio of the least sub and main bits at codes 0, 1, 2 and 4, makes
+    the node equations give the schematic's step error at all eight codes within 0.01 LSB."""
+    corner = read_mim_corner("nom")
+    sides = (UNIT_SIDE_UM, BRIDGE_SIDE_UM, TRIM_SIDE_UM)
+    base, nodes = bridge.switch_load(schematic["weights"], corner, *sides)
+    estimates = bridge.Estimates(cpy_array=0.0, cpy_route=0.0, cpy_switches=base, cxy=0.0, cpx=0.0, trim_coupling=(),
+                                 trim_ground=nodes)
+    model = bridge.step_errors(bridge.network(corner, *sides, estimates=estimates))
+    for code, error in enumerate(model):
+        assert schematic[f"subfs_err_c{code}_lsb"] == pytest.approx(error, abs=0.01), code
+    assert 3.0 < base < 5.0 and all(1.5 < node < 3.0 for node in nodes)
+
+
+def test_schematic_best_code_matches_the_capacitors(schematic):
+    """The best code is the one the node equations give, and its error is the one reported."""
+    groups = _network()
+    errors = {code: _hand_error(groups, code) for code in range(2**TRIM_BITS)}
+    assert schematic["trim_code"] == min(errors, key=lambda code: (abs(errors[code]), code))
+    assert schematic["subfs_err_lsb"] == schematic[f"subfs_err_c{int(schematic['trim_code'])}_lsb"]
+
+
+# SYNTHETIC WEIGHTS
+def _weights(sub_scale=1.0):
+    """Binary weights of 1/511 per LSB at every trim code, the sub array scaled by sub_scale."""
+    side = tuple((sub_scale if bit < SUB_BITS else 1.0) * 2**bit / 511 for bit in range(BITS))
+    return weights.Weights(p=(side,) * 8, n=(side,) * 8, code=CODE, sub_bits=SUB_BITS)
+
+
+def test_ideal_weights_have_no_step_error():
+    """Binary weights give a step error of 0 at every code and a gain of 1."""
+    errors = weights.step_errors(_weights())
+    assert errors == pytest.approx({code: 0.0 for code in range(8)}, abs=1e-12)
+    assert weights.lsb(_weights(), CODE) * 511 == pytest.approx(1.0)
+
+
+def test_heavy_sub_array_reads_negative():
+    """A sub array 1 % heavy makes the step 0.15 LSB short."""
+    errors = weights.step_errors(_weights(1.01))
+    for error in errors.values():
+        assert error == pytest.approx(-0.15, abs=5e-4)  # 0.85 * 511 / 511.15 - 1
+
+
+@pytest.mark.parametrize("errors, best", [
+    ({2: 0.0499, 3: -0.0501}, 2),
+    ({2: -0.0501, 3: 0.0499}, 3),
+    ({3: -0.0501, 2: 0.0499}, 2),
+    ({2: 0.1, 3: -0.1}, 2),
+    ({5: -0.1, 1: 0.1}, 1),
+])
+def test_best_code_takes_the_least_error_and_the_lower_code_on_a_tie(errors, best):
+    """The least |e| wins in either order and sign, and a tie goes to the lower code."""
+    assert weights.best_code(errors) == best
+
+
+def test_trim_step_is_the_mean_slope():
+    """The trim step is e(0) - e(last) over the number of steps."""
+    assert weights.trim_step({code: 0.75 - 0.3 * code for code in range(8)}) == pytest.approx(0.3)
+
+
+def _output(transfers, drop=None, replace=None):
+    """ngspice output as weights.deck() echoes it, from a transfer per (state, reference, top)."""
+    lines = ["No. of Data Rows : 1"]
+    for label, _, _ in weights.states(BITS, TRIM_BITS, CODE, SUB_BITS):
+        for reference in weights.REFERENCES:
+            for top in weights.TOPS:
+                for part, value in zip(("re", "im"), (transfers(label, reference, top), 0.0)):
+                    name = f"{label}_{reference}_{top}_{part}"
+                    if name == drop:
+                        continue
+                    text = (replace or {}).get(name, f"{value:.6g}")
+                    lines.append(f"{weights.PREFIX} {name} = {text}")
+    return "\n".join(lines) + "\n"
+
+
+def _network_transfers(groups):
+    """Transfers of every state of the run through the node equations, both sides alike."""
+    def transfer(label, reference, top):
+        if label.startswith("bit"):
+            bit = int(label[3:])
+            own = (reference, top) in (("vrefp", "xp"), ("vrefn", "xn"))
+            return _hand_weights(groups, CODE)[bit] if own else 0.0
+        code = int(label[4:])
+        hand = _hand_weights(groups, code)
+        sub = (reference, top) in (("vrefp", "xp"), ("vrefn", "xn"))
+        return sum(hand[:SUB_BITS]) if sub else hand[SUB_BITS]
+    return transfer
+
+
+def test_scaling_from_one_code_reproduces_the_network():
+    """Weights scaled from the measured code match the node equations at every other code."""
+    groups = _network()
+    result = weights.parse(_output(_network_transfers(groups)), BITS, TRIM_BITS, CODE, SUB_BITS)
+    for code in range(2**TRIM_BITS):
+        expected = _hand_weights(groups, code)
+        assert result.p[code] == pytest.approx(expected, rel=1e-5), code
+        assert result.n[code] == pytest.approx(expected, rel=1e-5), code
+        assert weights.step_errors(result)[code] == pytest.approx(_hand_error(groups, code), abs=1e-3)
+
+
+# FAILURES
+def _main(monkeypatch, capsys, argv):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    status = weights.main([str(word) for word in argv])
+    captured = capsys.readouterr()
+    return status, captured
+
+
+def test_missing_netlist_fails(monkeypatch, capsys, tmp_path):
+    """A netlist that does not exist exits 1 and prints no figure."""
+    status, captured = _main(monkeypatch, capsys, ["--netlist", tmp_path / "none.spice", "--folder", tmp_path])
+    assert status == 1 and not captured.out
+    assert "not found" in captured.err
+
+
+def test_netlist_without_trim_ports_fails(monkeypatch, capsys, tmp_path):
+    """A DAC cell without trim ports exits 1 and names them."""
+    status, captured = _main(monkeypatch, capsys, ["--netlist", CASES / "dac_no_trim.spice", "--folder", tmp_path])
+    assert status == 1 and not captured.out
+    assert "no port trim_*" in captured.err
+
+
+def test_missing_data_port_is_named():
+    """A DAC cell that lacks d_3 and vcm fails with both names."""
+    ports = spice.subckt_ports(SCHEMATIC, "dac")
+    with pytest.raises(spice.SpiceError, match="no port vcm, d_3"):
+        weights.controls([port for port in ports if port not in ("d_3", "vcm")], "dac")
+
+
+def test_missing_cell_fails(monkeypatch, capsys, tmp_path):
+    """A netlist without the named .subckt exits 1."""
+    status, captured = _main(monkeypatch, capsys, ["--netlist", SCHEMATIC, "--cell", "nodac", "--folder", tmp_path])
+    assert status == 1 and not captured.out
+    assert "no .subckt nodac" in captured.err
+
+
+@pytest.mark.parametrize("argv", [["--code", "8"], ["--code", "-1"], ["--vdd", "0"], ["--corner", "sf"]])
+def test_bad_argument_exits_2(monkeypatch, capsys, tmp_path, argv):
+    """A code outside the trim range, a non-positive VDD or an unknown corner exits 2."""
+    status, captured = _main(monkeypatch, capsys, [*argv, "--netlist", SCHEMATIC, "--folder", tmp_path])
+    assert status == 2 and not captured.out
+
+
+def test_half_signoff_environment_exits_2(monkeypatch, capsys, tmp_path):
+    """SIGNOFF_NETLIST without SIGNOFF_HEADER is refused rather than measuring the schematic."""
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(SCHEMATIC))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert weights.main(["--folder", str(tmp_path)]) == 2
+    assert "SIGNOFF_NETLIST" in capsys.readouterr().err
+
+
+def _ideal(label, reference, top):
+    return 0.01 if (reference, top) in (("vrefp", "xp"), ("vrefn", "xn")) or label.startswith("code") else 0.0
+
+
+@pytest.mark.parametrize("replace, message", [
+    ({"bit3_vrefp_xp_re": "nan"}, "bit3_vrefp_xp_re is nan"),
+    ({"bit3_vrefp_xp_re": "0.01x"}, "not a number"),
+    ({"bit3_vrefp_xp_re": ""}, "unparsed"),
+    ({"code5_vrefn_xp_re": "-0.01"}, "vrefn onto xp in state code5 reads -0.01"),
+    ({"bit0_vrefn_xn_re": "0"}, "vrefn onto xn in state bit0 reads 0"),
+    ({"bit8_vrefp_xp_im": "0.000301"}, "imaginary part"),
+])
+def test_garbled_output_fails(replace, message):
+    """A NaN, an unparsable, non-positive or complex transfer fails with its name."""
+    output = _output(_ideal, replace=replace)
+    with pytest.raises(spice.SpiceError, match=message):
+        weights.parse(output, BITS, TRIM_BITS, CODE, SUB_BITS)
+
+
+def test_imaginary_part_at_the_limit_passes():
+    """An imaginary part of exactly 3 % is accepted."""
+    output = _output(_ideal, replace={"bit8_vrefp_xp_im": "0.0003"})
+    assert weights.parse(output, BITS, TRIM_BITS, CODE, SUB_BITS).p[CODE][8] == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("drop", ["bit5_vrefn_xn_re", "code7_vrefp_xn_im"])
+def test_missing_figure_fails(drop):
+    """A transfer that ngspice did not print fails with its name."""
+    with pytest.raises(spice.SpiceError, match=f"printed no {drop}"):
+        weights.parse(_output(_ideal, drop=drop), BITS, TRIM_BITS, CODE, SUB_BITS)
+
+
+def test_missing_signoff_header_fails(monkeypatch, capsys, tmp_path):
+    """A signoff environment whose header does not exist exits 1."""
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(SCHEMATIC))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert weights.main([]) == 1
+    assert "none.spice not found" in capsys.readouterr().err

@@ -19,6 +19,7 @@ The n array's cell inverts `d` at its input, so both arrays take the same decisi
 | bot | met3 track | bottom plate |
 | vrefp, vrefn, vcm | met3 buses, full width | references; the two VCM buses are joined by a met4 riser at the right edge |
 | vdd, vss | met1 rails, full width | supply, and the body of every pfet and nfet |
+| s0 | met3 track | out: the gate of s0's nfet, which the DAC's `smp_ok` tree reads |
 
 The gate nets s0, s0_b, s1_b and s2 are labelled on their met3 tracks as well, so benches can probe them after extraction.
 

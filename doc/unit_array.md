@@ -94,7 +94,17 @@ The rows of `signoff/prims.toml` from `signoff run signoff/prims.toml` on this c
 
 ## Bridge size
 
-The bridge is still 7.4 um, 114.0 fF at tt from the model, and the slot keeps the unit pitch, so the bridge study can change the side without moving anything else. With the model's unit, CpY = 22.5 fF from this extraction and the x-y wiring less the band, the best code is 2.76 at tt, 2.34 at cap high and 3.31 at cap low. The study of issue 5 settles Cb0 at both MIM corners and over mismatch.
+The bridge study (`doc/bridge_study.md`) sets Cb0 to 7.35 um, 112.50 fF at tt from the model, down from 7.4 um (114.0 fF). The slot keeps the unit pitch, so nothing else moved. `signoff run signoff/prims.toml` with the 7.35 um bridge gives these rows:
+
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| `xy_coupling` | 4 fF | 2.476 | 2.476 | 2.475 |
+| `cross_coupling` | 0.5 fF | 0.142 (s8 onto x) | 0.142 | 0.142 |
+| `carry_err` | 0.1 LSB | 0.0166 | 0.0143 | 0.0191 |
+| `ratio_err` | 0.05 % | 0.0310 | 0.0268 | 0.0349 |
+| `trim_shift` | 0.25 step | -0.029 | -0.022 | -0.066 |
+
+The model code t0 of the `trim_shift` row is 3 (3.32) at tt, 3 (2.83) at cap high and 4 (3.97) at cap low. It counts only the array's own CpY, so it sits below the study's codes, which add the switches and the route of Y.
 
 ## Pitch and area
 
