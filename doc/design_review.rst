@@ -64,7 +64,7 @@ Findings of the plan review
      - At ff, 3.63 V a sampling switch that closes on the rising edge of ``smp`` moves X by up to 1.8 V while every bottom plate floats for the gap of at least 200 ps. A p-side plate is driven towards 5.4 V (clamped near 4.3 V by the s1 diode) and n-side plates below -0.6 V.
      - medium
      - The block raises ``smp_ok`` once the slowest cell's s0 conducts, and the port table states that the sampling switch must wait for it. The bbm bench adds a reset followed by a full-scale sample at ff 3.63 V and ss 2.97 V and fails if any plate leaves -0.3 V to VDD + 0.3 V. C1 and C2 below show cases that ``smp_ok`` alone does not cover.
-     - ``Dac3Level`` gates every cell's ``en`` with ``smp`` and raises ``smp_ok`` from an AND tree of the 18 s0 nets and ``smp``. ``tests/test_smp_ok.py`` runs the schematic from a conversion that ends on mixed codes and finds ``smp_ok`` 499 ps after the slowest s0 starts to conduct at ff, 3.63 V, 0 degC and 872 ps after at ss, 2.97 V, 85 degC. The same run shows that the plates already leave the rails before any sampling switch closes, because each floats through its gap while cells whose s0 closes earlier move X and Y: 0.78 V above VDD and 0.50 V below ground at ff. Not built yet (``crumbcap:bench:plate_excursion``, ``dac:spec:break_before_make``): the sampling case of the bbm bench on the extracted DAC and its 0.3 V row.
+     - ``Dac3Level`` gates every cell's ``en`` with ``smp`` and raises ``smp_ok`` from an AND tree of the 18 s0 nets and ``smp``. ``tests/test_smp_ok.py`` runs the schematic from a conversion that ends on mixed codes and finds ``smp_ok`` 500 ps after the slowest s0 starts to conduct at ff, 3.63 V, 0 degC and 872 ps after at ss, 2.97 V, 85 degC. The same run shows that the plates already leave the rails before any sampling switch closes, because each floats through its gap while cells whose s0 closes earlier move X and Y: 0.78 V above VDD at ff (p-side 1 Cu) and 0.62 V at ss. Not built yet (``crumbcap:bench:plate_excursion``, ``dac:spec:break_before_make``): the sampling case of the bbm bench on the extracted DAC and its 0.3 V row.
      - open, ``smp_ok`` built
    * - R8
      - ``trim`` on a fresh machine
@@ -194,7 +194,7 @@ C1 has been run on the DAC's schematic. C2 and C3 have not been simulated, becau
      - pending
    * - C1
      - At ff, 3.63 V a conversion ends with the p-side 8, 4 and 2 Cu sub plates at VREFN and the 1 Cu plate at VREFP, which leaves Y near 0.34 V. When ``smp`` rises the Y reset closes at once while the plates float for the gap, so Y is pulled up by as much as 1.47 V and the 1 Cu plate heads from 3.63 V towards 5.1 V, into the PMOS n-well diode. ``smp_ok`` holds back only the switch on X, and the uniform starting code moves every sub plate inward, so ``plate_excursion_v`` would still pass.
-     - Y reset built; ``tests/test_smp_ok.py`` finds it closing 670 ps (ff) and 1172 ps (ss) after the last sub cell's s0 starts to conduct, from p-side sub code 0001
+     - Y reset built; ``tests/test_smp_ok.py`` finds it closing 670 ps (ff) and 1173 ps (ss) after the last sub cell's s0 starts to conduct, from p-side sub code 0001
      - The Y reset closes only after s0 has brought the sub plates to VCM, by which time Y is back near VCM by itself. ``plate_excursion_v`` is also run from mixed sub codes such as 1110 and 0001.
      - ``crumbcap:case:y_reset_mixed_codes``
    * - C2

@@ -235,3 +235,18 @@ def test_switch_load_returns_the_load_it_was_given():
     base, nodes = bridge.switch_load(Measured, corner, 7.6, 7.35, 1.0)
     assert base == pytest.approx(4.0, rel=1e-6)
     assert nodes == pytest.approx((2.0, 2.0, 2.0), rel=1e-5)
+
+
+@pytest.mark.parametrize("low, high, kept", [
+    (0.5, 6.49, True),
+    (0.49, 3.0, False),  # the best code would be 0 below a crossing of 0.5
+    (3.0, 6.5, False),  # and 7 from 6.5
+])
+def test_inside_the_code_limits(low, high, kept):
+    """The 4 sigma span of the crossing must round to codes 1 to 6; each end just past its limit fails."""
+    assert bridge.inside({"low": low, "high": high}) is kept
+
+
+def test_inside_refuses_a_reversed_span():
+    with pytest.raises(BridgeError, match="down to"):
+        bridge.inside({"low": 6.49, "high": 0.5})

@@ -216,7 +216,7 @@ def test_dac_as_typed(tmp_path):
 
 @pytest.mark.parametrize("words, message", [
     (["--corner", "sf"], "invalid choice"),
-    (["--vdd", "2.9"], "outside the table"),
+    (["--vdd", "2.96"], "outside the table"),
     (["--vdd", "3.64"], "outside the table"),
     (["--vdd", "nan"], "outside the table"),
     (["--temp", "-1"], "outside the table"),

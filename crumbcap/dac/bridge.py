@@ -439,6 +439,8 @@ def study(unit_um=sizing.UNIT_SIDE_UM, bridge_um=BRIDGE_SIDE_UM, trim_um=sizing.
 
 def inside(row, limits=CODE_LIMITS):
     """The best code stays inside the limits over the 4 sigma span of the crossing."""
+    if not row["low"] <= row["high"]:
+        raise BridgeError(f"the span of the crossing runs from {row['low']} down to {row['high']}")
     low, high = limits
     return low - 0.5 <= row["low"] and row["high"] < high + 0.5
 

@@ -28,14 +28,14 @@ The port table of the plan writes the buses as en[8:0], d[8:0] and trim[2:0]. Th
 
 `smp` holds every cell's `en` low through a gate for each bit (`dac_engate`), so each cell returns to VCM through its own break-before-make sequence. `smp_ok` comes from an AND tree (`dac_ready`) of the 18 s0 nets and `smp`, in NAND3 and NOR3 levels with `smp` in the last NAND, so it rises only after the slowest cell's s0 has turned on and falls as soon as `smp` does. The same signal closes the Y resets, so Y is released to VCM only after every sub plate is held by its s0 (review R7, case C1). The sampling switch of the next release must wait for `smp_ok`.
 
-`tests/test_smp_ok.py` runs the schematic from a conversion that ends on mixed codes (p-side sub code 0001) and applies the project's conduction rule with replica thresholds, as the bbm bench does:
+`tests/test_smp_ok.py` runs the schematic from a conversion that ends on mixed codes (p-side sub code 0001) and applies the project's conduction rule with replica thresholds, as the bbm bench does. `pytest -s tests/test_smp_ok.py` on this change prints:
 
 | point | s0 starts to conduct | smp_ok at VDD/2 | margin | Y reset after the last sub s0 |
 |---|---|---|---|---|
-| ff, 3.63 V, 0 degC | 1005 to 1331 ps | 1831 ps | 499 ps | 670 ps |
-| ss, 2.97 V, 85 degC | 1826 to 2386 ps | 3258 ps | 872 ps | 1172 ps |
+| ff, 3.63 V, 0 degC | 1007 to 1333 ps | 1833 ps | 500 ps | 670 ps |
+| ss, 2.97 V, 85 degC | 1826 to 2387 ps | 3259 ps | 872 ps | 1173 ps |
 
-Times run from the start of the rising edge of `smp`. The same runs show a weakness that `smp_ok` does not address. Each plate floats through its own gap while cells whose s0 closes earlier move X and Y, so plates leave the rails before any sampling switch closes. The worst is the p-side 1 Cu plate, 779 mV above VDD at ff and 615 mV at ss. The test keeps this as a listed miss against the 0.3 V of the plate-excursion row, which the bbm bench's sampling case will hold on the extracted DAC.
+Times run from the start of the rising edge of `smp`. The same runs show a weakness that `smp_ok` does not address. Each plate floats through its own gap while cells whose s0 closes earlier move X and Y, so plates leave the rails before any sampling switch closes. The worst is the p-side 1 Cu plate, 778 mV above VDD at ff and 615 mV at ss. The test keeps this as a listed miss against the 0.3 V of the plate-excursion row, which the bbm bench's sampling case will hold on the extracted DAC.
 
 ## Sizes
 
