@@ -192,7 +192,7 @@ def test_coupling_beyond_the_bridge_fails():
 
 
 def test_cross_error_against_the_node_equations():
-    """A coupling c from the s8 plate to X, solved by hand with X and Y floating, moves s8's weight by about
+    """A coupling c from the s8 plate to X, solved in closed form with X and Y floating, moves s8's weight by about
     16 c / Cu LSB."""
     unit, coupling = 120.0, 0.142
     xx, yy, xy = 31 * unit + unit + coupling, 15 * unit + unit, unit
