@@ -3,6 +3,7 @@ from collections import Counter
 
 import pytest
 
+from crumbcap.analysis import spice
 from crumbcap.dac.dac import Dac3Level, Dac3LevelParams
 from crumbcap.netlist import spice_text
 
@@ -17,12 +18,7 @@ def netlist():
 
 def _subcircuits(text):
     """Each .subckt as (ports, [(instance, nodes, cell, parameters)])."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            joined.append(line)
+    joined = [line for line in spice.joined_lines(text) if line.strip() and not line.startswith("*")]
     cells, name = {}, None
     for line in joined:
         words = line.split()

@@ -26,14 +26,8 @@ def _figures(text):
 def _mims(netlist, cell):
     """(top, bottom, fF) of every MIM of one subckt, at the kit's nominal density and growth."""
     nominal = read_mim_corner("nom")
-    lines = []
-    for raw in Path(netlist).read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
     found, inside = [], False
-    for line in lines:
+    for line in spice.joined_lines(Path(netlist).read_text()):
         words = line.split()
         if not words:
             continue

@@ -23,7 +23,7 @@ def subckt_ports(netlist, name):
     path = Path(netlist)
     if not path.is_file():
         raise SpiceError(f"netlist {netlist} not found")
-    lines = _joined(path.read_text())
+    lines = joined_lines(path.read_text())
     for line in lines:
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
@@ -31,7 +31,8 @@ def subckt_ports(netlist, name):
     raise SpiceError(f"netlist {netlist} has no .subckt {name}")
 
 
-def _joined(text):
+def joined_lines(text):
+    """Lines of a netlist with each '+' continuation joined to the line before it."""
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:

@@ -1,11 +1,11 @@
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from crumbcap import tech
+from crumbcap.analysis import spice
 
 # DAC
 BITS = 10
@@ -27,7 +27,6 @@ KT_TEMP_C = 85.0
 BOLTZMANN = 1.380649e-23
 
 CAP_SETS = ("nom", "high", "low")
-KIT_FOLDER = "libs.tech/combined/continuous"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -54,9 +53,7 @@ class MimCorner:
 
 
 def kit_folder():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    kit = os.environ.get("PDK", "sky130A")
-    return Path(root) / kit / KIT_FOLDER
+    return spice.kit_root() / "continuous"
 
 
 def _corner_parameter(text, name, path):

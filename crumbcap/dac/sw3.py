@@ -18,7 +18,7 @@ OUTPUT_FANOUT = 4.0  # switch width over the width of the stage that drives its 
 
 PORTS = ("en", "d", "bot", "vrefp", "vrefn", "vcm", "vdd", "vss", "s0")  # s0 out, for the DAC's smp_ok
 GATE_NETS = ("s0", "s0_b", "s1_b", "s2")
-SUPPLIES = {"n": "vss", "p": "vdd"}
+SUPPLIES = logic.SUPPLY
 BUSES = ("vcm", "vrefp", "vrefn")  # met3 along the far side of each row
 
 # LAYOUT
