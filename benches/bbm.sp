@@ -9,9 +9,9 @@ vcm vcm 0 {vdd/2}
 ven en 0 pwl(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0 50n 0 50.1n {vdd} 70n {vdd} 70.1n 0)
 vd d 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
 
-xmsb en d bmsb vrefp vrefn vcm vdd 0 msb_s0 sw3_msb
+xmsb en d bmsb vrefp vrefn vcm vdd 0 msb_s0 msb_ref 0 sw3_msb
 cmsb bmsb vcm 1.92p
-xlsb en d blsb vrefp vrefn vcm vdd 0 lsb_s0 sw3_lsb
+xlsb en d blsb vrefp vrefn vcm vdd 0 lsb_s0 lsb_ref 0 sw3_lsb
 clsb blsb vcm 120f
 
 * REPLICAS

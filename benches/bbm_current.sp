@@ -12,11 +12,11 @@ ven en 0 pwl(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0 50n 0 50.1n {vdd} 70n {vdd}
 vd d 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
 
 * Each bleed keeps the plate time constant at 12 ns, so the plate moves less than 5 % of a step in a 500 ps gap.
-xmsb en d bmsb vrefp vrefn vcm vdd 0 msb_s0 sw3_msb
+xmsb en d bmsb vrefp vrefn vcm vdd 0 msb_s0 msb_ref 0 sw3_msb
 cmsb bmsb vcm 1.92p
 rmsb bmsb imsb 6.25k
 vimsb imsb bleed 0
-xlsb en d blsb vrefp vrefn vcm vdd 0 lsb_s0 sw3_lsb
+xlsb en d blsb vrefp vrefn vcm vdd 0 lsb_s0 lsb_ref 0 sw3_lsb
 clsb blsb vcm 120f
 rlsb blsb ilsb 100k
 vilsb ilsb bleed 0

@@ -8,9 +8,9 @@ vcm vcm 0 {vdd/2}
 ven en 0 pwl(0 0 20n 0 20.2n {vdd} 60n {vdd} 60.2n 0 100n 0 100.2n {vdd} 140n {vdd} 140.2n 0)
 vd d 0 pwl(0 {vdd} 80n {vdd} 80.2n 0)
 
-xmsb en d bmsb vrefp vrefn vcm vdd 0 msb_s0 sw3_msb
+xmsb en d bmsb vrefp vrefn vcm vdd 0 msb_s0 msb_ref 0 sw3_msb
 cmsb bmsb vcm 1.92p
-xlsb en d blsb vrefp vrefn vcm vdd 0 lsb_s0 sw3_lsb
+xlsb en d blsb vrefp vrefn vcm vdd 0 lsb_s0 lsb_ref 0 sw3_lsb
 clsb blsb vcm 120f
 
 .control

@@ -8,19 +8,19 @@ vcm vcm 0 {vdd/2}
 vhigh high 0 {vdd}
 
 * MSB CELL
-xm0 0 0 bm0 vrefp vrefn vcm vdd 0 m0_s0 sw3_msb
+xm0 0 0 bm0 vrefp vrefn vcm vdd 0 m0_s0 m0_ref 0 sw3_msb
 vm0 bm0 0 {vdd/2 + 0.01}
-xm1 high high bm1 vrefp vrefn vcm vdd 0 m1_s0 sw3_msb
+xm1 high high bm1 vrefp vrefn vcm vdd 0 m1_s0 m1_ref 0 sw3_msb
 vm1 bm1 0 {vdd - 0.01}
-xm2 high 0 bm2 vrefp vrefn vcm vdd 0 m2_s0 sw3_msb
+xm2 high 0 bm2 vrefp vrefn vcm vdd 0 m2_s0 m2_ref 0 sw3_msb
 vm2 bm2 0 0.01
 
 * LSB CELL
-xl0 0 0 bl0 vrefp vrefn vcm vdd 0 l0_s0 sw3_lsb
+xl0 0 0 bl0 vrefp vrefn vcm vdd 0 l0_s0 l0_ref 0 sw3_lsb
 vl0 bl0 0 {vdd/2 + 0.01}
-xl1 high high bl1 vrefp vrefn vcm vdd 0 l1_s0 sw3_lsb
+xl1 high high bl1 vrefp vrefn vcm vdd 0 l1_s0 l1_ref 0 sw3_lsb
 vl1 bl1 0 {vdd - 0.01}
-xl2 high 0 bl2 vrefp vrefn vcm vdd 0 l2_s0 sw3_lsb
+xl2 high 0 bl2 vrefp vrefn vcm vdd 0 l2_s0 l2_ref 0 sw3_lsb
 vl2 bl2 0 0.01
 
 .control

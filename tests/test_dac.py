@@ -155,3 +155,21 @@ def test_other_widths():
 def test_sub_array_larger_than_the_main_array_is_refused():
     with pytest.raises(ValueError, match="smaller band"):
         Dac3Level(Dac3LevelParams(main_bits=4, sub_bits=5))
+
+
+def test_release_tree_holds_s0_while_any_reference_path_is_on(netlist):
+    """The release cell reads every cell's ref_dl and drives the hold input of all 18 sw3 cells."""
+    ports, devices = netlist["dac_release"]
+    _, instances = netlist["dac"]
+    table = {name: nodes for name, nodes, _, _ in instances}
+    release = dict(zip(ports, table["xrelease"]))
+    references = {value for key, value in release.items() if key.startswith("ref_dl_")}
+    assert references == {f"ref{side}_{bit}" for side in "pn" for bit in range(9)}
+    switch_ports, _ = netlist["dac_sw3p16"]
+    for side in "pn":
+        for bit in range(9):
+            cell = dict(zip(switch_ports, table[f"xsw{side}_{bit}"]))
+            assert cell["hold"] == release["hold"] and cell["ref_dl"] == f"ref{side}_{bit}"
+    driven = {nodes[0] for _, nodes, _, _ in devices} | set(ports)
+    for _, nodes, _, _ in devices:
+        assert nodes[1] in driven

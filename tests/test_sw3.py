@@ -11,9 +11,10 @@ from crumbcap.netlist import spice_text
 VDD = 3.3
 KIT_LIBRARY = kit_folder() / "sky130.lib.spice"
 
-# en, d -> conducting switch, for the p array; the n array swaps the references
-SELECTED = {(0, 0): "s0", (0, 1): "s0", (1, 1): "s1", (1, 0): "s2"}
-SWAPPED = {"s0": "s0", "s1": "s2", "s2": "s1"}
+# en, d, hold -> conducting switch, for the p array; the n array swaps the references. hold keeps s0 open.
+SELECTED = {(0, 0, 0): "s0", (0, 1, 0): "s0", (1, 1, 0): "s1", (1, 0, 0): "s2", (0, 0, 1): None, (1, 1, 1): "s1",
+            (1, 0, 1): "s2"}
+SWAPPED = {"s0": "s0", "s1": "s2", "s2": "s1", None: None}
 
 
 def _truth_deck(pol):
@@ -28,15 +29,17 @@ def _truth_deck(pol):
         "vrefn vrefn 0 0",
         f"vcm vcm 0 {VDD / 2}",
     ]
-    for en, d in SELECTED:
-        tag = f"{en}{d}"
+    for en, d, hold in SELECTED:
+        tag = f"{en}{d}{hold}"
         lines.append(f"ven{tag} en{tag} 0 {en * VDD}")
         lines.append(f"vd{tag} d{tag} 0 {d * VDD}")
-        lines.append(f"x{tag} en{tag} d{tag} bot{tag} vrefp vrefn vcm vdd 0 s0{tag} sw3_{pol}")
+        lines.append(f"vh{tag} h{tag} 0 {hold * VDD}")
+        lines.append(f"x{tag} en{tag} d{tag} bot{tag} vrefp vrefn vcm vdd 0 s0{tag} ref{tag} h{tag} sw3_{pol}")
         lines.append(f"rl{tag} bot{tag} vcm 1g")
     lines += [".control", "op"]
-    for en, d in SELECTED:
-        tag = f"{en}{d}"
+    for en, d, hold in SELECTED:
+        tag = f"{en}{d}{hold}"
+        lines.append(f'echo "truth ref_dl_{tag} = $&v(ref{tag})"')
         for net in (*GATE_NETS, "bot"):
             probe = f"v({net}{tag})" if net in ("bot", "s0") else f"v(x{tag}.{net})"
             lines.append(f'echo "truth {net}_{tag} = $&{probe}"')
@@ -65,16 +68,21 @@ def _off(levels, switch):
 def test_driver_truth_table(pol, tmp_path):
     output = spice.run(_truth_deck(pol), tmp_path, "truth")
     figures = spice.values(output, "truth ")
-    targets = {"s0": VDD / 2, "s1": VDD, "s2": 0.0}
-    for (en, d), selected in SELECTED.items():
+    targets = {"s0": VDD / 2, "s1": VDD, "s2": 0.0, None: VDD / 2}  # an open plate sits on its 1 G to VCM
+    for (en, d, hold), selected in SELECTED.items():
         if pol == "n":
             selected = SWAPPED[selected]
-        tag = f"{en}{d}"
+        tag = f"{en}{d}{hold}"
         levels = {net: figures[f"{net}_{tag}"] for net in GATE_NETS}
-        assert _on(levels, selected), (pol, en, d, levels)
+        if selected:
+            assert _on(levels, selected), (pol, en, d, hold, levels)
         for other in {"s0", "s1", "s2"} - {selected}:
-            assert _off(levels, other), (pol, en, d, other, levels)
-        assert abs(figures[f"bot_{tag}"] - targets[selected]) < 0.01, (pol, en, d, figures[f"bot_{tag}"])
+            assert _off(levels, other), (pol, en, d, hold, other, levels)
+        assert abs(figures[f"bot_{tag}"] - targets[selected]) < 0.01, (pol, en, d, hold, figures[f"bot_{tag}"])
+
+        # ref_dl, which the DAC's release tree reads, is high exactly while a reference switch is selected
+        assert (figures[f"ref_dl_{tag}"] > 0.8 * VDD) == (en == 1), (pol, en, d, hold)
+        assert figures[f"ref_dl_{tag}"] > 0.8 * VDD or figures[f"ref_dl_{tag}"] < 0.2 * VDD
 
 
 def test_ports_and_gate_nets_in_module():

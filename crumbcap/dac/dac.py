@@ -12,7 +12,8 @@ from crumbcap.prims.mim import MimTrim, MimUnitArray, TrimParams
 TRIM_BITS = 3
 TRIM_SWITCH_WIDTH = 0.42  # um, each device; the largest trim node holds about 4 Ct
 RESET_WIDTH = 2.0  # um, each device of the Y reset gate
-FAN_IN = 3  # inputs of each gate of the smp_ok tree
+FAN_IN = 3  # inputs of each gate of the smp_ok and release trees
+HOLD_DRIVE = 4  # the hold net reaches every sw3 cell
 
 SIDES = ("p", "n")
 SUPPLY_PORTS = ("vrefp", "vrefn", "vcm", "vdd", "vss")
@@ -113,6 +114,22 @@ class Dac3Level:
         gates.transmission("rst", "y", "vcm", "ok", "ok_b", self.params.reset_width)
         return f"{self.params.name}_yreset", ("y", "vcm", "ok", "ok_b", "vdd", "vss"), gates.rows
 
+    def release(self):
+        """hold = smp while any cell's reference path is still on: the NOR and NAND levels reduce the 18 ref_dl
+        nets to one net that is high once every reference switch has been off for its cell's delay chain."""
+        inputs = [f"ref_dl_{index}" for index in range(2 * self.bit_count)]
+        gates = Gates()
+        nets, high, level = inputs, False, 0
+        while len(nets) > 1 or not high:
+            groups = [nets[start:start + FAN_IN] for start in range(0, len(nets), FAN_IN)]
+            nets = [f"l{level}_{index}" for index in range(len(groups))]
+            for index, (group, output) in enumerate(zip(groups, nets)):
+                gates.stack(f"g{level}_{index}", group, output, series="n" if high else "p")
+            high, level = not high, level + 1
+        gates.inverter("ismp", "smp", "smp_b")
+        gates.nor("last", "smp_b", nets[0], "hold", n=HOLD_DRIVE * LOGIC_N, p=2 * HOLD_DRIVE * LOGIC_P)
+        return f"{self.params.name}_release", (*inputs, "smp", "hold", "vdd", "vss"), gates.rows
+
     def ready(self):
         """ok = smp and every cell's s0, as alternating levels of NAND and NOR gates of up to FAN_IN inputs. smp
         joins the last NAND, so it passes one gate and the output inverter."""
@@ -158,23 +175,25 @@ class Dac3Level:
         trimswitch = logic_cell(self.trimswitch)
         yreset = logic_cell(self.yreset)
         ready = logic_cell(self.ready)
+        release = logic_cell(self.release)
         supplies = {port: net(port) for port in SUPPLY_PORTS}
 
         for bit, _, _ in self.bits():
             module.add(engate(en=net(f"en_{bit}"), smp=net("smp"), eng=net(f"eng_{bit}"), vdd=net("vdd"), vss=net("vss")),
                        name=f"gate_{bit}")
 
-        s0_nets = []
+        s0_nets, ref_nets = [], []
         for side in SIDES:
             x, y = net(f"x{side}"), net(f"y{side}")
             plates = {group: net(f"bot{side}_{bit}") for bit, group, _ in self.bits()}
             module.add(array(x=x, y=y, vss=net("vss"), **plates), name=f"array_{side}")
             for bit, _, units in self.bits():
                 cell_module = cell(("sw3", units, side), self.sw3(units, side).module)
-                s0 = net(f"s0{side}_{bit}")
+                s0, ref = net(f"s0{side}_{bit}"), net(f"ref{side}_{bit}")
                 s0_nets.append(s0)
+                ref_nets.append(ref)
                 module.add(cell_module(en=net(f"eng_{bit}"), d=net(f"d_{bit}"), bot=net(f"bot{side}_{bit}"), s0=s0,
-                                       **supplies), name=f"sw{side}_{bit}")
+                                       ref_dl=ref, hold=net("hold"), **supplies), name=f"sw{side}_{bit}")
             nodes = {f"t{2**bit}": net(f"t{side}_{bit}") for bit in range(p.trim_bits)}
             module.add(trim(x=x, **nodes), name=f"trim_{side}")
             for bit in range(p.trim_bits):
@@ -186,4 +205,6 @@ class Dac3Level:
         conns = {f"s0_{index}": s0 for index, s0 in enumerate(s0_nets)}
         module.add(ready(smp=net("smp"), ok=net("smp_ok"), ok_b=net("smp_ok_b"), vdd=net("vdd"), vss=net("vss"),
                          **conns), name="ready")
+        conns = {f"ref_dl_{index}": ref for index, ref in enumerate(ref_nets)}
+        module.add(release(smp=net("smp"), hold=net("hold"), vdd=net("vdd"), vss=net("vss"), **conns), name="release")
         return module

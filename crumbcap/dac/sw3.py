@@ -16,7 +16,7 @@ SWITCH_L = logic.LENGTH
 DELAY_L = 1.0  # the delay inverters are long to set the break-before-make gap
 OUTPUT_FANOUT = 4.0  # switch width over the width of the stage that drives its gate
 
-PORTS = ("en", "d", "bot", "vrefp", "vrefn", "vcm", "vdd", "vss", "s0")  # s0 out, for the DAC's smp_ok
+PORTS = ("en", "d", "bot", "vrefp", "vrefn", "vcm", "vdd", "vss", "s0", "ref_dl", "hold")  # s0 and ref_dl out
 GATE_NETS = ("s0", "s0_b", "s1_b", "s2")
 SUPPLIES = logic.SUPPLY
 BUSES = ("vcm", "vrefp", "vrefn")  # met3 along the far side of each row
@@ -80,8 +80,8 @@ class Sw3:
         if self.params.pol == "n":
             inverter("id", "d", "d_b")
 
-        # cross-coupled NOR pair, one output a phase
-        nor("nv", "en", "ref_dl", "v")
+        # cross-coupled NOR pair, one output a phase; hold keeps the VCM phase off until the DAC releases it
+        gates.stack("nv", ("en", "ref_dl", "hold"), "v", series="p")
         nor("nr", "en_b", "vcm_dl", "r")
 
         # VCM gate drive

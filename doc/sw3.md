@@ -20,12 +20,14 @@ The n array's cell inverts `d` at its input, so both arrays take the same decisi
 | vrefp, vrefn, vcm | met3 buses, full width | references; the two VCM buses are joined by a met4 riser at the right edge |
 | vdd, vss | met1 rails, full width | supply, and the body of every pfet and nfet |
 | s0 | met3 track | out: the gate of s0's nfet, which the DAC's `smp_ok` tree reads |
+| ref_dl | met3 track | out: the reference phase after its three delay stages, which the DAC's release tree reads |
+| hold | met3 track | 1 keeps s0 open whatever `en` says; the stand-alone cells' benches tie it to vss |
 
 The gate nets s0, s0_b, s1_b and s2 are labelled on their met3 tracks as well, so benches can probe them after extraction.
 
 ## Driver
 
-A cross-coupled pair of NOR gates holds the phase. `v` (VCM) can rise only once the reference path has been low for three delay stages, and `r` (reference) only once s0 has been low for two. Both feedback chains use inverters of L = 1 um. s0 and s0_b come from `v` through a two-inverter buffer, s1_b from a NAND of `r` and `d`, and s2 from a NOR of `r_b` and `d`. The stages that drive the switch gates are scaled so that each switch is at most four times the width of its driving pfet. The gap that this buys is measured by the bbm bench (below).
+A cross-coupled pair of NOR gates holds the phase. `v` (VCM) can rise only once the reference path has been low for three delay stages and `hold` is low, and `r` (reference) only once s0 has been low for two. Both feedback chains use inverters of L = 1 um. s0 and s0_b come from `v` through a two-inverter buffer, s1_b from a NAND of `r` and `d`, and s2 from a NOR of `r_b` and `d`. The stages that drive the switch gates are scaled so that each switch is at most four times the width of its driving pfet. The gap that this buys is measured by the bbm bench (below).
 
 ## Break-before-make
 
