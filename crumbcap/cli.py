@@ -189,7 +189,8 @@ def dac(args):
     print(f"  half trim step {sizing.half_step_lsb(ct, unit):.4f} LSB (design limit {sizing.HALF_STEP_DESIGN_LIMIT_LSB}); "
           f"LSB {lsb_mv:.3f} mV differential")
     print(f"  sw3 per unit: s0 {p.s0_width:g} um, s1 {p.s1_width:g} um, s2 {p.s2_width:g} um; trim switches "
-          f"{p.trim_switch_width:g} um; Y reset {p.reset_width:g} um")
+          f"{p.trim_switch_width:g} um; Y reset {p.reset_width:g} um, Y hold {p.yhold_width:g} um, X hold "
+          f"{p.xhold_width:g} um")
 
     # SCHEMATIC WEIGHTS
     netlist = folder / f"{p.name}.spice"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This note lists the findings of the review of the plan (R1 to R9), the findings of the unit array's first extraction, filed as issue 10 (R10 to R13), the findings on Magic's reading of the MIM and on the next steps (R14 to R18), and the cases of a second review of the plan, filed as issue 8 (C1 to C3). For each one we give the fix we adopted and what covers it. So far the MIM unit, the common-centroid unit array, the trim capacitor, the sizing script, the thick-oxide device generator ``Mos``, the three-level switch ``sw3`` and its break-before-make bench, the guard ring with its ring check, the bridge study with its weight measurement, and the DAC ``Dac3Level`` at schematic level are built. Most rows therefore name the pending row that will hold their test until it exists.
+This note lists the findings of the review of the plan (R1 to R9), the findings of the unit array's first extraction, filed as issue 10 (R10 to R13), the findings on Magic's reading of the MIM and on the next steps (R14 to R18), the cases of a second review of the plan, filed as issue 8 (C1 to C3), and the findings of a third (N1 to N4). For each one we give the fix we adopted and what covers it. So far the MIM unit, the common-centroid unit array, the trim capacitor, the sizing script, the thick-oxide device generator ``Mos``, the three-level switch ``sw3`` and its break-before-make bench, the guard ring with its ring check, the bridge study with its weight measurement, and the DAC ``Dac3Level`` at schematic level are built. Most rows therefore name the pending row that will hold their test until it exists.
 
 Findings of the plan review
 ---------------------------
@@ -36,7 +36,7 @@ Findings of the plan review
      - At tt a bridge drawn as a unit in the grid gives Cb(0) = Cu + Cxy = 105 fF, already above the ideal Cb* of about 103 fF. Every trim code only adds capacitance, so subdac_step fails at every code.
      - high
      - Cb0 is a MIM of its own size, about Cb* - 3.5 Ct with the X-Y coupling counted in the bridge, and is sized from the first extraction. The study must show the best code t* inside 1 to 6 at nominal and at both MIM corners (edge growth 0.055 and 0.245 um).
-     - ``crumbcap/dac/bridge.py`` solves the node equations of X and Y for Cb*, and the bridge study (``doc/bridge_study.md``) sets Cb0 to 7.35 um (112.50 fF at nominal). With the unit array's extraction, the switches' load fitted to the schematic and 0 to 30 fF for the route of Y, the crossing of the step error lies between 2.78 and 5.09 over 4 sigma of mismatch, so the best code stays between 3 and 5 at nominal and both MIM corners. ``tests/test_bridge.py`` checks Cb* = Cu and 16/15 Cu against their closed forms and against an ngspice run of the same network. The schematic's weights give codes 3, 3 and 4 at tt, ss and ff. Still open: the same on the extracted DAC and linearity at the 18 points (``dac:spec:subdac_step``).
+     - ``crumbcap/dac/bridge.py`` solves the node equations of X and Y for Cb*, and the bridge study (``doc/bridge_study.md``) sets Cb0 to 7.35 um (112.50 fF at nominal). With the unit array's extraction, the switches' load fitted to the schematic and 0 to 30 fF for the route of Y, the crossing of the step error lies between 3.25 and 5.89 over 4 sigma of mismatch, so the best code stays between 3 and 6 at nominal and both MIM corners. The reset's 32 um Y hold (N2) added about 25 fF to Y and moved the nominal crossing from 3.59 to 4.18, and Cb0 is re-centred once the DAC is extracted. ``tests/test_bridge.py`` checks Cb* = Cu and 16/15 Cu against their closed forms and against an ngspice run of the same network. The schematic's weights give codes 4, 3 and 4 at tt, ss and ff. Still open: the same on the extracted DAC and linearity at the 18 points (``dac:spec:subdac_step``).
      - open, study done
    * - R4
      - Trim step at the MIM corners
@@ -64,7 +64,7 @@ Findings of the plan review
      - At ff, 3.63 V a sampling switch that closes on the rising edge of ``smp`` moves X by up to 1.8 V while every bottom plate floats for the gap of at least 200 ps. A p-side plate is driven towards 5.4 V (clamped near 4.3 V by the s1 diode) and n-side plates below -0.6 V.
      - medium
      - The block raises ``smp_ok`` once the slowest cell's s0 conducts, and the port table states that the sampling switch must wait for it. The bbm bench adds a reset followed by a full-scale sample at ff 3.63 V and ss 2.97 V and fails if any plate leaves -0.3 V to VDD + 0.3 V. C1 and C2 below show cases that ``smp_ok`` alone does not cover.
-     - ``Dac3Level`` gates every cell's ``en`` with ``smp`` and raises ``smp_ok`` from an AND tree of the 18 s0 nets and ``smp``. ``tests/test_smp_ok.py`` runs the schematic from a conversion that ends on mixed codes and finds ``smp_ok`` 500 ps after the slowest s0 starts to conduct at ff, 3.63 V, 0 degC and 872 ps after at ss, 2.97 V, 85 degC. The same run shows that the plates already leave the rails before any sampling switch closes, because each floats through its gap while cells whose s0 closes earlier move X and Y: 0.78 V above VDD at ff (p-side 1 Cu) and 0.62 V at ss. Not built yet (``crumbcap:bench:plate_excursion``, ``dac:spec:break_before_make``): the sampling case of the bbm bench on the extracted DAC and its 0.3 V row.
+     - ``Dac3Level`` raises ``smp_ok`` from an AND tree of the 18 s0 nets and ``late``, the timer's signal that starts the second phase of the reset (N2). ``tests/test_reset.py`` runs the schematic from uniform and mixed end codes and finds ``smp_ok`` after the slowest s0 at every point, 17.8 ns after ``smp`` at ff, 3.63 V, 0 degC and 37.0 ns at ss, 2.97 V, 85 degC. Not built yet (``crumbcap:bench:plate_excursion``, ``dac:spec:break_before_make``): the sampling case of the bbm bench on the extracted DAC and its 0.3 V row.
      - open, ``smp_ok`` built
    * - R8
      - ``trim`` on a fresh machine
@@ -181,7 +181,7 @@ R14 comes from a probe of Magic's extraction with single MIM cells beside contro
 Cases of issue 8
 ----------------
 
-C1 has been run on the DAC's schematic. C2 and C3 have not been simulated, because the sampling case of the bbm bench and the linearity bench do not exist yet.
+C1 has been run on the DAC's schematic, and its rule changed with the two-phase reset. C2 and C3 have not been simulated, because the sampling case of the bbm bench and the linearity bench do not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -194,8 +194,8 @@ C1 has been run on the DAC's schematic. C2 and C3 have not been simulated, becau
      - pending
    * - C1
      - At ff, 3.63 V a conversion ends with the p-side 8, 4 and 2 Cu sub plates at VREFN and the 1 Cu plate at VREFP, which leaves Y near 0.34 V. When ``smp`` rises the Y reset closes at once while the plates float for the gap, so Y is pulled up by as much as 1.47 V and the 1 Cu plate heads from 3.63 V towards 5.1 V, into the PMOS n-well diode. ``smp_ok`` holds back only the switch on X, and the uniform starting code moves every sub plate inward, so ``plate_excursion_v`` would still pass.
-     - Y reset built; ``tests/test_smp_ok.py`` finds it closing 670 ps (ff) and 1173 ps (ss) after the last sub cell's s0 starts to conduct, from p-side sub code 0001
-     - The Y reset closes only after s0 has brought the sub plates to VCM, by which time Y is back near VCM by itself. ``plate_excursion_v`` is also run from mixed sub codes such as 1110 and 0001.
+     - Y reset rebuilt in two steps; ``tests/test_reset.py`` keeps every plate within 0.21 V of the rails from p-side sub codes 0001 and 1110 on the schematic
+     - Y is brought to VCM by a weak gate while every plate is still driven by its reference, and a strong gate holds it while the plates return to VCM (``doc/dac.md``). Closing the Y reset after s0, the first rule, left a plate 0.81 to 0.92 V beyond the rails once the reset had two phases. ``plate_excursion_v`` is also run from mixed sub codes such as 1110 and 0001.
      - ``crumbcap:case:y_reset_mixed_codes``
    * - C2
      - At 3.63 V, with a previous p-side sample of 0 V and a next one of 3.63 V, the plates are at VCM and X is back at 0 V after reset. When the sampling switch closes the plates jump to 1.815 + 3.63 Rs0 / (Rs0 + Rsample), with Rs0 the parallel resistance of the main s0 switches. For Rsample = Rs0 / 3 that is 4.54 V on the p side and -0.91 V on the n side, and waiting longer for ``smp_ok`` changes nothing because X keeps its charge.
@@ -207,6 +207,51 @@ C1 has been run on the DAC's schematic. C2 and C3 have not been simulated, becau
      - not built yet
      - ``subfs_err_lsb`` is reported at the same ``trim_code`` as ``dnl_lsb``, ``inl_lsb`` and ``majorcarry``, and the trim search prefers codes that meet both limits.
      - ``crumbcap:case:subdac_step_same_trim``
+
+Findings of the third plan review
+---------------------------------
+
+The third review read the plan for the two-phase reset, the matched pair and mirror, the SAR loop and trim search, the linearity bench and its faults, and the CI budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 26 7 30 14 7
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - N1
+     - CI over its hour
+     - One 16-state weight run takes 20 to 27 s, so the 58 linearity runs take 10 to 13 min on 2 cores against 8. Each DNL-side fault re-extracts the DAC and runs 18 points, 24 to 33 core-minutes for three faults, and CI comes to about 58 to 68 min against 60.
+     - high
+     - The DNL-side faults fail project rows that read the same figures at tt, 3.3 V, 0 degC alone, with the locked limits. The test of the user's commands runs on a small DAC, and linearity is timed again on the first extracted DAC.
+     - Not built yet (``crumbcap:bench:linearity`` and the DNL-side faults). ``doc/ci_budget.md`` records each new item on 2 cores as it lands.
+     - open, fix planned
+   * - N2
+     - Plates float at reset
+     - Each cell returned to VCM through its own gap while the s0 switches started to conduct over about 300 ps at ff. A floating plate followed X, so the p-side 1 Cu plate reached VDD + 0.78 V at ff, 3.63 V, 0 degC on the schematic, where its own s1 PMOS conducts again, and the break-before-make row would fail at reset.
+     - high
+     - ``smp`` turns every s1 and s2 off first, and one common signal turns every s0 on once the slowest has stopped conducting. Since that alone left a plate 0.81 to 0.92 V beyond the rails, X and Y are also held at VCM through the reset, with Y brought to VCM slowly while the plates are still driven (``doc/dac.md``).
+     - ``tests/test_reset.py`` runs the schematic from uniform and mixed sub codes at ff 3.63 V, 0 and 85 degC and ss 2.97 V, 85 degC. The worst plate goes 0.183, 0.188 and 0.210 V beyond the rails, the least gap of any cell is 1340, 1598 and 2487 ps, and no s0 starts until every reference switch is off. The same file tests the excursion and gap measurements on synthetic waveforms at 0.299 and 0.301 V and 199 and 201 ps. Still open (``crumbcap:bench:plate_excursion``, ``dac:spec:break_before_make``): the same transitions and the sampling case on the extracted DAC.
+     - open, schematic met
+   * - N3
+     - Pattern blind spot
+     - The kit's mismatch has no position term and the library extracts with capacitance only, so an AABB pair or a mirror with its reference fingers at one end reads the same offset and sigma as a common-centroid one. A well-matched pair reads microvolts, which signoff takes for a missing unit prefix.
+     - medium
+     - Both cells extract with resistance, a centroid check holds the halves' gate-area centroids within 5 nm with the fault ``pair_pattern_aabb``, and the offset is printed in uV and listed in ``as_printed``.
+     - Not built yet (``crumbcap:cell:matchedpair_n``, ``crumbcap:cell:mirror_p``). The centroid check's tests at 4.9 and 5.1 nm and the ``pair_pattern_aabb`` fault.
+     - open, fix planned
+   * - N4
+     - Inverted comparator divides by zero
+     - With an inverted comparator every input converts to code 0 or 1023, so codes 1 to 1022 have width 0, one LSB as their mean width is 0, and DNL is 0/0. The planted fault would crash, which is no catch.
+     - medium
+     - Where no ramp point falls in codes 1 to 1022, 256 ramp points count as one LSB, so those codes read DNL = -1.
+     - Not built yet (``crumbcap:bench:sar_code_density``, ``crumbcap:fault:inverted_comparator``). Tests in which an inverted comparator and a flat transfer each give a finite failing ``dnl_lsb``.
+     - open, fix planned
 
 Closing a row
 -------------

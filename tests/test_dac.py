@@ -101,19 +101,52 @@ def test_trim_nodes_switch_between_y_and_vcm(netlist):
     assert gates["xoff_n"][1] == "t_b" and gates["xoff_n"][2] == "vcm"
 
 
-def test_smp_ok_waits_for_every_s0_and_smp(netlist):
-    """The ready tree takes the 18 s0 nets and smp, and its outputs drive smp_ok and both Y reset gates."""
-    ports, _ = netlist["dac_ready"]
+def _table(netlist, cell):
+    ports, _ = netlist[f"dac_{cell}"]
     _, instances = netlist["dac"]
-    table = {name: nodes for name, nodes, _, _ in instances}
-    ready = dict(zip(ports, table["xready"]))
+    return ports, {name: dict(zip(ports, nodes)) for name, nodes, _, _ in instances if len(nodes) == len(ports)}
+
+
+def test_smp_ok_waits_for_every_s0_and_late(netlist):
+    """The ready tree takes the 18 s0 nets and late; ok_b ends the X holds and smp_ok follows it."""
+    _, cells = _table(netlist, "ready")
+    ready = cells["xready"]
     s0 = {value for key, value in ready.items() if key.startswith("s0_")}
     assert s0 == {f"s0{side}_{bit}" for side in "pn" for bit in range(9)}
-    assert ready["smp"] == "smp" and ready["ok"] == "smp_ok"
-    reset_ports, _ = netlist["dac_yreset"]
+    assert ready["late"] == "late" and ready["ok"] == "smp_ok"
+    _, holds = _table(netlist, "xhold")
     for side in "pn":
-        reset = dict(zip(reset_ports, table[f"xreset_{side}"]))
-        assert reset["ok"] == "smp_ok" and reset["ok_b"] == ready["ok_b"] and reset["y"] == f"y{side}"
+        hold = holds[f"xxhold_{side}"]
+        assert hold["ok_b"] == ready["ok_b"] and hold["smp"] == "smp" and hold["x"] == f"x{side}"
+
+
+def test_y_reset_moves_on_smp_and_holds_on_late(netlist):
+    _, resets = _table(netlist, "yreset")
+    for side in "pn":
+        reset = resets[f"xreset_{side}"]
+        assert (reset["y"], reset["smp"], reset["late"], reset["vcm"]) == (f"y{side}", "smp", "late", "vcm")
+    _, devices = netlist["dac_yreset"]
+    gates = {name: nodes for name, nodes, _, _ in devices}
+    assert gates["xweak_n"][1] == "smp" and gates["xstrong_n"][1] == "late_on"
+
+
+def test_timer_delays_only_the_rise_of_smp(netlist):
+    """An even chain of skewed inverters from smp, NANDed with smp itself, so late falls one gate after smp."""
+    _, cells = _table(netlist, "timer")
+    assert cells["xtimer"] == {"smp": "smp", "late": "late", "vdd": "vdd", "vss": "vss"}
+    _, devices = netlist["dac_timer"]
+    gates = {name: nodes for name, nodes, _, _ in devices}
+    stages = [name for name in gates if re.fullmatch(r"xt\d+_[np]", name)]
+    assert len(stages) == 2 * Dac3LevelParams().timer_stages
+    assert gates["xnl_na"][1] == "smp" and gates["xnl_nb"][1] == f"t{Dac3LevelParams().timer_stages}"
+    assert gates["xt1_n"][1] == "smp" and gates["xil_n"][0] == "late"
+
+
+def test_release_and_engates_wait_for_late(netlist):
+    _, gates = _table(netlist, "engate")
+    assert all(gate["late"] == "late" for gate in gates.values()) and len(gates) == 9
+    _, cells = _table(netlist, "release")
+    assert cells["xrelease"]["late"] == "late"
 
 
 def test_every_gate_of_the_ready_tree_is_driven(netlist):
@@ -124,10 +157,10 @@ def test_every_gate_of_the_ready_tree_is_driven(netlist):
         assert nodes[1] in driven
 
 
-def test_en_is_gated_by_smp(netlist):
+def test_en_is_gated_by_late(netlist):
     _, devices = netlist["dac_engate"]
     gates = {nodes[1] for _, nodes, _, _ in devices}
-    assert {"en", "en_b", "smp"} <= gates
+    assert gates == {"en", "en_b", "late"}
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -136,6 +169,11 @@ def test_en_is_gated_by_smp(netlist):
     (dict(sub_bits=1.5), "sub bits"),
     (dict(trim_bits=5), "4 at most"),
     (dict(reset_width=0.2), "reset width"),
+    (dict(yhold_width=0.2), "yhold width"),
+    (dict(xhold_width=0.2), "xhold width"),
+    (dict(timer_stages=3), "timer stages"),
+    (dict(timer_stages=0), "timer stages"),
+    (dict(timer_length=0.2), "timer length"),
 ])
 def test_bad_parameters(changes, message):
     with pytest.raises(ValueError, match=message):

@@ -15,8 +15,10 @@ DAC = Dac3Level(Dac3LevelParams())
 END = RISE + SPAN
 VDD = 3.63
 
-# smp rise to smp_ok at VDD/2, ss 2.97 V 85 degC, of the single-phase reset at dc4e2a0 (tests/test_smp_ok.py there)
+# smp rise to smp_ok at VDD/2, ss 2.97 V 85 degC: the single-phase reset at dc4e2a0 (tests/test_smp_ok.py there)
+# and the two phases without the X and Y holds at b54308f (this file there)
 SMP_OK_BEFORE = 3259e-12
+SMP_OK_TWO_PHASES = 4730e-12
 
 
 # EXCURSION MEASUREMENT
@@ -88,11 +90,10 @@ def _step(time, when, before, after):
     return np.interp(time, [when, when + EDGE], [before, after])
 
 
-def _cell_waves(reference_off, s0_on, plate=0.0):
-    """p-side LSB cell on VREFN until its s2 opens at reference_off; s0 closes at s0_on."""
-    cell = Cell("p", 0, 1)
+def _cell_waves(reference_off, s0_on, plate=0.0, cell=Cell("p", 0, 1), time=None):
+    """A p-side cell on VREFN until its s2 opens at reference_off; s0 closes at s0_on."""
     edges = [reference_off, reference_off + EDGE, s0_on, s0_on + EDGE]
-    time = np.unique(np.concatenate([np.linspace(0, END, 2001), edges]))
+    time = np.unique(np.concatenate([np.linspace(0, END, 2001), edges])) if time is None else time
     names = cell.vectors()
     waves = {"time": time, "v(vcm)": np.full_like(time, VDD / 2)}
     waves[names["bot"]] = np.full_like(time, plate)
@@ -155,8 +156,6 @@ def _waves(runs, point, code):
     return bbm.read(runs[point][1] / f"reset_{code}.data")
 
 
-@pytest.mark.xfail(strict=True, reason="two-phase reset: mixed sub codes push a plate 0.81 to 0.92 V outside the "
-                                       "rails; listed in signoff/pending as crumbcap:case:plate_float_at_reset")
 @pytest.mark.parametrize("point", reset.POINTS)
 def test_plates_stay_near_the_rails_through_the_reset(runs, point):
     results, _ = runs[point]
@@ -165,13 +164,23 @@ def test_plates_stay_near_the_rails_through_the_reset(runs, point):
     assert worst.excursion <= EXCURSION_LIMIT, f"{worst.plate} at code {worst.code}"
 
 
-@pytest.mark.xfail(strict=True, reason="two-phase reset: the plate pushed past the rail turns its reference switch "
-                                       "on again; listed in signoff/pending as crumbcap:case:plate_float_at_reset")
 @pytest.mark.parametrize("point", reset.POINTS)
 def test_every_cell_breaks_before_it_makes_through_the_reset(runs, point):
     results, _ = runs[point]
     least = min(results, key=lambda result: result.gap)
     assert least.gap >= GAP_LIMIT, f"{least.gap_cell} at code {least.code}: {least.gap * 1e12:.0f} ps"
+
+
+@pytest.mark.parametrize("point", reset.POINTS)
+def test_no_s0_starts_before_every_reference_switch_is_off(runs, point):
+    """The second phase starts on one signal, so the gap between the phases holds across cells as well."""
+    results, _ = runs[point]
+    for result in results:
+        gap = result.phases["first_s0"] - result.phases["references_off"]
+        assert gap >= GAP_LIMIT, f"code {result.code}: {gap * 1e12:.0f} ps"
+        assert result.phases["late"] < result.phases["references_off"] < result.phases["release"]
+        assert result.phases["release"] < result.phases["first_s0"]
+        assert result.phases["first_s0"] < result.phases["ok_b"] < result.phases["smp_ok"]
 
 
 @pytest.mark.parametrize("point", reset.POINTS)
@@ -209,6 +218,48 @@ def test_plates_sample_hold_and_return_to_vcm(runs, point):
 def test_smp_ok_delay_at_ss(runs):
     results, _ = runs["ss_85C_2.97V"]
     delay = max(result.smp_ok for result in results)
-    print(f"\nss_85C_2.97V: smp to smp_ok {delay * 1e12:.0f} ps, {SMP_OK_BEFORE * 1e12:.0f} ps with the single-phase "
-          "reset")
-    assert delay > 0
+    print(f"\nss_85C_2.97V: smp to smp_ok {delay * 1e12:.0f} ps; {SMP_OK_BEFORE * 1e12:.0f} ps with the single-phase "
+          f"reset and {SMP_OK_TWO_PHASES * 1e12:.0f} ps with two phases and no X and Y holds")
+    assert 0 < delay < SPAN
+
+
+# PHASES AND SMP_OK
+CONTROL_EDGES = {"late": 10e-9, "release": 11e-9, "ok_b": 12e-9, "smp_ok": 12.5e-9}  # after RISE
+
+
+def _phase_waves(reference_offs, s0_ons):
+    """Two p-side cells and the control nets, each control crossing VDD/2 at RISE plus its CONTROL_EDGES."""
+    every = [Cell("p", 0, 1), Cell("p", 1, 2)]
+    edges = [RISE + delay for delay in (*CONTROL_EDGES.values(), *reference_offs, *s0_ons)]
+    time = np.unique(np.concatenate([np.linspace(0, END, 2001), edges, [edge + EDGE for edge in edges]]))
+    waves = {"time": time}
+    for cell, off, on in zip(every, reference_offs, s0_ons):
+        waves.update(_cell_waves(RISE + off, RISE + on, cell=cell, time=time)[1])
+    for key, (name, rising) in reset.CONTROLS.items():
+        edge = RISE + CONTROL_EDGES[key] - EDGE / 2
+        waves[name] = _step(time, edge, 0.0, VDD) if rising else _step(time, edge, VDD, 0.0)
+    return every, waves
+
+
+@pytest.mark.parametrize("reference_offs, s0_ons", [((10.3e-9, 10.6e-9), (11.2e-9, 11.1e-9)),
+                                                    ((10.6e-9, 10.3e-9), (11.1e-9, 11.2e-9))])
+def test_phases_take_the_last_reference_stop_and_the_first_s0(reference_offs, s0_ons):
+    every, waves = _phase_waves(reference_offs, s0_ons)
+    found = reset.phases(waves, every, VDD, RISE, END)
+    for key, delay in CONTROL_EDGES.items():
+        assert found[key] == pytest.approx(delay, abs=EDGE), key
+    assert found["references_off"] == pytest.approx(10.6e-9, abs=EDGE)
+    assert found["first_s0"] == pytest.approx(11.1e-9, abs=EDGE)
+    assert reset.smp_ok_delay(waves, VDD, RISE, END) == pytest.approx(12.5e-9, abs=EDGE)
+
+
+def test_missing_control_or_edge_fails():
+    every, waves = _phase_waves((10.3e-9, 10.6e-9), (11.2e-9, 11.1e-9))
+    flat = dict(waves, **{"v(xdac.hold)": np.zeros_like(waves["time"])})
+    with pytest.raises(ResetError, match="release has no falling edge"):
+        reset.phases(flat, every, VDD, RISE, END)
+    del waves["v(smp_ok)"]
+    with pytest.raises(ResetError, match="missing"):
+        reset.phases(waves, every, VDD, RISE, END)
+    with pytest.raises(ResetError, match="missing"):
+        reset.smp_ok_delay(waves, VDD, RISE, END)

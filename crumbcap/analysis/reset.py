@@ -23,9 +23,13 @@ POINTS = {"ff_0C_3.63V": ("ff", 0, 3.63), "ff_85C_3.63V": ("ff", 85, 3.63), "ss_
 EDGE = 100e-12
 FALL = 1e-9
 RISE = 21e-9
-SPAN = 12e-9  # smp rise to the end of the run
-MAX_STEP = 100e-12
+SPAN = 45e-9  # smp rise to the end of the run
+MAX_STEP = 200e-12  # 100 ps moved no figure by more than 1 % or 15 ps (doc/dac.md)
 RX = 1e9
+# Control nets of the reset and the edge of each that starts a phase, read at VDD/2. hold rises with late and
+# falls to release every s0 (the release), so its first falling edge after smp's rise is the one that counts.
+CONTROLS = {"late": ("v(xdac.late)", True), "release": ("v(xdac.hold)", False), "ok_b": ("v(xdac.ok_b)", False),
+            "smp_ok": ("v(smp_ok)", True)}
 
 MODEL = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
 SWITCHES = {"s0n": ("n", "vcm"), "s0p": ("p", "vcm"), "s1": ("p", "vrefp"), "s2": ("n", "vrefn")}
@@ -87,7 +91,8 @@ def replica_lines(dac):
 
 
 def vectors(dac):
-    names = ["v(smp)", "v(smp_ok)", "v(vcm)", "v(xp)", "v(xn)", "v(xdac.yp)", "v(xdac.yn)"]
+    names = ["v(smp)", "v(vcm)", "v(xp)", "v(xn)", "v(xdac.yp)", "v(xdac.yn)"]
+    names += [name for name, _ in CONTROLS.values()]
     for cell in cells(dac):
         names += list(cell.vectors().values())
     return names
@@ -180,11 +185,43 @@ def reset_gap(waves, cell, vdd, start, end):
 def smp_ok_delay(waves, vdd, start, end):
     """Time from smp's rise to smp_ok at VDD/2."""
     window(waves, start, end)
+    if "v(smp_ok)" not in waves:
+        raise ResetError("vector v(smp_ok) is missing from the waveforms")
     rises = bbm.crossings(waves["time"], waves["v(smp_ok)"], vdd / 2, rising=True)
     rises = rises[rises >= start]
     if not len(rises):
         raise ResetError("smp_ok never rises after smp")
     return float(rises[0] - start)
+
+
+def phases(waves, every, vdd, start, end):
+    """Times in s from smp's rise: the first edge of each control net at VDD/2, the last stop of any cell's
+    reference switches and the first start of any cell's s0, by the conduction rule."""
+    window(waves, start, end)
+    time = waves["time"]
+    found = {}
+    for key, (name, rising) in CONTROLS.items():
+        if name not in waves:
+            raise ResetError(f"vector {name} is missing from the waveforms")
+        edges = bbm.crossings(time, waves[name], vdd / 2, rising)
+        edges = edges[edges >= start]
+        if not len(edges):
+            raise ResetError(f"{key} has no {'rising' if rising else 'falling'} edge after smp rises")
+        found[key] = float(edges[0] - start)
+    stops, starts = [], []
+    for cell in every:
+        margins = cell_margins(waves, cell, vdd)
+        reference = np.maximum(margins["s1"], margins["s2"])
+        off = bbm.crossings(time, reference, 0.0, rising=False)
+        on = bbm.crossings(time, margins["s0"], 0.0, rising=True)
+        off, on = off[off >= start], on[on >= start]
+        if not len(off) or not len(on):
+            raise ResetError(f"cell {cell.tag}: no reference stop or s0 start after smp rises")
+        stops.append(off[-1])
+        starts.append(on[0])
+    found["references_off"] = float(max(stops) - start)
+    found["first_s0"] = float(min(starts) - start)
+    return found
 
 
 @dataclass
@@ -195,6 +232,7 @@ class CodeResult:
     gap: float  # s
     gap_cell: str
     smp_ok: float  # s
+    phases: dict  # s from smp's rise
 
 
 def measure_code(waves, dac, vdd, code):
@@ -203,7 +241,8 @@ def measure_code(waves, dac, vdd, code):
     beyond, plate = excursion(waves, [cell.vectors()["bot"] for cell in every], vdd, RISE, end)
     gaps = {cell.tag: reset_gap(waves, cell, vdd, RISE, end) for cell in every}
     least = min(gaps, key=gaps.get)
-    return CodeResult(code, beyond, plate, gaps[least], least, smp_ok_delay(waves, vdd, RISE, end))
+    return CodeResult(code, beyond, plate, gaps[least], least, smp_ok_delay(waves, vdd, RISE, end),
+                      phases(waves, every, vdd, RISE, end))
 
 
 def run(dac, netlist, point, folder, codes=CODES):
@@ -225,6 +264,8 @@ def report(results):
     for result in results:
         lines.append(f"code {result.code}: excursion {result.excursion * 1e3:.0f} mV ({result.plate}), "
                      f"gap {result.gap * 1e12:.0f} ps ({result.gap_cell}), smp_ok {result.smp_ok * 1e12:.0f} ps")
+        lines.append("  from smp's rise (ns): " + ", ".join(f"{key} {value * 1e9:.2f}"
+                                                          for key, value in result.phases.items()))
     worst = max(results, key=lambda result: result.excursion)
     least = min(results, key=lambda result: result.gap)
     lines += [f"plate_excursion_v = {worst.excursion:.4f}", f"gap_ps = {least.gap * 1e12:.1f}",

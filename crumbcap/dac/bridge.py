@@ -26,8 +26,8 @@ CPX_ARRAY = 25.57
 TRIM_COUPLING = (0.114, 0.241, 0.490)
 # The trim and reset switches' load on Y, fitted by switch_load to the schematic's weights at tt, 27 degC, 3.3 V:
 # a base with every trim node off, and each node's own load while it is on (doc/bridge_study.md).
-CPY_SWITCHES = 3.85
-TRIM_GROUND = (2.14, 2.15, 2.15)
+CPY_SWITCHES = 29.19
+TRIM_GROUND = (2.14, 2.14, 2.14)
 # Y on its way to the trim and reset switches, an allowance until the layout exists; the study sweeps it.
 CPY_ROUTE = 10.0
 CPY_ROUTE_RANGE = (0.0, 30.0)

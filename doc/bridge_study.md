@@ -13,7 +13,7 @@ During conversion X and Y float, so the charge on each is conserved. For a step 
 
 The two equations are solved for X and Y, and bisection on Cb0 finds the bridge at which the least sub unit weighs 1/16 of the least main unit. Cb* is that Cb0 plus Cxy. Without parasitics it comes out at exactly Cu, and with CpY = Cu (the unit Cf of the split-array paper, section 2.1) at 16/15 Cu. `tests/test_bridge.py` holds both cases, and an ngspice run of the same network with ideal capacitors reads a sub unit at 1/16 of a main unit to 1e-5.
 
-The split-array paper gives 16/15 Cu with Cf and "close to 1.0669 Cu" without it, without a derivation. Our DAC has no Cf, and the equations give Cu + CpY / 15, which with our CpY is 1.020 Cu at nominal. Neither of the paper's values is used as a pass mark.
+The split-array paper gives 16/15 Cu with Cf and "close to 1.0669 Cu" without it, without a derivation. Our DAC has no Cf, and the equations give Cu + CpY / 15, which with our CpY is 1.034 Cu at nominal. Neither of the paper's values is used as a pass mark.
 
 The sub-DAC step error is the width of the code at which the main 1 Cu switches in and the whole sub array switches out, less one LSB, with one LSB the sum of the differential bit weights over 511. A bridge that is too heavy makes the sub weights heavy and the error negative, so the error falls as the trim code rises. The best code t* has the least |error|. The crossing is the code, as a real number, at which the error passes zero.
 
@@ -21,7 +21,7 @@ The sub-DAC step error is the width of the code at which the main 1 Cu switches 
 
 The bridge is Cb = Cb0 + t Ct for t = 0 to 7. Ct is the least legal MIM (1 um, 2.645 fF nominal), and the 2 Ct and 4 Ct groups are two and four copies of it. Each group's bottom plate is a node that a pair of transmission gates ties to Y while its trim bit is high and to VCM while it is low, so no node floats. Trim bit k switches the 2^k Ct node on both sides.
 
-Cb0 is a MIM of its own size in the bridge slot of the unit array. The study puts the nominal crossing at about 3.5 and gives 112.53 fF, so Cb0 is now 7.35 um (112.50 fF), down from 7.4 um. The slot keeps the unit pitch, so nothing else in the array moves.
+Cb0 is a MIM of its own size in the bridge slot of the unit array. It is 7.35 um (112.50 fF), down from 7.4 um, which put the nominal crossing at about 3.5 while the switches loaded Y with 3.85 fF. The Y hold gate has since moved the crossing to 4.18, and the study now gives 114.22 fF for 3.5. We keep 7.35 um until the DAC is extracted (see the open points). The slot keeps the unit pitch, so nothing else in the array moves.
 
 ## Estimates
 
@@ -33,10 +33,12 @@ Until the DAC is laid out and extracted (the next issue), the parasitics come fr
 | Cxy | 0.334 fF | `xy_coupling_ff` (2.476 fF) less `c_ov_bridge_ff` (2.142 fF), the met4 band over Cb0 that Magic counts and silicon does not |
 | CpX | 25.57 fF | x to vss of the unit array (`doc/unit_array.md`); it scales every weight alike |
 | each trim node to X | 0.114, 0.241, 0.490 fF | Magic's reading of x to t1, t2 and t4 in the cell `trimcaps`, counted whole |
-| trim and reset switches on Y | 3.85 fF, and 2.14 fF more for each trim node that is on | fitted to the schematic's weights at tt (below) |
+| trim and reset switches on Y | 29.19 fF, and 2.14 fF more for each trim node that is on | fitted to the schematic's weights at tt (below) |
 | Y on its way to the switches | 10 fF, swept from 0 to 30 fF | allowance; the route does not exist yet |
 
-The switches' load was fitted with `bridge.switch_load`. It takes the ratio of the least sub bit to the least main bit, both one unit, from the schematic's weights at codes 0, 1, 2 and 4, and solves the node equations for the CpY that gives it. With that load the equations give the schematic's step error at all eight codes within 0.0003 LSB at tt, 0.004 LSB at ss and 0.0001 LSB at ff (`tests/test_weights.py` holds 0.01 LSB at tt). At ss and ff the fit gives 3.60 and 3.64 fF, and 2.10 to 2.15 fF a node. The trim switches are 0.42 um transmission gates, and the Y reset is 2 um a device.
+The switches' load was fitted with `bridge.switch_load`. It takes the ratio of the least sub bit to the least main bit, both one unit, from the schematic's weights at codes 0, 1, 2 and 4, and solves the node equations for the CpY that gives it. With that load the equations give the schematic's step error at all eight codes within 0.0003 LSB at tt, 0.004 LSB at ss and 0.0001 LSB at ff (`tests/test_weights.py` holds 0.01 LSB at tt). At ss and ff the fit gives 29.6 and 28.4 fF, and 2.10 to 2.15 fF a node, from the line "CpY = ... (switches)" of `python -m crumbcap dac --corner ss --temp 85 --vdd 2.97` and `--corner ff --temp 0 --vdd 3.63` on this change.
+
+The trim switches are 0.42 um transmission gates. The Y reset has two gates, a 2 um gate from smp and a 32 um gate that holds Y at VCM while the plates return. A 32 um gate holds X at VCM through the reset. All widths are per device. With the 2 um gate alone the fit gave 3.85 fF at tt (this note at b54308f), so the hold gate adds about 25 fF of junction and overlap capacitance to Y while it is off.
 
 ## Results
 
@@ -44,35 +46,35 @@ The switches' load was fitted with `bridge.switch_load`. It takes the ratio of t
 
 | cap | Cu (fF) | Ct (fF) | Cb* (fF) | Cb*/Cu | Cb0 (fF) | step (LSB) | increments | t* | crossing |
 |---|---|---|---|---|---|---|---|---|---|
-| nominal | 120.12 | 2.645 | 122.55 | 1.0202 | 112.50 | 0.311 | 0.95 to 1.08 | 4 | 3.59 |
-| high | 137.24 | 3.457 | 139.67 | 1.0177 | 128.64 | 0.353 | 0.96 to 1.06 | 3 | 3.07 |
-| low | 104.31 | 1.981 | 106.73 | 1.0232 | 97.60 | 0.270 | 0.94 to 1.11 | 4 | 4.27 |
+| nominal | 120.12 | 2.645 | 124.24 | 1.0342 | 112.50 | 0.307 | 0.95 to 1.08 | 4 | 4.18 |
+| high | 137.24 | 3.457 | 141.36 | 1.0300 | 128.64 | 0.350 | 0.96 to 1.06 | 4 | 3.52 |
+| low | 104.31 | 1.981 | 108.42 | 1.0394 | 97.60 | 0.266 | 0.94 to 1.10 | 5 | 5.12 |
 
 Step error by trim code, in LSB:
 
 | cap | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| nominal | +1.125 | +0.819 | +0.498 | +0.196 | -0.139 | -0.438 | -0.753 | -1.049 |
-| high | +1.087 | +0.736 | +0.372 | +0.026 | -0.350 | -0.692 | -1.049 | -1.387 |
-| low | +1.169 | +0.907 | +0.626 | +0.367 | +0.069 | -0.188 | -0.465 | -0.719 |
+| nominal | +1.304 | +1.002 | +0.684 | +0.386 | +0.054 | -0.242 | -0.554 | -0.846 |
+| high | +1.244 | +0.897 | +0.537 | +0.194 | -0.178 | -0.517 | -0.870 | -1.206 |
+| low | +1.374 | +1.115 | +0.838 | +0.581 | +0.287 | +0.033 | -0.240 | -0.491 |
 
-The best code's error is 0.14, 0.03 and 0.07 LSB at the three corners, against the subdac_step limit of 0.25 LSB. The MIM corners move the crossing by -0.52 and +0.68 codes. Cap high grows Ct by 31 % but Cu by only 14 %, so the step is larger there and the crossing lower.
+The best code's error is 0.05, 0.18 and 0.03 LSB at the three corners, against the subdac_step limit of 0.25 LSB. The MIM corners move the crossing by -0.66 and +0.94 codes. Cap high grows Ct by 31 % but Cu by only 14 %, so the step is larger there and the crossing lower.
 
 ### Y route
 
-The wiring from the array to the trim and reset switches adds to CpY and raises Cb*. Each 15 fF moves Cb* by 1 fF, about 0.35 code at nominal.
+The wiring from the array to the trim and reset switches adds to CpY and raises Cb*. Each 15 fF moves Cb* by 1 fF, about 0.38 code at nominal.
 
 | Y route | crossing, nominal | high | low | codes |
 |---|---|---|---|---|
-| 0 fF | 3.36 | 2.88 | 3.93 | 3, 3, 4 |
-| 10 fF | 3.59 | 3.07 | 4.27 | 4, 3, 4 |
-| 30 fF | 4.05 | 3.43 | 4.95 | 4, 3, 5 |
+| 0 fF | 3.93 | 3.34 | 4.79 | 4, 3, 5 |
+| 10 fF | 4.18 | 3.52 | 5.12 | 4, 4, 5 |
+| 30 fF | 4.69 | 3.88 | 5.75 | 5, 4, 6 |
 
 ### Mismatch
 
-Each MIM group varies with the kit's sigma(dC/C) = 0.47 %um / sqrt(area), on the grown area and with sqrt(n) for a group of n units. `bridge.code_sigma` moves each group of both sides by its sigma and adds the crossing's shifts in quadrature. At nominal this gives 0.027 codes. The step error reacts mostly to Cb0 and the main 1 Cu, each about 0.06 % of its value, while a trim step is 2.3 % of the bridge. `tests/test_bridge.py` compares this sigma with 400 draws of both sides within 15 %.
+Each MIM group varies with the kit's sigma(dC/C) = 0.47 %um / sqrt(area), on the grown area and with sqrt(n) for a group of n units. `bridge.code_sigma` moves each group of both sides by its sigma and adds the crossing's shifts in quadrature. At nominal this gives 0.031 codes. The step error reacts mostly to Cb0 and the main 1 Cu, each about 0.06 % of its value, while a trim step is 2.3 % of the bridge. `tests/test_bridge.py` compares this sigma with 400 draws of both sides within 15 %.
 
-Over 4 sigma the crossing stays between 2.78 (cap high, no route) and 5.09 (cap low, 30 fF of route), so the best code lies between 3 and 5 at every point of the study. The best code would fall to 0 below a crossing of 0.5 and reach 7 above 6.5, so the margins are 2.3 codes at the low end and 1.4 at the high end. `python -m crumbcap.dac.bridge` exits 1 when any point leaves 1 to 6.
+Over 4 sigma the crossing stays between 3.25 (cap high, no route) and 5.89 (cap low, 30 fF of route), so the best code lies between 3 and 6 at every point of the study. The best code would fall to 0 below a crossing of 0.5 and reach 7 above 6.5, so the margins are 2.7 codes at the low end and 0.6 at the high end. The high end is the one to watch when Cb0 is re-centred. `python -m crumbcap.dac.bridge` exits 1 when any point leaves 1 to 6.
 
 ## Schematic weights
 
@@ -80,18 +82,23 @@ Over 4 sigma the crossing stays between 2.78 (cap high, no route) and 5.09 (cap 
 
 | | tt, 27 degC, 3.3 V | ss, 85 degC, 2.97 V | ff, 0 degC, 3.63 V |
 |---|---|---|---|
-| bit 8 (m16), LSB | 256.014 | 255.937 | 256.087 |
-| bit 4 (m1), LSB | 16.001 | 15.996 | 16.005 |
-| bit 3 (s8), LSB | 7.986 | 8.064 | 7.911 |
-| bit 0 (s1), LSB | 0.998 | 1.008 | 0.989 |
-| step error at code 0 | +0.928 | +0.916 | +0.942 |
-| step error at code 7 | -1.181 | -1.506 | -0.868 |
-| best code | 3 | 3 | 4 |
-| its step error | +0.027 | -0.124 | -0.113 |
-| trim step | 0.301 | 0.346 | 0.259 |
-| gain | 0.99712 | 0.99675 | 0.99811 |
+| bit 8 (m16), LSB | 256.111 | 256.025 | 256.194 |
+| bit 4 (m1), LSB | 16.007 | 16.002 | 16.012 |
+| bit 3 (s8), LSB | 7.885 | 7.973 | 7.799 |
+| bit 0 (s1), LSB | 0.986 | 0.997 | 0.975 |
+| step error at code 0 | +1.113 | +1.081 | +1.149 |
+| step error at code 7 | -0.973 | -1.315 | -0.639 |
+| best code | 4 | 3 | 4 |
+| its step error | -0.100 | +0.053 | +0.108 |
+| trim step | 0.298 | 0.342 | 0.255 |
+| gain | 0.99090 | 0.99054 | 0.99030 |
 
-The main weights hold their binary ratios to 0.01 %. At tt without mismatch every weight lies within 0.5 % of the node equations on the netlist's own MIMs, which `tests/test_weights.py` holds. The same test leaves the switches out of its model, so at code 3 it reads the step error 0.06 LSB from the schematic's, and that case is kept as a listed miss.
+The main weights hold their binary ratios to 0.01 %. `tests/test_weights.py` compares the run at tt with the node equations on the netlist's own MIMs, without mismatch and without the switches:
+
+- Each bit's weight over the largest bit of its own band (the MSB for the main bits, s8 for the sub bits) lies within 0.5 % of the equations, and within 0.005 % in this run. The loads on X and Y do not move these ratios.
+- The MSB reads 0.4963 against 0.4996 from the MIMs alone, 0.66 % low. That is about 25 fF on X, as much as the same 32 um gate adds to Y, so we read it as the X hold's load, which scales every weight alike. The test holds the MSB below the MIM-only figure by less than 1 %.
+- Without the 29 fF of switch load on Y the model's step error lies 0.21 LSB below the schematic's at code 0 and 0.26 LSB at code 3. Both cases are kept as listed misses. With the fitted load the equations meet the schematic within 0.01 LSB at every code (see the estimates).
+- The reported best code is checked against the run's own eight step errors. The MIM-only model would pick 3 at tt, where the schematic picks 4.
 
 ## Series bridge
 
@@ -112,4 +119,5 @@ We keep the parallel trim with 7.6 um units:
 ## Open points
 
 - The trim nodes' coupling to X and the Y route are estimates until the DAC is extracted. `sizing.py` keeps its 0.5 fF per node for the code 3 to 4 bound (review R17), and the DAC's extraction will replace both.
+- Cb0 stays at 7.35 um (112.50 fF) and is re-centred once the extracted DAC gives the real Y route and switch loads. On this change the study gives 114.22 fF for a crossing at 3.5 at nominal.
 - The weights above are the schematic's. The linearity bench will run the same measurement on the extracted DAC at the 18 points, with mismatch.
