@@ -22,7 +22,7 @@ POINTS = {"ff_0C_3.63V": ("ff", 0, 3.63), "ff_85C_3.63V": ("ff", 85, 3.63), "ss_
 # VCM, as a SAR conversion does. X is held only by RX, whose time constant is milliseconds.
 EDGE = 100e-12
 FALL = 1e-9
-RISE = 11e-9
+RISE = 21e-9
 SPAN = 45e-9  # smp rise to the end of the run
 MAX_STEP = 200e-12  # at 100 ps the figures moved by 3.2 mV and 14 ps at most (doc/dac.md)
 RX = 1e9

@@ -47,10 +47,10 @@ We hold X and Y because two phases alone do not keep the plates near the rails. 
 | point | plate_excursion_v | least gap | late | references off | release | first s0 | smp_ok |
 |---|---|---|---|---|---|---|---|
 | ff, 3.63 V, 0 degC | 0.183 V (n-side 1 Cu) | 1340 ps | 14.54 ns | 15.49 ns | 16.49 ns | 16.55 ns | 17.71 ns |
-| ff, 3.63 V, 85 degC | 0.187 V (n-side 1 Cu) | 1595 ps | 20.22 ns | 21.35 ns | 22.58 ns | 22.68 ns | 24.09 ns |
+| ff, 3.63 V, 85 degC | 0.188 V (n-side 1 Cu) | 1598 ps | 20.22 ns | 21.35 ns | 22.58 ns | 22.68 ns | 24.08 ns |
 | ss, 2.97 V, 85 degC | 0.210 V (p-side 1 Cu) | 2487 ps | 31.35 ns | 32.96 ns | 34.84 ns | 35.01 ns | 37.04 ns |
 
-Times run from the start of the rising edge of `smp`. The excursion and the gap are the worst of the four end codes. The excursion comes from code 101101110 at every point, and so does the least gap except at ss, where 101100001 gives 2487 ps against 2492 ps. The times are those of code 101101110 and spread by less than 0.1 ns over the four. "References off" is the last moment at which any cell's s1 or s2 conducts and "first s0" the first at which any s0 does, by the conduction rule. The uniform codes stay within 0.06 V of the rails. At ff the greatest excursion comes within 0.7 ns of `smp`, as the X hold and the weak Y reset close, and at ss as the s0 switches close.
+Times run from the start of the rising edge of `smp`. The excursion and the gap are the worst of the four end codes. The excursion comes from code 101101110 at every point. The least gap comes from 101101110 at ff, 85 degC and from 101100001 at ss (2487 ps against 2493 ps), and the two mixed codes agree within 1 ps at ff, 0 degC. The times are those of code 101101110 and spread by less than 0.1 ns over the four. "References off" is the last moment at which any cell's s1 or s2 conducts and "first s0" the first at which any s0 does, by the conduction rule. The uniform codes stay within 0.06 V of the rails. At ff the greatest excursion comes within 0.7 ns of `smp`, as the X hold and the weak Y reset close, and at ss as the s0 switches close.
 
 The first design of this change had the two phases without the X and Y holds, with the Y reset closing on `smp_ok` as before (commit b54308f). `python -m crumbcap.analysis.reset --point P` at that commit printed:
 
@@ -64,7 +64,7 @@ The plate driven past the rail turns its own reference switch on again, so the g
 
 The holds cost time and load. `smp_ok` now comes 37.0 ns after `smp` at ss, most of it the timer, which gives the weak Y reset its time. The Y hold's junctions and overlaps add about 25 fF to Y and move the bridge study's crossing from 3.59 to 4.18 at nominal (`doc/bridge_study.md`). We sized the Y hold by the ss point, where `python -m crumbcap.analysis.reset --point ss_85C_2.97V` on netlists with the Y hold at 16, 24 and 32 um read 0.343, 0.248 and 0.210 V. We kept 32 um for the margin that the extracted wiring will take.
 
-The runs take 200 ps as their largest step, and `smp` rises 10 ns after the conversion starts. Earlier runs of the same netlist at 100 ps moved the excursion by no more than 3.2 mV and the gap by no more than 14 ps, at ff, 0 degC and at ss. With the conversion given 20 ns the figures at ss agreed within 0.1 mV and 1 ps.
+The runs take 200 ps as their largest step. At 100 ps the excursion moved by no more than 3.2 mV and the gap by no more than 14 ps, at ff, 0 degC and at ss. `smp` rises 20 ns after the conversion starts. With 10 ns the reset figures at ss agreed within 0.1 mV and 1 ps, but the 1 Cu main plate was still 5.4 mV from its reference when `smp` rose, against the 5 mV that the test allows.
 
 ### What the extracted DAC must show
 
