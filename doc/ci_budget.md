@@ -14,7 +14,7 @@ Run: `.ci/run` on a clean clone of main at d2790d6, under `taskset -c 0,1`, with
 | `make signoff`: build of views, `make rings`, `signoff run signoff/prims.toml` and `signoff/dac.toml` | 3 min for prims, 8 min for DAC drc, lvs and extraction | 90 s | not timed apart. prims reported drc 11 s, lvs 9 s, pex 9 s (eleven cells), spec 46 s and faults 38 s. dac.toml checks only that `cells/dac.spice` is rebuilt; it has no layout and no bench yet, and every row is pending |
 | whole run | 52 min | 656 s | tools 0 s, venv 44 s, test 522 s, signoff 90 s |
 
-The weight run has grown with the DAC's logic. The same command on the committed netlist took 34 s at dc4e2a0 (one break-before-make sequence a cell), 47 s at b54308f (the release tree) and 65 s on this one (the timer, the holds and the two-step Y reset), each on one core with a second run beside it. KLU in place of ngspice's default solver made no difference. The `dac` command runs the same 16 states, so it grew alike. Together with the reset bench this puts the tests 5.7 minutes over their share, which the items below must absorb. Today's shares add up to 50 minutes, so 55.7 minutes would pass the 52 we allow. The first extracted DAC will show whether linearity and the faults fit, and if they do not, the weight deck's operating point is the first place to look.
+The weight run has grown with the DAC's logic. The same command on the committed netlist took 34 s at dc4e2a0 (one break-before-make sequence a cell), 47 s at b54308f (the release tree) and 65 s on this one (the timer, the holds and the two-step Y reset), each on a core of its own while other runs went on beside it. KLU in place of ngspice's default solver made no difference. The `dac` command runs the same 16 states, so it grew alike. Together with the reset bench this puts the tests 5.7 minutes over their share, which the items below must absorb. Today's shares add up to 50 minutes, so 55.7 minutes would pass the 52 we allow. The first extracted DAC will show whether linearity and the faults fit, and if they do not, the weight deck's operating point is the first place to look.
 
 The step times are those that `.ci/run` printed, and the check times those that `signoff run` reported in the same run. Checks report their own seconds and may overlap, since signoff runs some of them side by side, so the step times are the figures that count.
 
