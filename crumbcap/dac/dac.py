@@ -170,10 +170,7 @@ class Dac3Level:
         gates = Gates()
         nets, high, level = inputs, False, 0
         while len(nets) > 1 or not high:
-            groups = [nets[start:start + FAN_IN] for start in range(0, len(nets), FAN_IN)]
-            nets = [f"l{level}_{index}" for index in range(len(groups))]
-            for index, (group, output) in enumerate(zip(groups, nets)):
-                gates.stack(f"g{level}_{index}", group, output, series="n" if high else "p")
+            nets = _level(gates, nets, level, high)
             high, level = not high, level + 1
         gates.inverter("ilate", "late", "late_b")
         gates.nor("last", "late_b", nets[0], "hold", n=HOLD_DRIVE * LOGIC_N, p=2 * HOLD_DRIVE * LOGIC_P)
@@ -186,10 +183,7 @@ class Dac3Level:
         gates = Gates()
         nets, high, level = s0_inputs, True, 0
         while not (high and len(nets) < FAN_IN):
-            groups = [nets[start:start + FAN_IN] for start in range(0, len(nets), FAN_IN)]
-            nets = [f"l{level}_{index}" for index in range(len(groups))]
-            for index, (group, output) in enumerate(zip(groups, nets)):
-                gates.stack(f"g{level}_{index}", group, output, series="n" if high else "p")
+            nets = _level(gates, nets, level, high)
             high, level = not high, level + 1
         gates.stack("last", [*nets, "late"], "ok_b", series="n")
         gates.inverter("io1", "ok_b", "ok1")
@@ -264,6 +258,15 @@ class Dac3Level:
         conns = {f"ref_dl_{index}": ref for index, ref in enumerate(ref_nets)}
         module.add(release(late=net("late"), hold=net("hold"), vdd=net("vdd"), vss=net("vss"), **conns), name="release")
         return module
+
+
+def _level(gates, nets, level, high):
+    """One level of a tree: NAND gates (inputs active high) or NOR gates of up to FAN_IN inputs; their outputs."""
+    groups = [nets[start:start + FAN_IN] for start in range(0, len(nets), FAN_IN)]
+    outputs = [f"l{level}_{index}" for index in range(len(groups))]
+    for index, (group, output) in enumerate(zip(groups, outputs)):
+        gates.stack(f"g{level}_{index}", group, output, series="n" if high else "p")
+    return outputs
 
 
 def _drive(width):
