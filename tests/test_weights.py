@@ -99,11 +99,21 @@ def schematic(tmp_path_factory):
     return figures
 
 
+@pytest.mark.xfail(reason="the X hold lowers every weight by about 0.66 % and the Y load the sub bits by more; "
+                          "listed in signoff/pending as crumbcap:case:weights_hand_model")
 def test_schematic_weights_match_the_capacitors(schematic):
+    """Every bit's weight on both sides is within 0.5 % of the node equations on the netlist's MIMs."""
+    expected = _hand_weights(_network(), CODE)
+    assert expected[BITS - 1] == pytest.approx(0.4994, abs=1e-3)
+    for bit in range(BITS):
+        for side in ("p", "n"):
+            assert schematic[f"w_{side}_{bit}"] == pytest.approx(expected[bit], rel=5e-3), (side, bit)
+
+
+def test_schematic_weight_ratios_match_the_capacitors(schematic):
     """Every bit's weight on both sides, over the largest bit of its own band, is within 0.5 % of the node
     equations on the netlist's MIMs, and the MSB itself lies within 1 % below them."""
     expected = _hand_weights(_network(), CODE)
-    assert expected[BITS - 1] == pytest.approx(0.4994, abs=1e-3)
     for side in ("p", "n"):
         for bit in range(BITS):
             top = BITS - 1 if bit >= SUB_BITS else SUB_BITS - 1
@@ -142,6 +152,16 @@ def test_schematic_step_error_matches_the_node_equations_with_the_switch_load(sc
 
     # Most of the base is the Y hold's 32 um gate. The 2 um reset and the trim switches alone gave 3.85 fF.
     assert 27.0 < base < 31.5 and all(1.5 < node < 3.0 for node in nodes)
+
+
+@pytest.mark.xfail(reason="the switch load on Y moves the best code from 3 (MIMs alone) to 4; listed in "
+                          "signoff/pending as crumbcap:case:weights_hand_model")
+def test_schematic_best_code_matches_the_capacitors(schematic):
+    """The best code is the one the node equations give, and its error is the one reported."""
+    groups = _network()
+    errors = {code: _hand_error(groups, code) for code in range(2**TRIM_BITS)}
+    assert schematic["trim_code"] == min(errors, key=lambda code: (abs(errors[code]), code))
+    assert schematic["subfs_err_lsb"] == schematic[f"subfs_err_c{int(schematic['trim_code'])}_lsb"]
 
 
 def test_schematic_best_code_is_the_least_of_its_own_errors(schematic):

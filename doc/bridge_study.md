@@ -99,6 +99,7 @@ The main weights hold their binary ratios to 0.01 %. `tests/test_weights.py` com
 - The MSB reads 0.4963 against 0.4996 from the MIMs alone, 0.66 % low. That is about 25 fF on X, as much as the same 32 um gate adds to Y, so we read it as the X hold's load, which scales every weight alike. The test holds the MSB below the MIM-only figure by less than 1 %.
 - Without the 29 fF of switch load on Y the model's step error lies 0.21 LSB below the schematic's at code 0 and 0.26 LSB at code 3. Both cases are kept as listed misses. With the fitted load the equations meet the schematic within 0.01 LSB at every code (see the estimates).
 - The reported best code is checked against the run's own eight step errors. The MIM-only model would pick 3 at tt, where the schematic picks 4.
+- The earlier checks against the MIMs alone, every weight within 0.5 % and the same best code, stay in the test as listed misses.
 
 ## Series bridge
 
