@@ -217,7 +217,7 @@ def test_plates_sample_hold_and_return_to_vcm(runs, point):
 
 def test_smp_ok_delay_at_ss(runs):
     results, _ = runs["ss_85C_2.97V"]
-    delay = max(result.smp_ok for result in results)
+    delay = max(result.phases["smp_ok"] for result in results)
     print(f"\nss_85C_2.97V: smp to smp_ok {delay * 1e12:.0f} ps; {SMP_OK_BEFORE * 1e12:.0f} ps with the single-phase "
           f"reset and {SMP_OK_TWO_PHASES * 1e12:.0f} ps with two phases and no X and Y holds")
     assert 0 < delay < SPAN

@@ -182,16 +182,22 @@ def reset_gap(waves, cell, vdd, start, end):
         raise ResetError(f"cell {cell.tag}: {error}") from error
 
 
+def _first_edge(waves, key, name, rising, vdd, start):
+    """Time in s from start to the first crossing of VDD/2 in the given sense."""
+    if name not in waves:
+        raise ResetError(f"vector {name} is missing from the waveforms")
+    edges = bbm.crossings(waves["time"], waves[name], vdd / 2, rising)
+    edges = edges[edges >= start]
+    if not len(edges):
+        raise ResetError(f"{key} has no {'rising' if rising else 'falling'} edge after smp rises")
+    return float(edges[0] - start)
+
+
 def smp_ok_delay(waves, vdd, start, end):
     """Time from smp's rise to smp_ok at VDD/2."""
     window(waves, start, end)
-    if "v(smp_ok)" not in waves:
-        raise ResetError("vector v(smp_ok) is missing from the waveforms")
-    rises = bbm.crossings(waves["time"], waves["v(smp_ok)"], vdd / 2, rising=True)
-    rises = rises[rises >= start]
-    if not len(rises):
-        raise ResetError("smp_ok never rises after smp")
-    return float(rises[0] - start)
+    name, rising = CONTROLS["smp_ok"]
+    return _first_edge(waves, "smp_ok", name, rising, vdd, start)
 
 
 def phases(waves, every, vdd, start, end):
@@ -199,15 +205,7 @@ def phases(waves, every, vdd, start, end):
     reference switches and the first start of any cell's s0, by the conduction rule."""
     window(waves, start, end)
     time = waves["time"]
-    found = {}
-    for key, (name, rising) in CONTROLS.items():
-        if name not in waves:
-            raise ResetError(f"vector {name} is missing from the waveforms")
-        edges = bbm.crossings(time, waves[name], vdd / 2, rising)
-        edges = edges[edges >= start]
-        if not len(edges):
-            raise ResetError(f"{key} has no {'rising' if rising else 'falling'} edge after smp rises")
-        found[key] = float(edges[0] - start)
+    found = {key: _first_edge(waves, key, name, rising, vdd, start) for key, (name, rising) in CONTROLS.items()}
     stops, starts = [], []
     for cell in every:
         margins = cell_margins(waves, cell, vdd)
@@ -231,8 +229,7 @@ class CodeResult:
     plate: str
     gap: float  # s
     gap_cell: str
-    smp_ok: float  # s
-    phases: dict  # s from smp's rise
+    phases: dict  # s from smp's rise, smp_ok among them
 
 
 def measure_code(waves, dac, vdd, code):
@@ -241,8 +238,7 @@ def measure_code(waves, dac, vdd, code):
     beyond, plate = excursion(waves, [cell.vectors()["bot"] for cell in every], vdd, RISE, end)
     gaps = {cell.tag: reset_gap(waves, cell, vdd, RISE, end) for cell in every}
     least = min(gaps, key=gaps.get)
-    return CodeResult(code, beyond, plate, gaps[least], least, smp_ok_delay(waves, vdd, RISE, end),
-                      phases(waves, every, vdd, RISE, end))
+    return CodeResult(code, beyond, plate, gaps[least], least, phases(waves, every, vdd, RISE, end))
 
 
 def run(dac, netlist, point, folder, codes=CODES):
@@ -263,13 +259,14 @@ def report(results):
     lines = []
     for result in results:
         lines.append(f"code {result.code}: excursion {result.excursion * 1e3:.0f} mV ({result.plate}), "
-                     f"gap {result.gap * 1e12:.0f} ps ({result.gap_cell}), smp_ok {result.smp_ok * 1e12:.0f} ps")
+                     f"gap {result.gap * 1e12:.0f} ps ({result.gap_cell}), "
+                     f"smp_ok {result.phases['smp_ok'] * 1e12:.0f} ps")
         lines.append("  from smp's rise (ns): " + ", ".join(f"{key} {value * 1e9:.2f}"
                                                           for key, value in result.phases.items()))
     worst = max(results, key=lambda result: result.excursion)
     least = min(results, key=lambda result: result.gap)
     lines += [f"plate_excursion_v = {worst.excursion:.4f}", f"gap_ps = {least.gap * 1e12:.1f}",
-              f"smp_ok_ps = {max(result.smp_ok for result in results) * 1e12:.1f}"]
+              f"smp_ok_ps = {max(result.phases['smp_ok'] for result in results) * 1e12:.1f}"]
     return "\n".join(lines)
 
 
