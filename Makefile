@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 # the pins live in pyproject.toml
 PINS = $(shell $(PYTHON_SYSTEM) -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; print(' '.join(p['dependencies'] + p['optional-dependencies']['test']))")
 
-.PHONY: all views cells test rings signoff clean
+.PHONY: all views cells test rings extract signoff clean
 
 all: views
 
@@ -29,9 +29,13 @@ test: $(PYTHON)
 # The ring check of the drawn rings. signoff runs no bench that reads only a layout, so this stands in for the
 # ring_closed row (signoff/pending) and fails unless every ring is closed.
 rings: views
-	$(PYTHON) -m crumbcap.checks.rings build/gds/guardring_psub.gds build/gds/guardring_nwell.gds > build/rings.txt || { cat build/rings.txt; exit 1; }
+	$(PYTHON) -m crumbcap.checks.rings build/gds/guardring_psub.gds build/gds/guardring_nwell.gds build/gds/dac.gds > build/rings.txt || { cat build/rings.txt; exit 1; }
 	@cat build/rings.txt
 	@grep -qx "ring_closed = 1" build/rings.txt
+
+# the extraction step of the dac command alone: the layout and signoff extract into build/extract/dac_tt.spice
+extract: $(PYTHON)
+	$(PYTHON) -m crumbcap dac --extract-only
 
 signoff: views rings
 	signoff run signoff/prims.toml

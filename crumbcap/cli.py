@@ -192,7 +192,7 @@ def dac(args):
           f"{p.trim_switch_width:g} um; Y reset {p.reset_width:g} um, Y hold {p.yhold_width:g} um, X hold "
           f"{p.xhold_width:g} um")
 
-    # SCHEMATIC WEIGHTS
+    # SCHEMATIC AND LAYOUT
     netlist = folder / f"{p.name}.spice"
     header = folder / "header.spice"
     try:
@@ -209,6 +209,10 @@ def dac(args):
     except (files.OutputError, OSError) as error:
         files.discard(temporary for temporary, _ in written)
         raise UsageError(f"cannot write {folder}: {error}") from error
+    code = extract(dac, netlist)
+    if code or args.extract_only:
+        return code
+
     try:
         measured = weights.measure(header, netlist, p.name, folder / "weights", args.vdd)
         base, nodes = bridge.switch_load(measured, corner, p.unit_um, p.bridge_um, p.trim_um, p.main_bits, p.sub_bits)
@@ -243,9 +247,100 @@ def dac(args):
     best = weights.best_code(errors)
     print("  sub-DAC step error by trim code (LSB): " + " ".join(f"{errors[code]:+.3f}" for code in sorted(errors)))
     print(f"  best code {best} ({errors[best]:+.3f} LSB), step {weights.trim_step(errors):.3f} LSB a code")
-    print("not built yet: the layout, its extraction to build/extract/dac_tt.spice and the simulation of the "
-          "extracted DAC")
+    print("not built yet: the simulation of the extracted DAC")
     return 0
+
+
+EXTRACTED = Path("build/extract/dac_tt.spice")
+EXTRACT_FOLDER = Path("build/extract")
+
+
+def extract(dac, netlist):
+    """Draws the layout, runs signoff extract on it with the schematic beside it, and copies the extracted netlist
+    to EXTRACTED. RC extraction does not depend on the corner, so one file serves every point."""
+    import shutil
+    import subprocess
+
+    import klayout.db as db
+
+    from crumbcap.dac.layout import LayoutError
+
+    name = dac.params.name
+    gds = EXTRACT_FOLDER / f"{name}.gds"
+    config = EXTRACT_FOLDER / f"{name}.toml"
+    schematic = EXTRACT_FOLDER / f"{name}.spice"
+    layout = db.Layout()
+    layout.dbu = 0.001
+    try:
+        cell = dac.cell(layout)
+    except LayoutError as error:
+        print(f"crumbcap dac: the layout cannot be drawn: {error}", file=sys.stderr)
+        return 1
+    box = cell.dbbox()
+    written = []
+    try:
+        for path in (gds, config, schematic):
+            written.append((files.prepare(path), path))
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        layout.write(str(written[0][0]), options)
+        limits = Path(__file__).resolve().parents[1] / "signoff" / "dac.limits.toml"
+        written[1][0].write_text(EXTRACT_CONFIG.format(name=name, gds=gds.as_posix(), schematic=schematic.as_posix(),
+                                                       limits=limits.as_posix()))
+        shutil.copyfile(netlist, written[2][0])
+        files.commit(written)
+    except (files.OutputError, OSError, RuntimeError) as error:
+        files.discard(temporary for temporary, _ in written)
+        raise UsageError(f"cannot write {EXTRACT_FOLDER}: {error}") from error
+    print(f"layout: {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.0f} um2, {gds}")
+
+    try:
+        run = subprocess.run(["signoff", "extract", str(config), name], capture_output=True, text=True,
+                             timeout=EXTRACT_TIMEOUT)
+    except FileNotFoundError:
+        print("crumbcap dac: signoff is not on PATH, so the layout cannot be extracted", file=sys.stderr)
+        return 1
+    except subprocess.TimeoutExpired:
+        print(f"crumbcap dac: signoff extract took over {EXTRACT_TIMEOUT} s", file=sys.stderr)
+        return 1
+    result = Path("build/extracted") / f"{name}.spice"
+    if run.returncode != 0 or not result.is_file():
+        lines = (run.stdout + run.stderr).strip().splitlines() or ["no output"]
+        print(f"crumbcap dac: signoff extract failed: {lines[-1]}", file=sys.stderr)
+        return 1
+    try:
+        temporary = files.prepare(EXTRACTED)
+        shutil.copyfile(result, temporary)
+        files.commit([(temporary, EXTRACTED)])
+    except (files.OutputError, OSError) as error:
+        raise UsageError(f"cannot write {EXTRACTED}: {error}") from error
+    print(f"extracted: {EXTRACTED} (signoff extract, Magic RC), next: python -m crumbcap trim {EXTRACTED}")
+    return 0
+
+
+EXTRACT_TIMEOUT = 900  # s, four times the full DAC's extraction on one core
+EXTRACT_CONFIG = """\
+# Written by python -m crumbcap dac for signoff extract; the DAC as the command built it.
+include = "{limits}"
+
+[[cell]]
+name = "{name}"
+layout = "{gds}"
+schematic = "{schematic}"
+parasitics = "rc"
+"""
+
+
+# ----------------------------------------------------------------------------
+# TRIM
+
+
+def trim(args):
+    path = Path(args.netlist)
+    if not path.is_file():
+        raise UsageError(f"trim: {path} not found; python -m crumbcap dac builds the layout and extracts it "
+                         f"to {EXTRACTED}")
+    raise UsageError("trim: the linearity step (SAR loop and trim search) is not built yet")
 
 
 # ----------------------------------------------------------------------------
@@ -306,7 +401,13 @@ def parser():
     block.add_argument("--corner", choices=["tt", "ss", "ff"], default="tt")
     block.add_argument("--temp", type=float, default=27.0, help="degC")
     block.add_argument("--vdd", type=float, default=3.3, help="V, with VREFP = VDD")
+    block.add_argument("--extract-only", action="store_true",
+                       help="build the layout and extract it to build/extract/dac_tt.spice, and stop there")
     block.set_defaults(run=dac)
+
+    search = commands.add_parser("trim", help="weights, trim search and linearity of a DAC netlist")
+    search.add_argument("netlist", help=f"a DAC netlist, such as {EXTRACTED}")
+    search.set_defaults(run=trim)
 
     schematic = commands.add_parser("cells", help="write the schematics and layouts that sign-off reads")
     schematic.add_argument("--out", default="build/cells")

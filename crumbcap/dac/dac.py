@@ -259,6 +259,12 @@ class Dac3Level:
         module.add(release(late=net("late"), hold=net("hold"), vdd=net("vdd"), vss=net("vss"), **conns), name="release")
         return module
 
+    # LAYOUT
+    def cell(self, layout):
+        from crumbcap.dac.layout import DacLayout
+
+        return DacLayout(self).cell(layout)
+
 
 def _level(gates, nets, level, high):
     """One level of a tree: NAND gates (inputs active high) or NOR gates of up to FAN_IN inputs; their outputs."""
