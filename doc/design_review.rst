@@ -71,8 +71,8 @@ Findings of the plan review
      - ``trim build/extract/dac_tt.spice`` fails on an empty ``build/``, because only ``make extract`` writes that file and the user never types it.
      - medium
      - The ``dac`` command builds the layout and runs ``signoff extract``, copying the result to ``build/extract/dac_tt.spice``. ``trim`` on a missing file exits 2 and names the command that makes it.
-     - Not built yet (``crumbcap:command:dac``). A test that runs the user's commands in order on an empty ``build/``.
-     - open, fix planned
+     - ``tests/test_cli.py`` runs the architecture's commands in order in an empty folder: ``prim mimarray``, ``prim guardring``, ``dac`` at ss, 85 degC, 2.97 V, which writes ``build/extract/dac_tt.spice``, and ``trim`` on that file, which stops with exit 2 because the linearity step is not built (``crumbcap:command:trim``). ``trim`` on a missing file names the ``dac`` command, and ``dac --extract-only`` (``make extract``) stops after the extraction.
+     - covered
    * - R9
      - CI wall clock
      - About 212 ngspice processes and six fault copies that re-extract take 66 to 72 minutes serially on 2 cores, over the 60-minute cap.
@@ -154,8 +154,8 @@ R14 comes from a probe of Magic's extraction with single MIM cells beside contro
      - The ``sw3`` cells of one side (52.32, 42.70, 39.70 and 38.92 um wide) come to about 370 um in one row, four times the 92 um array, so two sides give a box of about 72,700 um2 before rings and trim, against 50,000.
      - high
      - Each side's cells fold into five rows no wider than the array with its ring, about 95 by 173 um a side.
-     - The locked ``area`` row on the DAC's layout. Not built yet (``dac:spec:area``).
-     - open, fix planned
+     - The locked ``area`` row on the DAC's layout: 48,126 um2 at 9e50ffa. Each side's sw3 cells stand in five rows of up to 96.4 um against the spine, and the box is 217.05 by 221.73 um with the logic and two routing channels (``doc/dac.md``).
+     - covered
    * - R16
      - Which contact is the same on every MIM
      - A full pad on every MIM puts the bridge's own overlap (about 4.6 fF) into ``xy_coupling``, over its 4 fF. One via3 column on every MIM leaves the row straps over each unit (about 1.8 fF) and not over the bridge (0.4 fF), a shift of 0.53 step at nominal and 0.7 at cap low.

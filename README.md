@@ -1,6 +1,6 @@
 # crumbcap
 
-SKY130 layout primitives (MIM unit arrays and trim capacitors, 3.3 V devices and guard rings, and in time matched pairs and mirrors) and a trimmable 10-bit split-capacitor DAC built from them, the first block of a 3.3 V SAR ADC. The DAC, `Dac3Level`, exists as a schematic so far. The plan is in the team's architecture note; the project's own review table is `doc/design_review.rst`.
+SKY130 layout primitives (MIM unit arrays and trim capacitors, 3.3 V devices and guard rings, and in time matched pairs and mirrors) and a trimmable 10-bit split-capacitor DAC built from them, the first block of a 3.3 V SAR ADC. The DAC, `Dac3Level`, is drawn whole and passes drc, lvs and extraction; its benches on the extracted netlist are being built. The plan is in the team's architecture note; the project's own review table is `doc/design_review.rst`.
 
 ## Getting started
 
@@ -25,8 +25,10 @@ Both create `.venv` on first use, with the pinned versions of `pyproject.toml` (
 |---|---|
 | `python -m crumbcap prim mimarray --rows 6 --cols 8 --dummies 1 --centroid --out build/gds/unitarray.gds` | one side of the DAC (groups of `crumbcap/dac/array.py`, bridge included) as a common-centroid array of `cap_mim_m3_1` units, with its SPICE netlist beside the GDS; prints unit size, group map and area |
 | `python -m crumbcap prim guardring --around build/gds/unitarray.gds --kind psub` | a new top cell holding the old one inside a closed p+ tap ring on vss (`--kind nwell`: an n+ ring in its own n-well on vdd), joined to the contents' net of that name on met1, written to `build/gds/unitarray_psub.gds` with its netlist beside it unless `--out` names another path; prints the ring's outline and area |
-| `python -m crumbcap.checks.rings build/gds/guardring_psub.gds [more.gds]` | every guard ring of the layouts, closed or open and why, then `rings_found`, `ring_closed` and `ring_gap_um`; `make rings` runs it on the library's two ring cells and fails unless every ring is closed |
-| `python -m crumbcap dac --main 5 --sub 4 --trim 3 --corner ss --temp 85 --vdd 2.97` | `Dac3Level` from one parameter set at one point of the table (tt, ss or ff, 2.97 to 3.63 V, 0 to 85 degC): the sizing, the bridge study, and the weights of its schematic from ngspice, with the netlist and run under `build/dac/ss_85C_2.97V/`. The layout, extraction and simulation of the extracted DAC are not built yet |
+| `python -m crumbcap.checks.rings build/gds/guardring_psub.gds [more.gds]` | every guard ring of the layouts, closed or open and why, then `rings_found`, `ring_closed` and `ring_gap_um`; `make rings` runs it on the library's two ring cells and on the DAC, and fails unless every ring is closed |
+| `python -m crumbcap dac --main 5 --sub 4 --trim 3 --corner ss --temp 85 --vdd 2.97` | `Dac3Level` from one parameter set at one point of the table (tt, ss or ff, 2.97 to 3.63 V, 0 to 85 degC): the sizing, the layout and its extraction by `signoff extract` into `build/extract/dac_tt.spice`, the bridge study, and the weights of its schematic from ngspice, with the netlist and run under `build/dac/ss_85C_2.97V/`. `--extract-only` stops after the extraction. The simulation of the extracted DAC is not built yet |
+| `make extract` | the layout and extraction step of `dac` alone, for the default DAC |
+| `python -m crumbcap trim build/extract/dac_tt.spice` | on a missing file, exits 2 and names the `dac` command that makes it; otherwise exits 2 because the linearity step (SAR loop and trim search) is not built yet |
 | `python -m crumbcap.dac.bridge` | the bridge study at the three MIM corners: Cb* from the node equations of X and Y, the step error at each trim code, the best code and its spread over 4 sigma of mismatch, and the series-bridge alternative (`doc/bridge_study.md`); exits 1 when a best code leaves 1 to 6 |
 | `python -m crumbcap.analysis.weights [--corner ss --temp 85 --vdd 2.97]` | each bit's weight on both sides of `cells/dac.spice` as the AC transfer from its reference onto X, 16 states in one ngspice run, with the step error at each trim code and the best code; under a signoff command bench it measures `$SIGNOFF_NETLIST` |
 | `python -m crumbcap.analysis.reset --point ss_85C_2.97V` | the reset of `cells/dac.spice` from four end-of-conversion codes at one of ff_0C_3.63V, ff_85C_3.63V and ss_85C_2.97V: the furthest any bottom plate goes outside VSS to VDD, the least break-before-make gap of any cell, the time of each phase and `smp_ok` (`doc/dac.md`); exits 1 when the run or its waveforms fail |

@@ -1,6 +1,6 @@
 # Dac3Level
 
-`Dac3Level` is the differential split-capacitor DAC of the split-array paper (section 2.1) with merged-capacitor switching, for a 10-bit conversion of 10 comparisons and 9 switchings. It is built from one frozen `Dac3LevelParams` in `crumbcap/dac/dac.py`, and `.module()` gives its Hdl21 schematic, committed as `cells/dac.spice`. The layout follows in the next issue.
+`Dac3Level` is the differential split-capacitor DAC of the split-array paper (section 2.1) with merged-capacitor switching, for a 10-bit conversion of 10 comparisons and 9 switchings. It is built from one frozen `Dac3LevelParams` in `crumbcap/dac/dac.py`, `.module()` gives its Hdl21 schematic, committed as `cells/dac.spice`, and `.cell(layout)` its layout (`crumbcap/dac/layout.py`), both from that one parameter set.
 
 Each side (p on `xp`, n on `xn`) holds:
 
@@ -74,6 +74,28 @@ Once the DAC is laid out and extracted (issue 6), the bbm bench holds these tran
 - the reset from the four end codes above, VREFP to VCM and VREFN to VCM in every cell at ff 3.63 V, 0 and 85 degC, and ss 2.97 V, 85 degC, against the same row, with `smp_ok` after the slowest s0;
 - the sampling case, a reset followed at `smp_ok` by a full-scale sample through the bench's transistor switch, with `plate_excursion_v` over the reset and the sample against 0.3 V.
 
+## Layout
+
+The block is 217.05 by 221.73 um (48,126 um2 against the area row's 50,000), as `signoff run signoff/dac.toml` reported at 9e50ffa. It passes drc in the kit's KLayout deck and in Magic's full rules, lvs with pins and sizes, and pex, which extracts 1,557 devices and about 59,000 resistors and capacitors. The p side lies left of the block's axis and the n side is its mirror image, so each side's geometry below is given for the p side.
+
+From the top down, each side holds:
+
+| rows | contents |
+|---|---|
+| over the ring | X's return, a met4 strap from the top of X's riser over the ring to the trim capacitors |
+| array | the 6 x 8 array in its dummy ring, inside a psub guard ring 1 um away; the trim capacitors (1, 2, 4 Ct) turned upright between the ring and the spine, their met4 rail on X |
+| bottom-plate channel | met3 tracks joining each bottom-plate bus (met2 from the array's met1 buses, through the ring) and each trim node to the met4 wires that go down to their cells |
+| side logic | the X hold under X's riser at the outer end, the ready tree's first two levels in the middle, the trim switches and the Y reset under Y's riser at the spine |
+| five sw3 rows | 1 Cu (main and sub), 2 Cu, 4 Cu, 8 Cu, then the 16 Cu cell with the release tree's first two levels beside it, each row against the spine |
+| control channel | met3 tracks shared by both sides, joining every control net of the rows to the shared logic |
+| shared logic | the timer, the enable gates and the trees' last levels, in two cells either side of the spine |
+
+X leaves the array only by its riser. The riser runs on down through the ring onto the X hold's track, and up over the ring, across the top and down the trim capacitors' rail. Y's riser runs straight down onto the Y reset's track, whose met3 inside the cell also reaches the trim switches. Neither crosses a switch row, and no met5 is drawn. Both cross the bottom-plate channel, at right angles to its tracks. The plan placed the trim capacitors and their switches at the Y end. We kept the switches there but moved the capacitors to the spine side of the ring, so that X, which must reach them and the X hold at the outer end, runs over the ring rather than under the array beside the bottom-plate wires.
+
+Wires between a cell and a channel run on met4 straight over the cells in between and land with a via3 on the cell's own met3 track. Each cell's port tracks are at least 4 um long to leave room for these landings. The ranges are packed by their right ends first, each at the least free place, and then every wire moves towards the middle of its range so that the shared logic's wires find gaps. The channels are routed by the left-edge rule with one track a net, because no two wires share a column.
+
+The supplies run as the cells' own rails (met1) and buses (met3) along each row into a spine of straps on the block's axis: vss and vdd on met2, VREFP, VCM and VREFN on met4. Every port is labelled in the top cell, as are every bottom plate, the Y nodes, every `sw3` cell's gate nets (`xswp_8_s0_b` is `s0_b` of cell `xswp_8`) and every control net of the channel. `make rings` checks the array's ring in `build/gds/dac.gds` beside the primitive rings.
+
 ## Sizes
 
 | device | size |
@@ -90,3 +112,5 @@ The trim and reset switches load Y with 29.19 fF with every trim node off and 2.
 ## Other widths
 
 `Dac3LevelParams` takes other main, sub and trim widths. The array's grid keeps 8 columns and takes the fewest rows on which the groups fit on a common centroid. The sub array must not outnumber the main array, because the bridge is seated among the sub units, and at most 4 trim bits are taken. A 7.6 um unit carries the bottom-plate tracks of up to 9 rows, so a larger main array needs a larger unit.
+
+The layout is drawn for any of these sizes from the same code, and `tests/test_layout.py` draws 3 main, 2 sub and 2 trim bits beside the default. At 4 main, 3 sub and 3 trim bits the router finds no free place for one of the shared logic's wires between the sides' wires and stops with a `LayoutError`. That size is a listed miss in `signoff/pending`.
