@@ -64,7 +64,7 @@ def test_excursion_before_smp_rises_is_not_counted():
 def test_truncated_waveforms_fail():
     waves = _plates(VDD)
     short = waves["time"] <= RISE + 2e-9
-    with pytest.raises(ResetError, match="not the reset"):
+    with pytest.raises(ResetError, match="not the span"):
         _excursion({name: values[short] for name, values in waves.items()})
 
 
@@ -160,6 +160,14 @@ def _waves(runs, point, code):
 def test_plates_stay_near_the_rails_through_the_reset(runs, point):
     results, _ = runs[point]
     print(f"\n{point}\n{reset.report(results)}")
+    worst = max(results, key=lambda result: result.reset_excursion)
+    assert worst.reset_excursion <= EXCURSION_LIMIT, f"{worst.reset_plate} at code {worst.code}"
+
+
+@pytest.mark.parametrize("point", reset.POINTS)
+def test_plates_stay_near_the_rails_through_the_sample(runs, point):
+    """The sample through the bench's switch, from the full scale opposite to the input before it."""
+    results, _ = runs[point]
     worst = max(results, key=lambda result: result.excursion)
     assert worst.excursion <= EXCURSION_LIMIT, f"{worst.plate} at code {worst.code}"
 
@@ -167,8 +175,18 @@ def test_plates_stay_near_the_rails_through_the_reset(runs, point):
 @pytest.mark.parametrize("point", reset.POINTS)
 def test_every_cell_breaks_before_it_makes_through_the_reset(runs, point):
     results, _ = runs[point]
+    gaps = [(gap, tag, result.code) for result in results for (tag, direction), gap in result.gaps.items()
+            if direction == "reset"]
+    gap, tag, code = min(gaps)
+    assert gap >= GAP_LIMIT, f"{tag} at code {code}: {gap * 1e12:.0f} ps"
+
+
+@pytest.mark.parametrize("point", reset.POINTS)
+def test_every_cell_breaks_before_it_makes_in_both_directions(runs, point):
+    results, _ = runs[point]
     least = min(results, key=lambda result: result.gap)
-    assert least.gap >= GAP_LIMIT, f"{least.gap_cell} at code {least.code}: {least.gap * 1e12:.0f} ps"
+    assert least.gap >= GAP_LIMIT, (f"{least.gap_cell}, {least.gap_transition} at code {least.code}: "
+                                    f"{least.gap * 1e12:.0f} ps")
 
 
 @pytest.mark.parametrize("point", reset.POINTS)
@@ -201,7 +219,8 @@ def test_smp_ok_rises_after_the_slowest_s0(runs, point):
 @pytest.mark.parametrize("point", reset.POINTS)
 def test_plates_sample_hold_and_return_to_vcm(runs, point):
     """Every plate is on VCM while sampling, on its reference at the end of the conversion and back on VCM at
-    the end of the run."""
+    the end of the run, after the next sample. smp_ok waits for every s0 to conduct, not for the plates to settle:
+    at ff, 0 degC the 16 Cu plate is still about 0.5 V from VCM when it rises."""
     _, _, vdd = reset.POINTS[point]
     for code in reset.CODES:
         waves = _waves(runs, point, code)
@@ -213,6 +232,21 @@ def test_plates_sample_hold_and_return_to_vcm(runs, point):
             assert abs(at[reset.FALL - 0.1e-9] - vdd / 2) < 1e-3, (code, cell.tag)
             assert abs(at[RISE - 0.1e-9] - reference) < 5e-3, (code, cell.tag)
             assert abs(plate[-1] - vdd / 2) < 50e-3, (code, cell.tag)
+
+
+@pytest.mark.parametrize("point", reset.POINTS)
+def test_top_plates_take_the_opposite_full_scale(runs, point):
+    """X stays at the input before the conversion while smp is high, and moves most of the way to the opposite
+    rail after smp_ok."""
+    _, _, vdd = reset.POINTS[point]
+    for code in reset.CODES:
+        waves = _waves(runs, point, code)
+        for side in ("p", "n"):
+            top, source = waves[f"v(x{side})"], waves[f"v(in{side})"]
+            assert abs(top[0] - source[0]) < 1e-3, (code, side)
+            assert min(abs(source[-1]), abs(source[-1] - vdd)) < 1e-6, (code, side)
+            assert abs(source[-1] - source[0]) > vdd / 2 - 0.1, (code, side)
+            assert abs(top[-1] - source[-1]) < 0.1 * vdd / 2, (code, side)
 
 
 def test_smp_ok_delay_at_ss(runs):
@@ -263,3 +297,20 @@ def test_missing_control_or_edge_fails():
         reset.phases(waves, every, VDD, RISE, END)
     with pytest.raises(ResetError, match="missing"):
         reset.smp_ok_delay(waves, VDD, RISE, END)
+
+
+def test_flattened_schematic_measures_alike(runs, tmp_path):
+    """The schematic flattened as extraction writes it (xswp_8/s0_b as xswp_8_s0_b, devices renumbered) gives
+    the figures of the hierarchical run through the flat names, for one mixed code at ff, 0 degC."""
+    from test_sampling import flatten
+
+    point, code = "ff_0C_3.63V", "101101110"
+    flat = tmp_path / "dac_flat.spice"
+    flat.write_text(flatten(NETLIST.read_text(), "dac"))
+    (result,) = reset.run(DAC, flat, point, tmp_path / "run", codes=(code,))
+    expected = next(result for result in runs[point][0] if result.code == code)
+    assert abs(result.excursion - expected.excursion) < 5e-3
+    assert abs(result.reset_excursion - expected.reset_excursion) < 5e-3
+    for key, gap in expected.gaps.items():
+        assert abs(result.gaps[key] - gap) < 20e-12, key
+    assert abs(result.phases["smp_ok"] - expected.phases["smp_ok"]) < 20e-12

@@ -1,11 +1,12 @@
 import argparse
+import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from crumbcap.analysis import bbm, spice
+from crumbcap.analysis import bbm, sampling, spice
 
 EXCURSION_LIMIT = 0.3  # V outside VSS to VDD
 GAP_LIMIT = 200e-12  # s
@@ -17,19 +18,37 @@ TRIM = 3
 POINTS = {"ff_0C_3.63V": ("ff", 0, 3.63), "ff_85C_3.63V": ("ff", 85, 3.63), "ss_85C_2.97V": ("ss", 85, 2.97)}
 
 # SCHEDULE (s)
-# Each run starts in sampling, converts the whole code at once when smp falls and resets when smp rises. A first
-# run from X at VCM finds where the code leaves X, and the second samples the input that ends the conversion at
-# VCM, as a SAR conversion does. X is held only by RX, whose time constant is milliseconds.
+# Each run starts in sampling, converts the whole code at once when smp falls, resets when smp rises and samples
+# again through the bench's own switch (crumbcap/analysis/sampling.py) once smp_ok rises. A first run from X at
+# VCM finds where the code leaves X, and the second samples the input that ends the conversion at VCM, as a SAR
+# conversion does, and then the full scale opposite to it. RX only sets X's DC level, with a time constant of
+# milliseconds.
 EDGE = 100e-12
 FALL = 1e-9
+CHANGE = 11e-9  # the inputs step to the next sample while the sampling switch is open
 RISE = 21e-9
-SPAN = 45e-9  # smp rise to the end of the run
-MAX_STEP = 200e-12  # at 100 ps the figures moved by 3.2 mV and 14 ps at most (doc/dac.md)
+SPAN = 50e-9  # smp rise to the end of the run
+SETTLE = 5e-9  # least time from smp_ok to the end of the run; the sample's peak comes about 0.2 ns after smp_ok
 RX = 1e9
 # Control nets of the reset and the edge of each that starts a phase, read at VDD/2. hold rises with late and
 # falls to release every s0 (the release), so its first falling edge after smp's rise is the one that counts.
 CONTROLS = {"late": ("v(xdac.late)", True), "release": ("v(xdac.hold)", False), "ok_b": ("v(xdac.ok_b)", False),
             "smp_ok": ("v(smp_ok)", True)}
+
+# TIME STEP
+# With ngspice's default trtol of 7 the steps stay at the largest step through the sample, and a plate's peak
+# moved by up to 53 mV between runs at 100 and 50 ps. With trtol = 1 and 200 ps, the printed figures at ff 3.63 V
+# 0 degC and ss 2.97 V 85 degC were within 2.5 mV and 18 ps of runs at 50 ps, and every cell's gap within 10 ps.
+MAX_STEP = 200e-12
+TRTOL = 1
+
+# NET NAMES
+# Extraction flattens the DAC into one subckt. Its own nets keep their names (botp_8, hold), and a net inside a
+# cell (xswp_8/s0_b) becomes the net xswp_8_s0_b, so only the switch cells' gate nets differ between the forms.
+HIERARCHICAL = "hierarchical"
+FLAT = "flat"
+INNER_NETS = ("s0_b", "s1_b", "s2")
+TOP_NETS = ("yp", "yn", "late", "hold", "ok_b")
 
 MODEL = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}
 SWITCHES = {"s0n": ("n", "vcm"), "s0p": ("p", "vcm"), "s1": ("p", "vrefp"), "s2": ("n", "vrefn")}
@@ -63,10 +82,16 @@ class Cell:
     def tag(self):
         return f"{self.side}{self.bit}"
 
-    def vectors(self):
-        switch = f"xdac.xsw{self.side}_{self.bit}"
-        names = {"bot": f"v(xdac.bot{self.side}_{self.bit})", "s0": f"v(xdac.s0{self.side}_{self.bit})",
-                 "s0_b": f"v({switch}.s0_b)", "s1_b": f"v({switch}.s1_b)", "s2": f"v({switch}.s2)"}
+    @property
+    def instance(self):
+        return f"xsw{self.side}_{self.bit}"
+
+    def vectors(self, naming=HIERARCHICAL):
+        if naming not in (HIERARCHICAL, FLAT):
+            raise ResetError(f"net naming {naming!r} is neither {HIERARCHICAL} nor {FLAT}")
+        joint = "." if naming == HIERARCHICAL else "_"
+        names = {"bot": f"v(xdac.bot{self.side}_{self.bit})", "s0": f"v(xdac.s0{self.side}_{self.bit})"}
+        names.update({net: f"v(xdac.{self.instance}{joint}{net})" for net in INNER_NETS})
         for device, (kind, _) in SWITCHES.items():
             names[f"vth_{device}"] = f"@m.xr{self.tag}_{device}.xm.m{MODEL[kind]}[vth]"
         return names
@@ -74,6 +99,75 @@ class Cell:
 
 def cells(dac):
     return [Cell(side, bit, units) for side in ("p", "n") for bit, _, units in dac.bits()]
+
+
+def _subckts(text):
+    """{name: (ports, body lines as lists of words)} of a netlist, names and words in lower case."""
+    found = {}
+    body = None
+    for line in spice.joined_lines(text):
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt" and len(words) >= 2:
+            body = []
+            found[words[1]] = ([word for word in words[2:] if "=" not in word], body)
+        elif words[0] == ".ends":
+            body = None
+        elif body is not None:
+            body.append(words)
+    return found
+
+
+def naming(text, dac, source="the netlist"):
+    """(HIERARCHICAL or FLAT, the DAC's ports in the netlist's order). HIERARCHICAL when every switch cell of the
+    DAC is an instance of a subckt of the netlist that holds the gate nets, FLAT when the DAC's own subckt holds
+    every cell's gate nets as joined names. Anything else fails."""
+    name = dac.params.name
+    subckts = _subckts(text)
+    if name not in subckts:
+        raise ResetError(f"{source} has no .subckt {name}")
+    ports, body = subckts[name]
+    if sorted(ports) != sorted(dac.ports()):
+        raise ResetError(f"{source}: .subckt {name} has ports {' '.join(ports)}, not {' '.join(dac.ports())}")
+    nets = {word for words in body for word in words}
+    instances = {words[0]: words for words in body}
+    wanted = list(TOP_NETS)
+    for cell in cells(dac):
+        wanted += [f"bot{cell.side}_{cell.bit}", f"s0{cell.side}_{cell.bit}"]
+    missing = [net for net in wanted if net not in nets]
+    if missing:
+        raise ResetError(f"{source}: .subckt {name} has no net {', '.join(missing[:4])}")
+
+    hierarchical, flat = [], []
+    for cell in cells(dac):
+        words = instances.get(cell.instance, [])
+        master = next((word for word in reversed(words[1:]) if "=" not in word), None)
+        inside = {word for line in subckts.get(master, ((), []))[1] for word in line}
+        if all(net in inside for net in INNER_NETS):
+            hierarchical.append(cell.tag)
+        if all(f"{cell.instance}_{net}" in nets for net in INNER_NETS):
+            flat.append(cell.tag)
+    every = [cell.tag for cell in cells(dac)]
+    if hierarchical == every and not flat:
+        return HIERARCHICAL, ports
+    if flat == every and not hierarchical:
+        return FLAT, ports
+    neither = [cell for cell in cells(dac) if cell.tag not in hierarchical + flat]
+    if neither:
+        cell = neither[0]
+        raise ResetError(f"{source} names the gate nets of {cell.instance} in neither form: no instance "
+                         f"{cell.instance} of a subckt holding {', '.join(INNER_NETS)}, and no nets "
+                         f"{', '.join(cell.instance + '_' + net for net in INNER_NETS)} in .subckt {name}")
+    raise ResetError(f"{source} mixes the forms: cells {' '.join(hierarchical) or 'none'} are instances with the "
+                     f"gate nets inside, cells {' '.join(flat) or 'none'} have them as joined nets")
+
+
+def netlist_naming(netlist, dac):
+    path = Path(netlist)
+    if not path.is_file():
+        raise ResetError(f"netlist {netlist} not found")
+    return naming(path.read_text(), dac, str(netlist))
 
 
 # DECK
@@ -90,43 +184,57 @@ def replica_lines(dac):
     return lines
 
 
-def vectors(dac):
-    names = ["v(smp)", "v(vcm)", "v(xp)", "v(xn)", "v(xdac.yp)", "v(xdac.yn)"]
+def vectors(dac, naming=HIERARCHICAL):
+    names = ["v(smp)", "v(vcm)", "v(xp)", "v(xn)", "v(inp)", "v(inn)", "v(sample_on)", "v(xdac.yp)", "v(xdac.yn)"]
     names += [name for name, _ in CONTROLS.values()]
     for cell in cells(dac):
-        names += list(cell.vectors().values())
+        names += list(cell.vectors(naming).values())
     return names
 
 
-def deck(dac, netlist, corner, temp, vdd, codes=CODES, trim=TRIM):
+def deck(dac, netlist, header, vdd, title, naming=HIERARCHICAL, ports=None, codes=CODES, trim=TRIM):
     bits = [bit for bit, _, _ in dac.bits()]
-    ports = " ".join("0" if port == "vss" else port for port in dac.ports())
+    ports = " ".join("0" if port == "vss" else port for port in ports or dac.ports())
     end = RISE + SPAN
+    vcm = vdd / 2
     smp = f"pwl(0 {vdd} {FALL:g} {vdd} {FALL + EDGE:g} 0 {RISE:g} 0 {RISE + EDGE:g} {vdd})"
-    lines = [f"reset of {dac.params.name} from the end of a conversion, {corner} {temp} degC {vdd} V",
-             spice.header(corner, temp, vdd), f".include {Path(netlist).resolve()}", REPLICAS]
+    lines = [f"reset and sampling of {dac.params.name} from the end of a conversion, {title}", header,
+             f".include {Path(netlist).resolve()}", REPLICAS, sampling.subckts()]
 
     # supplies and controls
-    lines += [f"vdd vdd 0 {vdd}", f"vrefp vrefp 0 {vdd}", "vrefn vrefn 0 0", f"vcm vcm 0 {vdd / 2}"]
+    lines += [f"vdd vdd 0 {vdd}", f"vrefp vrefp 0 {vdd}", "vrefn vrefn 0 0", f"vcm vcm 0 {vcm}"]
     lines.append(f"vsmp smp 0 dc {vdd} {smp}")
     for bit in bits:
         lines += [f"ven{bit} en_{bit} 0 {vdd}", f"vd{bit} d_{bit} 0 0"]
     for bit in range(dac.params.trim_bits):
         lines.append(f"vtrim{bit} trim_{bit} 0 {vdd if trim >> bit & 1 else 0}")
-    lines += [f"vinp inp 0 {vdd / 2}", f"vinn inn 0 {vdd / 2}", f"rxp xp inp {RX:g}", f"rxn xn inn {RX:g}"]
+
+    # inputs, each stepping from the sample before the conversion to the next one
+    lines.append(f"vchange change 0 pwl(0 0 {CHANGE:g} 0 {CHANGE + EDGE:g} 1)")
+    for side in ("p", "n"):
+        lines += [f"vin{side}_old in{side}_old 0 {vcm}", f"vin{side}_new in{side}_new 0 {vcm}",
+                  f"bin{side} in{side} 0 v=v(in{side}_old) + (v(in{side}_new) - v(in{side}_old)) * v(change)",
+                  f"rx{side} x{side} in{side} {RX:g}",
+                  f"xsample{side} in{side} x{side} sample_on sample_on_b vdd 0 {sampling.NAME}"]
+    lines += sampling.gate_sources(vdd)
     lines.append(f"xdac {ports} {dac.params.name}")
     lines += replica_lines(dac)
 
     # per code: the run that finds the input, then the run that is measured
-    names = vectors(dac)
-    lines += [".control", "save " + " ".join(names), "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    names = vectors(dac, naming)
+    lines += [".control", "save " + " ".join(names), "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              f"option trtol={TRTOL}"]
     for code in codes:
         lines += [f"alter vd{bit} dc = {vdd if level == '1' else 0}" for bit, level in zip(bits, code)]
-        lines += [f"alter vinp dc = {vdd / 2}", f"alter vinn dc = {vdd / 2}", f"tran 2p {RISE:g} 0 {MAX_STEP:g}",
-                  "let last = length(v(xp)) - 1", f"let input_p = {vdd:g} - v(xp)[last]",
-                  f"let input_n = {vdd:g} - v(xn)[last]", f'echo "input code{code}_p = $&input_p"',
-                  f'echo "input code{code}_n = $&input_n"', "alter vinp dc = $&input_p", "alter vinn dc = $&input_n",
-                  "destroy all"]
+        lines += [f"alter vin{side}_{age} dc = {vcm}" for side in ("p", "n") for age in ("old", "new")]
+        lines += [f"tran 2p {RISE:g} 0 {MAX_STEP:g}", "let last = length(v(xp)) - 1",
+                  f"let input_p = {vdd:g} - v(xp)[last]", f"let input_n = {vdd:g} - v(xn)[last]",
+                  f'echo "input code{code}_p = $&input_p"', f'echo "input code{code}_n = $&input_n"',
+                  "if input_p > input_n", "let sample_p = 0", f"let sample_n = {vdd:g}", "else",
+                  f"let sample_p = {vdd:g}", "let sample_n = 0", "end",
+                  f'echo "sample code{code}_p = $&sample_p"', f'echo "sample code{code}_n = $&sample_n"',
+                  "alter vinp_old dc = $&input_p", "alter vinn_old dc = $&input_n",
+                  "alter vinp_new dc = $&sample_p", "alter vinn_new dc = $&sample_n", "destroy all"]
         lines += [f"tran 2p {end:g} 0 {MAX_STEP:g}", f"wrdata reset_{code}.data " + " ".join(names), "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -134,18 +242,19 @@ def deck(dac, netlist, corner, temp, vdd, codes=CODES, trim=TRIM):
 
 # MEASUREMENT
 def window(waves, start, end):
-    """The waveforms must span the reset, from smp's rise to the end of the run."""
+    """The samples from start to end, which the waveforms must span."""
     if "time" not in waves:
         raise ResetError("the waveforms have no time vector")
     time = waves["time"]
     if time[0] > start or time[-1] < end * (1 - 1e-6):
         raise ResetError(f"the waveforms cover {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, "
-                         f"not the reset from {start * 1e9:.3f} to {end * 1e9:.3f} ns")
-    return time >= start
+                         f"not the span from {start * 1e9:.3f} to {end * 1e9:.3f} ns")
+    return (time >= start) & (time <= end)
 
 
 def excursion(waves, plates, vdd, start, end):
-    """(furthest any plate goes outside 0 to VDD from start on in V, negative while all stay inside; its vector)."""
+    """(furthest any plate goes outside 0 to VDD from start to end in V, negative while all stay inside; its
+    vector)."""
     inside = window(waves, start, end)
     worst = (-np.inf, None)
     for name in plates:
@@ -160,26 +269,38 @@ def excursion(waves, plates, vdd, start, end):
     return worst
 
 
-def cell_margins(waves, cell, vdd):
+def cell_margins(waves, cell, vdd, naming=HIERARCHICAL):
     found = {}
-    for key, name in cell.vectors().items():
+    for key, name in cell.vectors(naming).items():
         if name not in waves:
             raise ResetError(f"cell {cell.tag}: vector {name} is missing from the waveforms")
         found[key] = waves[name]
+    if "v(vcm)" not in waves:
+        raise ResetError("vector v(vcm) is missing from the waveforms")
     found.update({"vcm": waves["v(vcm)"], "vrefp": np.full_like(waves["time"], vdd),
                   "vrefn": np.zeros_like(waves["time"])})
     return bbm.switch_margins(found)
 
 
-def reset_gap(waves, cell, vdd, start, end):
-    """Gap in s from the last stop of either reference switch to the first start of s0, by the conduction rule."""
+def _cell_gap(waves, cell, vdd, start, end, naming, to_reference):
     window(waves, start, end)
-    margins = cell_margins(waves, cell, vdd)
+    margins = cell_margins(waves, cell, vdd, naming)
     reference = np.maximum(margins["s1"], margins["s2"])
+    opening, closing = (margins["s0"], reference) if to_reference else (reference, margins["s0"])
     try:
-        return bbm.gap(waves["time"], reference, margins["s0"], start, end)
+        return bbm.gap(waves["time"], opening, closing, start, end)
     except bbm.BbmError as error:
         raise ResetError(f"cell {cell.tag}: {error}") from error
+
+
+def conversion_gap(waves, cell, vdd, start=FALL, end=RISE, naming=HIERARCHICAL):
+    """Gap in s from the last stop of s0 to the first start of either reference switch, by the conduction rule."""
+    return _cell_gap(waves, cell, vdd, start, end, naming, to_reference=True)
+
+
+def reset_gap(waves, cell, vdd, start, end, naming=HIERARCHICAL):
+    """Gap in s from the last stop of either reference switch to the first start of s0, by the conduction rule."""
+    return _cell_gap(waves, cell, vdd, start, end, naming, to_reference=False)
 
 
 def _first_edge(waves, key, name, rising, vdd, start):
@@ -200,7 +321,7 @@ def smp_ok_delay(waves, vdd, start, end):
     return _first_edge(waves, "smp_ok", name, rising, vdd, start)
 
 
-def phases(waves, every, vdd, start, end):
+def phases(waves, every, vdd, start, end, naming=HIERARCHICAL):
     """Times in s from smp's rise: the first edge of each control net at VDD/2, the last stop of any cell's
     reference switches and the first start of any cell's s0, by the conduction rule."""
     window(waves, start, end)
@@ -208,7 +329,7 @@ def phases(waves, every, vdd, start, end):
     found = {key: _first_edge(waves, key, name, rising, vdd, start) for key, (name, rising) in CONTROLS.items()}
     stops, starts = [], []
     for cell in every:
-        margins = cell_margins(waves, cell, vdd)
+        margins = cell_margins(waves, cell, vdd, naming)
         reference = np.maximum(margins["s1"], margins["s2"])
         off = bbm.crossings(time, reference, 0.0, rising=False)
         on = bbm.crossings(time, margins["s0"], 0.0, rising=True)
@@ -222,67 +343,164 @@ def phases(waves, every, vdd, start, end):
     return found
 
 
+def reference_of(cell, code):
+    """The reference that the code puts the cell's plate on."""
+    decision = code[len(code) - 1 - cell.bit]
+    return "vrefp" if (decision == "1") == (cell.side == "p") else "vrefn"
+
+
 @dataclass
 class CodeResult:
     code: str
-    excursion: float  # V
+    excursion: float  # V, from smp's rise to the end of the run, the sample included
     plate: str
-    gap: float  # s
+    reset_excursion: float  # V, from smp's rise to smp_ok
+    reset_plate: str
+    sample_excursion: float  # V, from smp_ok to the end of the run
+    gap: float  # s, the least over every cell and both directions
     gap_cell: str
+    gap_direction: str  # "conversion" (s0 to a reference) or "reset"
+    gap_transition: str  # "vcm to vrefp" and the like
+    gaps: dict  # s, by (cell tag, direction)
     phases: dict  # s from smp's rise, smp_ok among them
 
 
-def measure_code(waves, dac, vdd, code):
+def measure_code(waves, dac, vdd, code, naming=HIERARCHICAL):
     end = RISE + SPAN
     every = cells(dac)
-    beyond, plate = excursion(waves, [cell.vectors()["bot"] for cell in every], vdd, RISE, end)
-    gaps = {cell.tag: reset_gap(waves, cell, vdd, RISE, end) for cell in every}
+    found = phases(waves, every, vdd, RISE, end, naming)
+    ready = RISE + found["smp_ok"]
+    if end - ready < SETTLE:
+        raise ResetError(f"code {code}: smp_ok rises {found['smp_ok'] * 1e9:.2f} ns after smp, which leaves "
+                         f"{(end - ready) * 1e9:.2f} ns of the run for the sample, less than {SETTLE * 1e9:g} ns")
+    plates = [cell.vectors(naming)["bot"] for cell in every]
+    beyond, plate = excursion(waves, plates, vdd, RISE, end)
+    reset_beyond, reset_plate = excursion(waves, plates, vdd, RISE, ready)
+    sample_beyond, _ = excursion(waves, plates, vdd, ready, end)
+    gaps, transitions = {}, {}
+    for cell in every:
+        reference = reference_of(cell, code)
+        gaps[cell.tag, "conversion"] = conversion_gap(waves, cell, vdd, FALL, RISE, naming)
+        gaps[cell.tag, "reset"] = reset_gap(waves, cell, vdd, RISE, end, naming)
+        transitions[cell.tag, "conversion"] = f"vcm to {reference}"
+        transitions[cell.tag, "reset"] = f"{reference} to vcm"
     least = min(gaps, key=gaps.get)
-    return CodeResult(code, beyond, plate, gaps[least], least, phases(waves, every, vdd, RISE, end))
+    return CodeResult(code, beyond, plate, reset_beyond, reset_plate, sample_beyond, gaps[least], *least,
+                      transitions[least], gaps, found)
+
+
+def simulate(dac, netlist, header, vdd, title, folder, codes=CODES):
+    """Runs one point in one ngspice process and measures every code."""
+    folder = Path(folder)
+    form, ports = netlist_naming(netlist, dac)
+    output = spice.run(deck(dac, netlist, header, vdd, title, form, ports, codes), folder, "reset")
+    inputs = spice.values(output, "input ")
+    samples = spice.values(output, "sample ")
+    results = []
+    for code in codes:
+        for side in ("p", "n"):
+            if f"code{code}_{side}" not in inputs or f"code{code}_{side}" not in samples:
+                raise ResetError(f"the run printed no input or no sample for code {code}")
+        results.append(measure_code(bbm.read(folder / f"reset_{code}.data"), dac, vdd, code, form))
+    return results
 
 
 def run(dac, netlist, point, folder, codes=CODES):
-    """Runs one point in one ngspice process and measures every code."""
+    """One point of POINTS on a netlist, with the project's own kit header."""
     corner, temp, vdd = POINTS[point]
-    folder = Path(folder)
-    output = spice.run(deck(dac, netlist, corner, temp, vdd, codes), folder, "reset")
-    inputs = spice.values(output, "input ")
-    results = []
-    for code in codes:
-        if f"code{code}_p" not in inputs or f"code{code}_n" not in inputs:
-            raise ResetError(f"the run printed no input for code {code}")
-        results.append(measure_code(bbm.read(folder / f"reset_{code}.data"), dac, vdd, code))
-    return results
+    return simulate(dac, netlist, spice.header(corner, temp, vdd), vdd, f"{corner} {temp} degC {vdd} V", folder,
+                    codes)
 
 
 def report(results):
     lines = []
     for result in results:
         lines.append(f"code {result.code}: excursion {result.excursion * 1e3:.0f} mV ({result.plate}), "
-                     f"gap {result.gap * 1e12:.0f} ps ({result.gap_cell}), "
+                     f"{result.reset_excursion * 1e3:.0f} mV before smp_ok ({result.reset_plate}) and "
+                     f"{result.sample_excursion * 1e3:.0f} mV after it, "
+                     f"gap {result.gap * 1e12:.0f} ps ({result.gap_cell}, {result.gap_transition}), "
                      f"smp_ok {result.phases['smp_ok'] * 1e12:.0f} ps")
         lines.append("  from smp's rise (ns): " + ", ".join(f"{key} {value * 1e9:.2f}"
                                                           for key, value in result.phases.items()))
     worst = max(results, key=lambda result: result.excursion)
     least = min(results, key=lambda result: result.gap)
+    lines.append(f"worst excursion: {worst.plate}, code {worst.code}")
+    lines.append(f"worst transition: {least.gap_cell}, {least.gap_transition}, code {least.code}")
     lines += [f"plate_excursion_v = {worst.excursion:.4f}", f"gap_ps = {least.gap * 1e12:.1f}",
               f"smp_ok_ps = {max(result.phases['smp_ok'] for result in results) * 1e12:.1f}"]
     return "\n".join(lines)
+
+
+# SIGNOFF COMMAND BENCH
+SIGNOFF_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                     "SIGNOFF_CORNER")
+
+
+def signoff_point(environment):
+    """(netlist, header text, VDD, title, folder) of the point that signoff hands over."""
+    missing = [name for name in SIGNOFF_VARIABLES if not environment.get(name)]
+    if missing:
+        raise ResetError(f"{', '.join(missing)} not set")
+    numbers = {}
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        try:
+            numbers[name] = float(environment[name])
+        except ValueError:
+            raise ResetError(f"{name} {environment[name]} is not a number") from None
+        if not np.isfinite(numbers[name]):
+            raise ResetError(f"{name} {environment[name]} is not a finite number")
+    vdd, temp = numbers["SIGNOFF_VDD"], numbers["SIGNOFF_TEMP"]
+    if vdd <= 0:
+        raise ResetError(f"SIGNOFF_VDD {vdd:g} is not positive")
+    header = Path(environment["SIGNOFF_HEADER"])
+    if not header.is_file():
+        raise ResetError(f"header {header} not found")
+    # The last .temp of a deck wins, so this one holds whatever the header sets.
+    text = f".include {header.resolve()}\n.temp {temp:g}\n"
+    title = f"{environment['SIGNOFF_CORNER']} {temp:g} degC {vdd:g} V"
+    return environment["SIGNOFF_NETLIST"], text, vdd, title, Path(environment["SIGNOFF_DIR"])
 
 
 def main(argv=None):
     from crumbcap.dac.dac import Dac3Level, Dac3LevelParams
 
     parser = argparse.ArgumentParser(prog="python -m crumbcap.analysis.reset",
-                                     description="plate excursion and break-before-make gap of Dac3Level's reset")
-    parser.add_argument("--netlist", default="cells/dac.spice")
-    parser.add_argument("--point", choices=POINTS, default="ff_0C_3.63V")
-    parser.add_argument("--out", default=None)
+                                     description="plate excursion through Dac3Level's reset and the sample after "
+                                                 "it, and the break-before-make gap of every cell")
+    parser.add_argument("--netlist", help="default cells/dac.spice")
+    parser.add_argument("--point", choices=POINTS, help="default ff_0C_3.63V")
+    parser.add_argument("--out", help="run folder, default build/reset/POINT")
+    parser.add_argument("--signoff", action="store_true",
+                        help="measure $SIGNOFF_NETLIST at signoff's point, with its header, in $SIGNOFF_DIR")
     args = parser.parse_args(argv)
-    folder = Path(args.out or f"build/reset/{args.point}")
+
+    if args.signoff:
+        given = [option for option, value in (("--netlist", args.netlist), ("--point", args.point),
+                                              ("--out", args.out)) if value]
+        if given:
+            print(f"reset: --signoff takes the netlist, point and folder from signoff, not {' '.join(given)}",
+                  file=sys.stderr)
+            return 2
+        try:
+            netlist, header, vdd, title, folder = signoff_point(os.environ)
+        except ResetError as error:
+            print(f"reset: {error}", file=sys.stderr)
+            return 2
+    else:
+        # Under signoff the handed netlist must be measured, never the schematic in its place.
+        if os.environ.get("SIGNOFF_NETLIST"):
+            print("reset: SIGNOFF_NETLIST is set; give --signoff to measure it", file=sys.stderr)
+            return 2
+        point = args.point or "ff_0C_3.63V"
+        corner, temp, vdd = POINTS[point]
+        netlist = args.netlist or "cells/dac.spice"
+        header, title = None, f"{corner} {temp} degC {vdd} V"
+        folder = Path(args.out or f"build/reset/{point}")
+
     try:
-        print(report(run(Dac3Level(Dac3LevelParams()), args.netlist, args.point, folder)))
-    except (ResetError, bbm.BbmError, spice.SpiceError) as error:
+        header = header or spice.header(corner, temp, vdd)
+        print(report(simulate(Dac3Level(Dac3LevelParams()), netlist, header, vdd, title, folder)))
+    except (ResetError, bbm.BbmError, spice.SpiceError, OSError) as error:
         print(f"reset: {error}", file=sys.stderr)
         return 1
     return 0

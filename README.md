@@ -31,7 +31,8 @@ Both create `.venv` on first use, with the pinned versions of `pyproject.toml` (
 | `python -m crumbcap trim build/extract/dac_tt.spice` | on a missing file, exits 2 and names the `dac` command that makes it; otherwise exits 2 because the linearity step (SAR loop and trim search) is not built yet |
 | `python -m crumbcap.dac.bridge` | the bridge study at the three MIM corners: Cb* from the node equations of X and Y, the step error at each trim code, the best code and its spread over 4 sigma of mismatch, and the series-bridge alternative (`doc/bridge_study.md`); exits 1 when a best code leaves 1 to 6 |
 | `python -m crumbcap.analysis.weights [--corner ss --temp 85 --vdd 2.97]` | each bit's weight on both sides of `cells/dac.spice` as the AC transfer from its reference onto X, 16 states in one ngspice run, with the step error at each trim code and the best code; under a signoff command bench it measures `$SIGNOFF_NETLIST` |
-| `python -m crumbcap.analysis.reset --point ss_85C_2.97V` | the reset of `cells/dac.spice` from four end-of-conversion codes at one of ff_0C_3.63V, ff_85C_3.63V and ss_85C_2.97V: the furthest any bottom plate goes outside VSS to VDD, the least break-before-make gap of any cell, the time of each phase and `smp_ok` (`doc/dac.md`); exits 1 when the run or its waveforms fail |
+| `python -m crumbcap.analysis.reset --point ss_85C_2.97V [--netlist build/extract/dac_tt.spice]` | the DAC from four end-of-conversion codes at one of ff_0C_3.63V, ff_85C_3.63V and ss_85C_2.97V: conversion, reset and a full-scale sample at `smp_ok` through the bench's own switch; prints the furthest any bottom plate goes outside VSS to VDD, the least break-before-make gap of any cell in both directions, the time of each phase and `smp_ok` (`doc/dac.md`). It reads the schematic or an extracted netlist, and `--signoff` measures `$SIGNOFF_NETLIST` as a command bench; exits 1 when the run or its waveforms fail |
+| `python -m crumbcap.analysis.sampling --point ff_0C_3.63V` | the bench's sampling switch against the parallel main s0 switches at VCM (0.7 of their resistance) |
 | `python -m crumbcap cells --out build/cells` | the schematics that sign-off reads; `make cells` copies them to `cells/` |
 | `python -m crumbcap.dac.sizing` | the three lower bounds on the unit capacitor at the kit's nominal, cap-high and cap-low MIM parameters, with the chosen unit and the smallest trim increment |
 | `python -m crumbcap.analysis.overlap build/gds/unitarray.gds` | every MIM of a layout with its nets, and the met4 coupling that Magic adds between its plates inside and around the capm |
