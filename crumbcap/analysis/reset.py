@@ -27,7 +27,7 @@ EDGE = 100e-12
 FALL = 1e-9
 CHANGE = 11e-9  # the inputs step to the next sample while the sampling switch is open
 RISE = 21e-9
-SPAN = 50e-9  # smp rise to the end of the run
+SPAN = 50e-9  # smp rise to the end of the run; the extracted DAC's smp_ok comes later, so --span raises it
 SETTLE = 5e-9  # least time from smp_ok to the end of the run; the sample's peak comes about 0.2 ns after smp_ok
 RX = 1e9
 # Control nets of the reset and the edge of each that starts a phase, read at VDD/2. hold rises with late and
@@ -192,10 +192,10 @@ def vectors(dac, naming=HIERARCHICAL):
     return names
 
 
-def deck(dac, netlist, header, vdd, title, naming=HIERARCHICAL, ports=None, codes=CODES, trim=TRIM):
+def deck(dac, netlist, header, vdd, title, naming=HIERARCHICAL, ports=None, codes=CODES, trim=TRIM, span=SPAN):
     bits = [bit for bit, _, _ in dac.bits()]
     ports = " ".join("0" if port == "vss" else port for port in ports or dac.ports())
-    end = RISE + SPAN
+    end = RISE + span
     vcm = vdd / 2
     smp = f"pwl(0 {vdd} {FALL:g} {vdd} {FALL + EDGE:g} 0 {RISE:g} 0 {RISE + EDGE:g} {vdd})"
     lines = [f"reset and sampling of {dac.params.name} from the end of a conversion, {title}", header,
@@ -365,8 +365,8 @@ class CodeResult:
     phases: dict  # s from smp's rise, smp_ok among them
 
 
-def measure_code(waves, dac, vdd, code, naming=HIERARCHICAL):
-    end = RISE + SPAN
+def measure_code(waves, dac, vdd, code, naming=HIERARCHICAL, span=SPAN):
+    end = RISE + span
     every = cells(dac)
     found = phases(waves, every, vdd, RISE, end, naming)
     ready = RISE + found["smp_ok"]
@@ -389,11 +389,11 @@ def measure_code(waves, dac, vdd, code, naming=HIERARCHICAL):
                       transitions[least], gaps, found)
 
 
-def simulate(dac, netlist, header, vdd, title, folder, codes=CODES):
+def simulate(dac, netlist, header, vdd, title, folder, codes=CODES, span=SPAN):
     """Runs one point in one ngspice process and measures every code."""
     folder = Path(folder)
     form, ports = netlist_naming(netlist, dac)
-    output = spice.run(deck(dac, netlist, header, vdd, title, form, ports, codes), folder, "reset")
+    output = spice.run(deck(dac, netlist, header, vdd, title, form, ports, codes, span=span), folder, "reset")
     inputs = spice.values(output, "input ")
     samples = spice.values(output, "sample ")
     results = []
@@ -401,7 +401,7 @@ def simulate(dac, netlist, header, vdd, title, folder, codes=CODES):
         for side in ("p", "n"):
             if f"code{code}_{side}" not in inputs or f"code{code}_{side}" not in samples:
                 raise ResetError(f"the run printed no input or no sample for code {code}")
-        results.append(measure_code(bbm.read(folder / f"reset_{code}.data"), dac, vdd, code, form))
+        results.append(measure_code(bbm.read(folder / f"reset_{code}.data"), dac, vdd, code, form, span))
     return results
 
 
@@ -470,6 +470,7 @@ def main(argv=None):
     parser.add_argument("--netlist", help="default cells/dac.spice")
     parser.add_argument("--point", choices=POINTS, help="default ff_0C_3.63V")
     parser.add_argument("--out", help="run folder, default build/reset/POINT")
+    parser.add_argument("--span", type=float, default=SPAN * 1e9, help="ns from smp's rise to the end of each run")
     parser.add_argument("--signoff", action="store_true",
                         help="measure $SIGNOFF_NETLIST at signoff's point, with its header, in $SIGNOFF_DIR")
     args = parser.parse_args(argv)
@@ -499,7 +500,10 @@ def main(argv=None):
 
     try:
         header = header or spice.header(corner, temp, vdd)
-        print(report(simulate(Dac3Level(Dac3LevelParams()), netlist, header, vdd, title, folder)))
+        if not args.span > 0:
+            raise ResetError(f"--span {args.span:g} ns is not positive")
+        print(report(simulate(Dac3Level(Dac3LevelParams()), netlist, header, vdd, title, folder,
+                              span=args.span * 1e-9)))
     except (ResetError, bbm.BbmError, spice.SpiceError, OSError) as error:
         print(f"reset: {error}", file=sys.stderr)
         return 1

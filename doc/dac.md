@@ -42,15 +42,17 @@ We hold X and Y because two phases alone do not keep the plates near the rails. 
 
 ### Figures
 
-`crumbcap/analysis/reset.py` runs the schematic from the end of a conversion and applies the project's conduction rule with replica thresholds, as the bbm bench does. Each run first converts from X at VCM to find the input that ends on the code, then samples that input, converts and resets. The end codes are 111111111 and 000000000 (uniform) and 101100001 and 101101110 (p-side sub code 0001 and 1110; the n side holds the inverse), at trim code 3. `tests/test_reset.py` holds every plate within 0.3 V of the rails and every cell's gap at 200 ps or more at the three points. `python -m crumbcap.analysis.reset --point P` on this change printed:
+`crumbcap/analysis/reset.py` runs the DAC from the end of a conversion and applies the project's conduction rule with replica thresholds, as the bbm bench does. Each run first converts from X at VCM to find the input that ends on the code, then samples that input, converts, resets, and samples the opposite full scale through the bench's own switch once `smp_ok` rises. That switch is a transmission gate of kit devices (22 fingers of 2 um a device), 0.7 times the parallel resistance of one side's main s0 switches at VCM (case C2). The end codes are 111111111 and 000000000 (uniform) and 101100001 and 101101110 (p-side sub code 0001 and 1110; the n side holds the inverse), at trim code 3. The gap is the least of every cell in both directions, from VCM to a reference as the conversion starts and back as the reset runs. `tests/test_reset.py` holds every plate within 0.3 V of the rails through the reset and the sample, and every gap at 200 ps or more, at the three points. `python -m crumbcap.analysis.reset --point P` on the schematic at d0d5f04 printed:
 
-| point | plate_excursion_v | least gap | late | references off | release | first s0 | smp_ok |
-|---|---|---|---|---|---|---|---|
-| ff, 3.63 V, 0 degC | 0.183 V (n-side 1 Cu) | 1340 ps | 14.54 ns | 15.49 ns | 16.49 ns | 16.55 ns | 17.71 ns |
-| ff, 3.63 V, 85 degC | 0.188 V (n-side 1 Cu) | 1598 ps | 20.22 ns | 21.35 ns | 22.58 ns | 22.68 ns | 24.08 ns |
-| ss, 2.97 V, 85 degC | 0.210 V (p-side 1 Cu) | 2487 ps | 31.35 ns | 32.96 ns | 34.84 ns | 35.01 ns | 37.04 ns |
+| point | plate_excursion_v | least gap | smp_ok | time on one core |
+|---|---|---|---|---|
+| ff, 3.63 V, 0 degC | 0.182 V (n-side 1 Cu, code 101101110) | 472 ps (p0, VCM to VREFP) | 17.69 ns | 256 s |
+| ff, 3.63 V, 85 degC | 0.186 V (n-side 1 Cu, code 101101110) | 560 ps (n0, VCM to VREFP) | 24.01 ns | 266 s |
+| ss, 2.97 V, 85 degC | 0.226 V (p-side 1 Cu, code 101101110) | 917 ps (n0, VCM to VREFP) | 36.96 ns | 229 s |
 
-Times run from the start of the rising edge of `smp`. The excursion and the gap are the worst of the four end codes. The excursion comes from code 101101110 at every point. The least gap comes from 101101110 at ff, 85 degC and from 101100001 at ss (2487 ps against 2493 ps), and the two mixed codes agree within 1 ps at ff, 0 degC. The times are those of code 101101110 and spread by less than 0.1 ns over the four. "References off" is the last moment at which any cell's s1 or s2 conducts and "first s0" the first at which any s0 does, by the conduction rule. The uniform codes stay within 0.06 V of the rails. At ff the greatest excursion comes within 0.7 ns of `smp`, as the X hold and the weak Y reset close, and at ss as the s0 switches close.
+Times run from the start of the rising edge of `smp`. The excursion and the gap are the worst of the four end codes. The greatest excursion comes before `smp_ok`, in the reset. The sample itself keeps every plate at least 0.26 V inside the rails at ff, and at ss the uniform codes go 15 to 20 mV outside them. The least gap is a conversion transition of the 1 Cu sub cell. The reset transitions alone leave at least 1341 ps at ff, 0 degC and 2465 ps at ss. Note that `smp_ok` rises once every s0 conducts, not once the plates have settled: at ff, 0 degC the p-side 16 Cu plate is still 0.49 V from VCM when it rises.
+
+The runs take trtol = 1 with a largest step of 200 ps. Against runs at 50 ps the printed figures moved by at most 2.5 mV and 18 ps, and every cell's gap by at most 10 ps. The earlier runs of this note, with ngspice's default trtol, had not converged: the excursion at ss read 0.210 V against 0.226 V now.
 
 The first design of this change had the two phases without the X and Y holds, with the Y reset closing on `smp_ok` as before (commit b54308f). `python -m crumbcap.analysis.reset --point P` at that commit printed:
 
@@ -62,17 +64,23 @@ The first design of this change had the two phases without the X and Y holds, wi
 
 The plate driven past the rail turns its own reference switch on again, so the gap reads negative. Before this change, with one break-before-make sequence for each cell, `smp_ok` came 3259 ps after `smp` at ss, 2.97 V, 85 degC (`tests/test_smp_ok.py` at dc4e2a0).
 
-The holds cost time and load. `smp_ok` now comes 37.0 ns after `smp` at ss, most of it the timer, which gives the weak Y reset its time. The Y hold's junctions and overlaps add about 25 fF to Y and move the bridge study's crossing from 3.59 to 4.18 at nominal (`doc/bridge_study.md`). We sized the Y hold by the ss point, where `python -m crumbcap.analysis.reset --point ss_85C_2.97V` on netlists with the Y hold at 16, 24 and 32 um read 0.343, 0.248 and 0.210 V. We kept 32 um for the margin that the extracted wiring will take.
+The holds cost time and load. `smp_ok` now comes 37.0 ns after `smp` at ss, most of it the timer, which gives the weak Y reset its time. The Y hold's junctions and overlaps add about 25 fF to Y and move the bridge study's crossing from 3.59 to 4.18 at nominal (`doc/bridge_study.md`). We sized the Y hold by the ss point, where `python -m crumbcap.analysis.reset --point ss_85C_2.97V` on netlists with the Y hold at 16, 24 and 32 um read 0.343, 0.248 and 0.210 V, with ngspice's default trtol. We kept 32 um for the margin that the extracted wiring will take.
 
-The runs take 200 ps as their largest step. At 100 ps the excursion moved by no more than 3.2 mV and the gap by no more than 14 ps, at ff, 0 degC and at ss. `smp` rises 20 ns after the conversion starts. With 10 ns the reset figures at ss agreed within 0.1 mV and 1 ps, but the 1 Cu main plate was still 5.4 mV from its reference when `smp` rose, against the 5 mV that the test allows.
+`smp` rises 20 ns after the conversion starts. In a trial with 10 ns (default trtol) the reset figures at ss agreed within 0.1 mV and 1 ps, but the 1 Cu main plate was still 5.4 mV from its reference when `smp` rose, against the 5 mV that the test allows.
 
-### What the extracted DAC must show
+### On the extracted DAC
 
-Once the DAC is laid out and extracted (issue 6), the bbm bench holds these transitions on every bit of both sides:
+The same bench reads the extracted DAC, whose nets inside a cell are flat (`xswp_8_s0_b` for `s0_b` of `xswp_8`). Signoff's RC netlist of the layout (about 8,300 nodes, 24,400 resistors and 34,500 capacitors) holds resistors of 1e7 to 4e12 ohm on vdd and vss, and ngspice 45 took 11.7 minutes (10.4 minutes of CPU) for its operating point alone, where the same deck on the schematic took 64 s and on the C-only extraction below 79 s, model loading included. Under KLU the operating point fell back to dynamic gmin stepping, and we stopped it after 3 minutes. One point of the bench had not finished its first code after 37 minutes. The break_before_make row and the excursion row therefore do not run in CI yet, and both stand in `signoff/pending`.
 
-- each conversion transition of the bbm sequence, VCM to VREFP, VREFP to VCM, VCM to VREFN and VREFN to VCM, against the break_before_make row;
-- the reset from the four end codes above, VREFP to VCM and VREFN to VCM in every cell at ff 3.63 V, 0 and 85 degC, and ss 2.97 V, 85 degC, against the same row, with `smp_ok` after the slowest s0;
-- the sampling case, a reset followed at `smp_ok` by a full-scale sample through the bench's transistor switch, with `plate_excursion_v` over the reset and the sample against 0.3 V.
+We ran the bench on Magic's extraction of the same layout with capacitance alone (`signoff extract` with `parasitics = "c"`, 9,203 capacitors and no resistors), from the layout at 2a26a13 with the bench at d0d5f04:
+
+| point | plate_excursion_v | least gap | smp_ok | time on one core |
+|---|---|---|---|---|
+| ff, 3.63 V, 0 degC | 0.2505 V (p-side 1 Cu main, code 101101110) | 1240 ps (p8, VCM to VREFP) | 31.67 ns | 383 s |
+| ff, 3.63 V, 85 degC | 0.2478 V (p-side 1 Cu main, code 101101110) | 1446 ps (p8, VCM to VREFP) | 41.83 ns | 541 s |
+| ss, 2.97 V, 85 degC | 0.2577 V (p-side 1 Cu main, code 101101110) | 2408 ps (p8, VCM to VREFP) | 65.88 ns | 614 s |
+
+Every point meets the 0.3 V and 200 ps limits, with less margin on the excursion than the schematic leaves. The wiring's capacitance slows the reset's logic by about 1.8 times, most of it in the timer (`late` 22.7 ns after `smp` at ff, 0 degC against 14.5 ns), so `smp_ok` comes 66 ns after `smp` at ss and the run needs `--span 100` there. The sampling phase of the next release must last that long.
 
 ## Layout
 
