@@ -8,6 +8,7 @@ from crumbcap.dac.dac import Dac3Level, Dac3LevelParams
 from crumbcap.dac.layout import LayoutError
 from crumbcap.netlist import spice_text
 from test_dac import _subcircuits
+from test_guardring import _labels
 
 KIT = {"sky130_fd_pr__nfet_g5v0d10v5": "n", "sky130_fd_pr__pfet_g5v0d10v5": "p", "sky130_fd_pr__cap_mim_m3_1": "mim"}
 SMALL = Dac3LevelParams(main_bits=3, sub_bits=2, trim_bits=2)
@@ -57,14 +58,6 @@ def _layout_devices(layout, top):
     for polygon in region("capm").each():
         box = polygon.bbox()
         found[("mim", round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3))] += 1
-    return found
-
-
-def _labels(layout, top):
-    found = set()
-    for name in ("met1", "met2", "met3", "met4"):
-        for shape in top.shapes(layout.layer(*tech.LAYERS[f"{name}_label"])).each():
-            found.add(shape.text.string)
     return found
 
 

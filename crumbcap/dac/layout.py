@@ -8,22 +8,24 @@ from crumbcap.dac.rows import BUS_WIDTH, TRACK_PITCH, TRACK_WIDTH, RowLayout
 from crumbcap.dac.sw3 import CHANNEL_TRACKS, GATE_NETS
 from crumbcap.prims.draw import Drawing, snap
 from crumbcap.prims.guardring import GuardRing, GuardRingParams
+from crumbcap.prims.mim import RISER_WIDTH, TRIM_RAIL_WIDTH
 
 # FLOORPLAN (um)
 SPINE = 3.0  # rows end this far from the block's axis; the supply straps run between them
 RING_SPACE = 1.0  # array to its psub ring
 TRIM_GAP = 2.0  # ring to the trim capacitors' cell, room for the trim nodes' met2
 CHANNEL_MARGIN = 0.9  # channel edge to the nearest track centre
+NODE_CLEAR = 0.45  # the trim cell's edge to the first trim node's met2
+NODE_PITCH = 0.5  # trim nodes' met2, centre to centre
 CAPM_CLEAR = tech.CAPM_UNRELATED_MET3_SPACE + 0.2  # a trim capacitor to the nearest channel track
 
 # WIRES
 VERTICAL = tech.VIA3.size + 2 * tech.VIA3.enc_above  # met4 from a cell's track to a channel
 DROP = 0.3  # met2 from a bottom-plate bus to its channel
-TOP_WIDTH = 0.8  # met4 of x and y outside the array
+TOP_WIDTH = RISER_WIDTH  # met4 of x and y outside the array, as wide as the array's risers
 STRAP = 0.8  # spine straps
 PIN_LENGTH = 5.0  # least track of a shared logic pin
 VIA3_END = tech.VIA3.size / 2 + tech.VIA3.enc_below_end + 0.01  # via3 centre to the end of a met3 track
-VIA2_END = tech.VIA2.size / 2 + tech.VIA2.enc_above + 0.01
 VIA3_PAD = tech.VIA3.size + 2 * tech.VIA3.enc_above
 VIA2_PAD_M2 = (tech.VIA2.size + 2 * tech.VIA2.enc_below, tech.VIA2.size + 2 * tech.VIA2.enc_below_end)
 VIA1_PAD_M2 = (tech.VIA1.size + 2 * tech.VIA1.enc_above, tech.VIA1.size + 2 * tech.VIA1.enc_above_end)
@@ -197,11 +199,6 @@ class Canvas:
 def vertical(canvas, layer, x, y0, y1, width):
     y0, y1 = sorted((y0, y1))
     canvas.box(layer, x - width / 2, y0, x + width / 2, y1)
-
-
-def via_stack(canvas, lower, x, y):
-    """A via with the pads of both metals; lower names the via (via1, via2 or via3)."""
-    canvas.via(lower, x, y)
 
 
 # ----------------------------------------------------------------------------
@@ -461,7 +458,6 @@ class DacLayout:
 
         # x comes straight down its riser onto the outer cell's x track
         x_riser = snap(ring_x + risers["x"][0])
-        plan["x_riser"] = x_riser
         left, right, track = outer.pins()[f"x{side}"]
         outer_x = snap(x_riser - left - VIA3_END - 0.2)
         if outer_x + outer.width > inner_x - 1.0:
@@ -480,7 +476,7 @@ class DacLayout:
         nodes = self._trim_nodes()
         plan["trim_nodes"] = []
         for index, (node, box) in enumerate(sorted(nodes.items(), key=lambda item: -item[1][2])):
-            column = snap(trim_x + trim_box.bottom - 0.45 - index * 0.5)
+            column = snap(trim_x + trim_box.bottom - NODE_CLEAR - index * NODE_PITCH)
             bit = int(node[1:]).bit_length() - 1
             net = f"t{side}_{bit}"
             plan["trim_nodes"].append((net, column, box))
@@ -585,7 +581,7 @@ class DacLayout:
         found = {}
         for net, x, y in self._labels(self._array_cell(), "met4"):
             for box in shapes:
-                if abs(box[2] - box[0] - TOP_WIDTH) < 1e-6 and box[0] <= x <= box[2] and box[1] <= y <= box[3]:
+                if abs(box[2] - box[0] - RISER_WIDTH) < 1e-6 and box[0] <= x <= box[2] and box[1] <= y <= box[3]:
                     found[net] = (snap((box[0] + box[2]) / 2), box[1], box[3])
         if set(found) != {"x", "y"}:
             raise LayoutError("the array's x and y risers were not found")
@@ -614,7 +610,7 @@ class DacLayout:
     def _trim_rail(self):
         """x of the rail's centre in the turned trim cell: its old y."""
         for box in self._shapes(self.trim_cell, "met4"):
-            if abs(box[3] - box[1] - 0.8) < 1e-6:
+            if abs(box[3] - box[1] - TRIM_RAIL_WIDTH) < 1e-6:
                 return snap((box[1] + box[3]) / 2)
         raise LayoutError("the trim capacitors' rail was not found")
 
@@ -672,11 +668,6 @@ class DacLayout:
             met4.add((x - VERTICAL / 2, DOWN, x + VERTICAL / 2, UP), net)
             self.shared_pins.append((index, net, x, track))
             channel.add(net, x, "bottom")
-        counts = {}
-        for pin in channel.pins:
-            counts[pin.net] = counts.get(pin.net, 0) + 1
-        self.stubs = {net for net, count in counts.items() if count == 1}
-        channel.pins = [pin for pin in channel.pins if pin.net not in self.stubs]
         channel.assign()
         self.control = channel
 
