@@ -368,3 +368,15 @@ def test_sampling_switch_is_in_the_deck():
     assert f"xsamplep inp xp sample_on sample_on_b vdd 0 {sampling.NAME}" in text
     assert text.count("sky130_fd_pr__nfet_g5v0d10v5") >= sampling.FINGERS
     assert "bsample_on sample_on 0 v=1.815 * (1 + tanh((min(v(smp), v(smp_ok)) - 1.815) / 0.1))" in text
+
+
+def test_sampling_gate_text_is_built_once_under_threads():
+    """The reset fixture builds three decks side by side; Hdl21 fails with a circular dependency when two threads
+    elaborate the cached device module at once."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    sampling._subckts.cache_clear()
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        texts = list(pool.map(lambda _: sampling.subckts(), range(16)))
+    assert len(set(texts)) == 1
+    assert f".subckt {sampling.NAME} in out on on_b vdd vss" in texts[0]

@@ -1,5 +1,7 @@
 import argparse
+import functools
 import sys
+import threading
 from pathlib import Path
 
 from crumbcap.analysis import spice
@@ -25,8 +27,19 @@ class SamplingError(RuntimeError):
     pass
 
 
+_LOCK = threading.Lock()
+
+
 def subckts():
     """The sampling gate as .subckt bench_sampler in out on on_b vdd vss, with one kit device a finger."""
+    # Hdl21 elaborates a module in place, so runs that build their decks side by side in threads must not
+    # elaborate the one cached device module at once: the first call writes the text and the rest read it.
+    with _LOCK:
+        return _subckts()
+
+
+@functools.cache
+def _subckts():
     text = []
     for kind in ("n", "p"):
         params = MosParams(kind=kind, w=FINGER_WIDTH, l=LENGTH, fingers=FINGERS, tie=False, name=f"{NAME}_{kind}")
