@@ -64,7 +64,7 @@ Findings of the plan review
      - At ff, 3.63 V a sampling switch that closes on the rising edge of ``smp`` moves X by up to 1.8 V while every bottom plate floats for the gap of at least 200 ps. A p-side plate is driven towards 5.4 V (clamped near 4.3 V by the s1 diode) and n-side plates below -0.6 V.
      - medium
      - The block raises ``smp_ok`` once the slowest cell's s0 conducts, and the port table states that the sampling switch must wait for it. The bbm bench adds a reset followed by a full-scale sample at ff 3.63 V and ss 2.97 V and fails if any plate leaves -0.3 V to VDD + 0.3 V. C1 and C2 below show cases that ``smp_ok`` alone does not cover.
-     - ``Dac3Level`` raises ``smp_ok`` from an AND tree of the 18 s0 nets and ``late``, the timer's signal that starts the second phase of the reset (N2). ``tests/test_reset.py`` runs the schematic from uniform and mixed end codes and finds ``smp_ok`` after the slowest s0 at every point, 17.8 ns after ``smp`` at ff, 3.63 V, 0 degC and 37.0 ns at ss, 2.97 V, 85 degC. Not built yet (``crumbcap:bench:plate_excursion``, ``dac:spec:break_before_make``): the sampling case of the bbm bench on the extracted DAC and its 0.3 V row.
+     - ``Dac3Level`` raises ``smp_ok`` from an AND tree of the 18 s0 nets and ``late``, the timer's signal that starts the second phase of the reset (N2). ``tests/test_reset.py`` runs the schematic from uniform and mixed end codes and finds ``smp_ok`` after the slowest s0 at every point, 17.8 ns after ``smp`` at ff, 3.63 V, 0 degC and 37.0 ns at ss, 2.97 V, 85 degC. The sampling case is built: ``crumbcap/analysis/reset.py`` samples the opposite full scale at ``smp_ok`` through a kit-device gate of 0.7 times the main s0 switches' resistance, and reads both break-before-make directions of every cell. On the schematic it reads 0.182 to 0.226 V, on Magic's C-only extraction of the layout 0.248 to 0.258 V (``doc/dac.md``). Open (``crumbcap:bench:plate_excursion``, ``dac:spec:break_before_make``): the 0.3 V row and the locked row on signoff's RC netlist, which ngspice does not simulate within CI.
      - open, ``smp_ok`` built
    * - R8
      - ``trim`` on a fresh machine

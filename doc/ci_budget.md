@@ -4,30 +4,48 @@ CI must end within 60 minutes on a 2-core machine. We keep 15 % slack, so the me
 
 ## Measured
 
-Run: `.ci/run` on a clean clone of main at d2790d6, under `taskset -c 0,1`, with an empty HOME and no `.venv`, on 2026-12-25. The tools were already on the machine, so nothing was installed through apt. The test durations come from `pytest --durations=25` on the same tree under `taskset -c 0,1`.
+Run: `.ci/run` on a clean clone of main at 15033ef, under `taskset -c 0,1`, with an empty HOME and no `.venv`, on 2026-12-25. The tools were already on the machine, so nothing was installed through apt. The step times are those that `.ci/run` printed, and the check times those that `signoff run` reported in the same run. Checks report their own seconds and may overlap, since signoff runs some of them side by side, so the step times are the figures that count.
 
 | item | budget | measured | notes |
 |---|---|---|---|
-| tools (apt where missing) | 4 min with the venv | 0 s | every tool present |
-| venv (pip, pinned versions) | | 44 s | hdl21, sky130-hdl21, klayout, numpy, pytest |
-| `make test` | 3 min | 522 s | 417 tests and three listed misses. The reset bench on the schematic (`tests/test_reset.py`) takes 245 s: three points side by side, each four end codes of a conversion and a reset, about 116 s a point on one core. The `dac` command at ss, 85 degC, 2.97 V (`tests/test_cli.py`) takes 91 s and the weight run at tt (`tests/test_weights.py`) 64 s. The rest is as before: the `sw3` truth tables and on-resistance check, the `arrayratio` cases, the ideal bridge network, bbm on the extracted cells and against drain currents on the schematic, `arrayratio` on the extracted unit array, and the Magic probes of `tests/test_overlap.py` and `tests/test_guardring.py`. The step is now almost three times its share |
-| `make signoff`: build of views, `make rings`, `signoff run signoff/prims.toml` and `signoff/dac.toml` | 3 min for prims, 8 min for DAC drc, lvs and extraction | 90 s | not timed apart. prims reported drc 11 s, lvs 9 s, pex 9 s (eleven cells), spec 46 s and faults 38 s. dac.toml checks only that `cells/dac.spice` is rebuilt; it has no layout and no bench yet, and every row is pending |
-| whole run | 52 min | 656 s | tools 0 s, venv 44 s, test 522 s, signoff 90 s |
+| tools (apt where missing) | 4 min with the venv | 1 s | every tool present |
+| venv (pip, pinned versions) | | 53 s | hdl21, sky130-hdl21, klayout, numpy, pytest |
+| `make test` | 3 min | 1115 s | 482 tests and six listed misses; see below |
+| `make signoff`: views, `make rings`, `signoff run` on both configurations | 3 min for prims, 8 min for DAC drc, lvs and extraction | 241 s | prims: drc 13 s, lvs 14 s, pex 14 s, spec 67 s, faults 70 s. dac: drc 13 s, lvs 29 s, pex 62 s (Magic's RC extraction of the whole DAC), faults 31 s (bridge_short_lvs and ring_open). The DAC has no bench in `signoff/dac.toml` yet |
+| whole run | 52 min | 1410 s | tools 1 s, venv 53 s, test 1115 s, signoff 241 s |
 
-The weight run has grown with the DAC's logic. The same command on the committed netlist took 34 s at dc4e2a0 (one break-before-make sequence a cell), 47 s at b54308f (the release tree) and 65 s on this one (the timer, the holds and the two-step Y reset), each on a core of its own while other runs went on beside it. KLU in place of ngspice's default solver made no difference. The `dac` command runs the same 16 states, so it grew alike. Together with the reset bench this puts the tests 5.7 minutes over their share, which the items below must absorb. Today's shares add up to 50 minutes, so 55.7 minutes would pass the 52 we allow. The first extracted DAC will show whether linearity and the faults fit, and if they do not, the weight deck's operating point is the first place to look.
+The test step is 15.6 minutes over its share. Per-test times were not taken in this run. `pytest --durations=20` on the tree at 2a26a13, under `taskset -c 2,3` while other runs went on beside it, gave these for the slow tests, before the reset bench gained its sample and its flat-netlist run:
 
-The step times are those that `.ci/run` printed, and the check times those that `signoff run` reported in the same run. Checks report their own seconds and may overlap, since signoff runs some of them side by side, so the step times are the figures that count.
+| test | time | what it runs |
+|---|---|---|
+| `tests/test_reset.py` fixture | 360 s | three points of the reset bench side by side, four end codes each. Each point now takes 229 to 266 s alone on one core with the sample (`doc/dac.md`), so the fixture takes longer at 15033ef |
+| `tests/test_cli.py::test_commands_of_the_table_in_order` | 206 s | the architecture's commands in order: the `dac` command draws the layout, runs `signoff extract` on it and runs the schematic's weights |
+| `tests/test_weights.py` fixture | 86 s | the weight run at tt on the schematic |
+| `tests/test_cli.py::test_extract_only_stops_after_the_extraction` | 47 s | `dac --extract-only` on 3 main, 2 sub and 2 trim bits |
+| `tests/test_bbm.py` | 56 s | bbm on the extracted `sw3` cells and against drain currents |
+| `tests/test_layout.py` | 15 s | the DAC drawn at two sizes, its devices and labels |
+
+The reset bench on a flattened copy of the schematic, which checks that the bench reads flat names, took 91 s when it was written.
+
+## The extracted DAC
+
+Magic's RC extraction takes 62 s inside `signoff run` on 2 cores and 48 to 55 s through `signoff extract` on one core. Its netlist holds 1,557 devices, 24,396 resistors and 34,493 capacitors on about 8,300 nodes, and vdd and vss carry resistors of 1e7 to 4e12 ohm. ngspice 45 simulates it very slowly, so no bench of the DAC runs on it in CI yet:
+
+| run on the RC netlist, one core | time |
+|---|---|
+| operating point of the weight deck | 11.7 min (10.4 min of CPU); 64 s on the schematic, 79 s on the C-only extraction |
+| `crumbcap/analysis/weights.py`, 16 states | stopped after 55 min unfinished; 65 s on the schematic |
+| `crumbcap/analysis/reset.py` at ff 3.63 V 0 degC | stopped after 84 min with no code finished; 383 s on the C-only extraction, 256 s on the schematic |
+
+On Magic's C-only extraction of the same layout (`parasitics = "c"`, 13.6 s to extract, 9,203 capacitors) the reset bench took 383, 541 and 614 s at its three points on one core, about twice the schematic's, because the extracted reset is slower and ss needs a 100 ns span. The rows that the plan gives 8 minutes (`linearity`, 58 weight runs) and 3 minutes (`settling`, `bbm`, `enob`) therefore cannot run on signoff's RC netlist at this speed. The next issue that brings a bench to the extracted DAC has to make that netlist simulate in minutes, or these rows stay pending.
 
 ## Not yet measured
 
-These items do not exist yet, and their share of the budget is still the plan's estimate.
-
 | item | budget |
 |---|---|
-| DAC drc, lvs and Magic RC extraction | 8 min |
 | `linearity` (58 runs of 16 weight states) | 8 min |
 | `majorcarry` (18 runs) | 7 min |
 | `settling`, `bbm` on the DAC and `enob` | 3 min |
-| faults | 14 min |
+| faults on the DAC's rows | 14 min |
 
-One run of `crumbcap/analysis/weights.py` with its 16 states took 20 to 27 s on the schematic at c3b6924 with nothing else running, about half of it (12 of 24 s in one timing) ngspice reading the models and expanding the kit's devices before the first state. With the reset's logic it now takes 65 s. At that rate the 58 runs of `linearity` would take about 31 minutes on 2 cores, far over the plan's 8, before the extracted netlist's wiring is counted. The weight deck must therefore get faster before `linearity` lands, and the share will be set from the extracted DAC's own run.
+Today's measured items and these shares add up to 55.5 minutes, 3.5 minutes over the 52 we allow, and the tests alone take 18.6 minutes of it.

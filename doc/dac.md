@@ -70,7 +70,7 @@ The holds cost time and load. `smp_ok` now comes 37.0 ns after `smp` at ss, most
 
 ### On the extracted DAC
 
-The same bench reads the extracted DAC, whose nets inside a cell are flat (`xswp_8_s0_b` for `s0_b` of `xswp_8`). Signoff's RC netlist of the layout (about 8,300 nodes, 24,400 resistors and 34,500 capacitors) holds resistors of 1e7 to 4e12 ohm on vdd and vss, and ngspice 45 took 11.7 minutes (10.4 minutes of CPU) for its operating point alone, where the same deck on the schematic took 64 s and on the C-only extraction below 79 s, model loading included. Under KLU the operating point fell back to dynamic gmin stepping, and we stopped it after 3 minutes. One point of the bench had not finished its first code after 37 minutes. The break_before_make row and the excursion row therefore do not run in CI yet, and both stand in `signoff/pending`.
+The same bench reads the extracted DAC, whose nets inside a cell are flat (`xswp_8_s0_b` for `s0_b` of `xswp_8`). Signoff's RC netlist of the layout (about 8,300 nodes, 24,400 resistors and 34,500 capacitors) holds resistors of 1e7 to 4e12 ohm on vdd and vss, and ngspice 45 took 11.7 minutes (10.4 minutes of CPU) for its operating point alone, where the same deck on the schematic took 64 s and on the C-only extraction below 79 s, model loading included. Under KLU the operating point fell back to dynamic gmin stepping, and we stopped it after 3 minutes. One point of the bench (ff, 3.63 V, 0 degC) had finished no code when we stopped it after 84 minutes. The break_before_make row and the excursion row therefore do not run in CI yet, and both stand in `signoff/pending`.
 
 We ran the bench on Magic's extraction of the same layout with capacitance alone (`signoff extract` with `parasitics = "c"`, 9,203 capacitors and no resistors), from the layout at 2a26a13 with the bench at d0d5f04:
 
