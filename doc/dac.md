@@ -98,7 +98,7 @@ From the top down, each side holds:
 | control channel | met3 tracks shared by both sides, joining every control net of the rows to the shared logic |
 | shared logic | the timer, the enable gates and the trees' last levels, in two cells either side of the spine |
 
-X leaves the array only by its riser. The riser runs on down through the ring onto the X hold's track, and up over the ring, across the top and down the trim capacitors' rail. Y's riser runs straight down onto the Y reset's track, whose met3 inside the cell also reaches the trim switches. Neither crosses a switch row, and no met5 is drawn. Both cross the bottom-plate channel, at right angles to its tracks. The trim capacitors and their switches stand at the Y end, so the trim nodes and Y stay short. X must reach both the trim capacitors there and the X hold at the outer end, so it runs over the ring rather than under the array beside the bottom-plate wires. X and Y thus leave their own units on met4 by these risers, as the array's own risers already do. No met4 of X or Y lies over a switch row; besides the bottom-plate channel they cross only the psub ring and the side logic cells they land on.
+X leaves the array only by its riser. The riser runs on down through the ring onto the X hold's track, and up over the ring, across the top and down the trim capacitors' rail. Y's riser runs straight down onto the Y reset's track, whose met3 inside the cell also reaches the trim switches. Neither crosses a switch row, and no met5 is drawn. Both cross the bottom-plate channel, at right angles to its tracks. The trim capacitors and their switches stand at the Y end, so the trim nodes and Y stay short. X must reach both the trim capacitors there and the X hold at the outer end, so it runs over the ring rather than under the array beside the bottom-plate wires. X and Y thus leave their own units on met4 by these risers, as the array's own risers already do. No met4 of X or Y lies over a switch row; besides the bottom-plate channel they cross only the psub ring and the side logic cells they land on. The plan's rule that X and Y run on met4 only over their own units is therefore not met outside the arrays, and `signoff/pending` lists it.
 
 Wires between a cell and a channel run on met4 straight over the cells in between and land with a via3 on the cell's own met3 track. Each cell's port tracks are at least 4 um long to leave room for these landings. The ranges are packed by their right ends first, each at the least free place, and then every wire moves towards the middle of its range so that the shared logic's wires find gaps. The channels are routed by the left-edge rule with one track a net, because no two wires share a column.
 
