@@ -268,7 +268,6 @@ def extract(dac, netlist):
     name = dac.params.name
     gds = EXTRACT_FOLDER / f"{name}.gds"
     config = EXTRACT_FOLDER / f"{name}.toml"
-    schematic = EXTRACT_FOLDER / f"{name}.spice"
     layout = db.Layout()
     layout.dbu = 0.001
     try:
@@ -277,21 +276,15 @@ def extract(dac, netlist):
         print(f"crumbcap dac: the layout cannot be drawn: {error}", file=sys.stderr)
         return 1
     box = cell.dbbox()
-    written = []
+    schematic = write_views(layout, gds, Path(netlist).read_text())
+    limits = Path(__file__).resolve().parents[1] / "signoff" / "dac.limits.toml"
     try:
-        for path in (gds, config, schematic):
-            written.append((files.prepare(path), path))
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        layout.write(str(written[0][0]), options)
-        limits = Path(__file__).resolve().parents[1] / "signoff" / "dac.limits.toml"
-        written[1][0].write_text(EXTRACT_CONFIG.format(name=name, gds=gds.as_posix(), schematic=schematic.as_posix(),
-                                                       limits=limits.as_posix()))
-        shutil.copyfile(netlist, written[2][0])
-        files.commit(written)
-    except (files.OutputError, OSError, RuntimeError) as error:
-        files.discard(temporary for temporary, _ in written)
-        raise UsageError(f"cannot write {EXTRACT_FOLDER}: {error}") from error
+        temporary = files.prepare(config)
+        temporary.write_text(EXTRACT_CONFIG.format(name=name, gds=gds.as_posix(), schematic=schematic.as_posix(),
+                                                   limits=limits.as_posix()))
+        files.commit([(temporary, config)])
+    except (files.OutputError, OSError) as error:
+        raise UsageError(f"cannot write {config}: {error}") from error
     print(f"layout: {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.0f} um2, {gds}")
 
     try:
@@ -318,7 +311,7 @@ def extract(dac, netlist):
     return 0
 
 
-EXTRACT_TIMEOUT = 900  # s, four times the full DAC's extraction on one core
+EXTRACT_TIMEOUT = 900  # s, about 16 times the full DAC's extraction (48 to 55 s on one core)
 EXTRACT_CONFIG = """\
 # Written by python -m crumbcap dac for signoff extract; the DAC as the command built it.
 include = "{limits}"

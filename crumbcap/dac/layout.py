@@ -8,7 +8,7 @@ from crumbcap.dac.rows import BUS_WIDTH, TRACK_PITCH, TRACK_WIDTH, RowLayout
 from crumbcap.dac.sw3 import CHANNEL_TRACKS, GATE_NETS
 from crumbcap.prims.draw import Drawing, snap
 from crumbcap.prims.guardring import GuardRing, GuardRingParams
-from crumbcap.prims.mim import RISER_WIDTH, TRIM_RAIL_WIDTH
+from crumbcap.prims.mim import BUS_WIDTH as ARRAY_BUS_WIDTH, RISER_WIDTH, TRIM_RAIL_WIDTH
 
 # FLOORPLAN (um)
 SPINE = 3.0  # rows end this far from the block's axis; the supply straps run between them
@@ -596,7 +596,7 @@ class DacLayout:
             if group not in names:
                 continue
             for box in shapes:
-                if box[0] <= x <= box[2] and box[1] <= y <= box[3] and abs(box[3] - box[1] - BUS_WIDTH) < 1e-6:
+                if box[0] <= x <= box[2] and box[1] <= y <= box[3] and abs(box[3] - box[1] - ARRAY_BUS_WIDTH) < 1e-6:
                     found[group] = (snap(y), box[0], box[2])
         if len(found) != len(names):
             raise LayoutError("the array's bottom-plate buses were not all found")
@@ -708,11 +708,10 @@ class DacLayout:
         canvas.place(outer_cell, outer_x, 0.0)
         canvas.place(inner_cell, inner_x, 0.0)
         canvas.place(ready_cell, ready_x, 0.0)
-        self._fill(canvas, outer, outer_x + outer.width, ready_x)
-        self._fill(canvas, outer, ready_x + ready.width, inner_x)
+        self._fill(canvas, outer, outer_x + outer.width, ready_x, buses=False)
+        self._fill(canvas, outer, ready_x + ready.width, inner_x, buses=False)
         # the ready levels use no bus, so the outer cell's buses run over them to the inner cell's
-        for (kind, net), level in outer.buses.items():
-            canvas.box("met3", ready_x - 0.01, level - BUS_WIDTH / 2, ready_x + ready.width + 0.01, level + BUS_WIDTH / 2)
+        self._buses(canvas, outer, outer_x + outer.width, inner_x)
         for cell, x, y, row, bit in plan["cells"]:
             if bit is None:
                 continue
@@ -773,32 +772,23 @@ class DacLayout:
         ring_right = plan["ring_x"] + outline[2]
         strap = next(x for net, layer, x in STRAPS if net == "vss")
         y = snap(self.ring_y + outline[1] + 1.5)
-        left, right = sorted((ring_right - 0.3, canvas.x(strap)))
-        canvas.box("met1", left, y - 0.25, right + (STRAP / 2 if not canvas.mirror else 0), y + 0.25)
+        canvas.box("met1", ring_right - 0.3, y - 0.25, canvas.x(strap) + STRAP / 2, y + 0.25)
         self.ring_tie = y
 
     # DRAW: SUPPLY SPINE
     def _draw_spine(self):
         top = self.top
-        rows = []  # (y offset, row layout)
-        logic = self.side_logic["p"][1][0]
-        rows.append((0.0, logic, 0.0))
+        rows = [(0.0, self.side_logic["p"][1][0], -SPINE, SPINE)]  # (y offset, row layout, gap across the axis)
         for bottom, row, stagger in zip(self.row_bottoms, self.rows(), self.stagger):
-            rows.append((bottom, self.sw3[(self.units_of(row[0]), "p")][0], stagger))
-        rows[0] = (0.0, logic, 0.0)
-        rows = [(y, row, -SPINE - stagger, SPINE + stagger) for y, row, stagger in rows]
+            rows.append((bottom, self.sw3[(self.units_of(row[0]), "p")][0], -SPINE - stagger, SPINE + stagger))
         rows.append((self.shared_y, self.shared[0][0], self.shared_x[0] + self.shared[0][0].width, self.shared_x[1]))
         levels = {}
         for y, row, start, end in rows:
+            self._fill(Canvas(top), row, start, end, y)
             for net, (y0, y1) in row.rails.items():
-                top.box("met1", start - 0.01, y + y0, end + 0.01, y + y1)
                 levels.setdefault(net, []).append(snap(y + (y0 + y1) / 2))
             for (kind, net), level in row.buses.items():
-                top.box("met3", start - 0.01, y + level - BUS_WIDTH / 2, end + 0.01, y + level + BUS_WIDTH / 2)
                 levels.setdefault(net, []).append(snap(y + level))
-            top.box("hvi", start, y, end, y + row.height)
-            if any(device.kind == "p" for device in row.devices):
-                top.box("nwell", start, y + row.p_bottom, end, y + row.height)
         levels["vss"].append(self.ring_tie)
         for net, layer, x in STRAPS:
             low, high = min(levels[net]), max(levels[net])
@@ -835,13 +825,17 @@ class DacLayout:
         for net, x, track in self.port_labels:
             self.labels.append(("met3", x, self.shared_y + track, net))
 
-    def _fill(self, canvas, row, x0, x1):
-        """Rails, buses, well and marker of a side logic row across the gap between its two cells."""
+    def _fill(self, canvas, row, x0, x1, y=0.0, buses=True):
+        """Rails, buses, well and marker of a row of cells, with its bottom at y, across a gap from x0 to x1."""
         if x1 - x0 < 1e-6:
             return
         for net, (y0, y1) in row.rails.items():
-            canvas.box("met1", x0 - 0.01, y0, x1 + 0.01, y1)
+            canvas.box("met1", x0 - 0.01, y + y0, x1 + 0.01, y + y1)
+        if buses:
+            self._buses(canvas, row, x0, x1, y)
+        canvas.box("nwell", x0, y + row.p_bottom, x1, y + row.height)
+        canvas.box("hvi", x0, y, x1, y + row.height)
+
+    def _buses(self, canvas, row, x0, x1, y=0.0):
         for (kind, net), level in row.buses.items():
-            canvas.box("met3", x0 - 0.01, level - BUS_WIDTH / 2, x1 + 0.01, level + BUS_WIDTH / 2)
-        canvas.box("nwell", x0, row.p_bottom, x1, row.height)
-        canvas.box("hvi", x0, 0.0, x1, row.height)
+            canvas.box("met3", x0 - 0.01, y + level - BUS_WIDTH / 2, x1 + 0.01, y + level + BUS_WIDTH / 2)
