@@ -15,7 +15,8 @@ def library():
     from crumbcap.dac.sw3 import Sw3, Sw3Params
     from crumbcap.dac.sizing import UNIT_SIDE_UM
     from crumbcap.prims.guardring import GuardRing, GuardRingParams
-    from crumbcap.prims.mim import MimTrim, MimUnit, MimUnitArray, MimUnitParams, TrimParams
+    from crumbcap.prims.mim import MimTrim, MimUnit, MimUnitParams, TrimParams
+    from crumbcap.prims.mimarray import MimUnitArray
     from crumbcap.prims.mos import Mos, MosParams
 
     mos_p = Mos(MosParams(kind="p", w=2.0, l=0.5, fingers=4, name="mos_p"))

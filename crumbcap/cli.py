@@ -29,7 +29,7 @@ def mimarray(args):
     from crumbcap.netlist import spice_text
     from crumbcap.dac.sizing import KitError, read_mim_corner
     from crumbcap.dac.array import side_array
-    from crumbcap.prims.mim import MimUnitArray
+    from crumbcap.prims.mimarray import MimUnitArray
 
     out = Path(args.out)
     if out.suffix != ".gds":

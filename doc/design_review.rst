@@ -147,7 +147,7 @@ R14 comes from a probe of Magic's extraction with single MIM cells beside contro
      - Magic's sky130A tech puts ``capm`` on its own plane with no parasitic entry, so met4 over a MIM couples to its met3 as if nothing lay between. The landed units, with a pad over the whole plate, read 125.06 fF against 120.125 fF from the model, while the bridge with one via3 column read close to its model, which moves the best trim code read from the extraction about 1.6 steps from silicon's. A via4 on a via3 over ``capm`` makes Magic drop the MIM's top contact.
      - high
      - Every unit and Cb0 carry the same met4 band with via3 beneath and no pad, so the excess is nearly one fraction of each. ``crumbcap/analysis/overlap.py`` computes what Magic counts inside each capm outline from the layout and the tech's coefficients, and the row ``trim_shift`` holds the shift of the best code at 0.25 step at tt, ss and ff. No via4 is drawn.
-     - Row ``trim_shift`` in ``signoff run signoff/prims.toml``: -0.035, -0.012 and -0.047 step at tt, ss and ff; the fault ``bridge_full_pad`` reads -1.17 step at ff and is caught. ``tests/test_overlap.py`` holds the unit's C_ov within 10 % of Magic's extraction of the probe cell ``mim_unit`` (7.6 % under), the whole plate's count within 2 % for ``mim_unit`` and 5 % for ``mim_trim``, and the fringe form within 1 % of Magic on three met4 squares. Listed miss: Ct's C_ov inside the outline is half of what Magic extracts for ``mim_trim``, because the lead's crossing of the plate border lies outside the outline. ``tests/test_mim.py`` checks that each unit and the bridge have exactly the band over their capm.
+     - Row ``trim_shift`` in ``signoff run signoff/prims.toml`` with the 7.35 um bridge: -0.029, -0.022 and -0.066 step at tt, ss and ff (``doc/unit_array.md``, Bridge size). In the run before the bridge went to 7.35 um, the fault ``bridge_full_pad`` read -1.17 step at ff and was caught. ``tests/test_overlap.py`` holds the unit's C_ov within 10 % of Magic's extraction of the probe cell ``mim_unit`` (7.6 % under), the whole plate's count within 2 % for ``mim_unit`` and 5 % for ``mim_trim``, and the fringe form within 1 % of Magic on three met4 squares. Listed miss: Ct's C_ov inside the outline is half of what Magic extracts for ``mim_trim``, because the lead's crossing of the plate border lies outside the outline. ``tests/test_mim.py`` checks that each unit and the bridge have exactly the band over their capm.
      - covered
    * - R15
      - Area of the switch rows

@@ -9,7 +9,7 @@ from conftest import femto, write_cell
 from crumbcap.analysis import arrayratio, spice
 from crumbcap.dac.array import BRIDGE_SIDE_UM, SIDE_GROUPS
 from crumbcap.dac.sizing import kit_folder, read_mim_corner
-from crumbcap.prims.mim import Group
+from crumbcap.prims.mimarray import Group
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"

@@ -12,7 +12,7 @@ from crumbcap.cells import library
 from crumbcap.checks import rings
 from crumbcap.prims.draw import Drawing
 from crumbcap.prims.guardring import LEAST_SPACE, GuardRing, GuardRingParams
-from crumbcap.prims.mim import Group, MimArrayParams, MimUnitArray
+from crumbcap.prims.mimarray import Group, MimArrayParams, MimUnitArray
 from crumbcap.prims.mos import Mos, MosParams
 
 MOS_P = Mos(MosParams(kind="p", w=2.0, l=0.5, fingers=4, name="mos_p"))

@@ -9,20 +9,16 @@ from crumbcap.dac.array import BRIDGE_SIDE_UM, SIDE_GROUPS, side_array
 from crumbcap.dac.sizing import UNIT_SIDE_UM
 from crumbcap.prims.mim import (
     LEAD_WIDTH,
-    SPARE,
     STRAP_WIDTH,
-    ArrayDrawing,
-    Group,
-    MimArrayParams,
     MimTrim,
     MimUnit,
-    MimUnitArray,
     MimUnitParams,
     TrimParams,
     bridge_contacts,
     top_band,
     top_contacts,
 )
+from crumbcap.prims.mimarray import SPARE, ArrayDrawing, Group, MimArrayParams, MimUnitArray
 
 
 def _layout():

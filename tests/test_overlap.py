@@ -12,7 +12,7 @@ from crumbcap.analysis import arrayratio, overlap, trimshift
 from crumbcap.dac.array import SIDE_GROUPS
 from crumbcap.dac.sizing import UNIT_SIDE_UM
 from crumbcap.prims.draw import Drawing
-from crumbcap.prims.mim import Group, MimArrayParams, MimUnitArray
+from crumbcap.prims.mimarray import Group, MimArrayParams, MimUnitArray
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"

@@ -1,14 +1,12 @@
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from crumbcap import tech
+from crumbcap import kit, tech
 
-MAGIC_TECH = "libs.tech/magic/sky130A.tech"
 DEFAULT_VARIANT = "()"  # the extraction style that signoff's Magic runs
 
 # Magic spreads a side-overlap coefficient over the distance d beyond an edge as (2/pi) atan(k d), with k the area
@@ -49,13 +47,9 @@ class Coefficients:
         return 2 / math.pi * math.atan(distance * self.area_af_um2 / FRINGE_SCALE_AF_UM)
 
 
-def tech_path():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / MAGIC_TECH
-
-
 def read_coefficients(path=None):
     """The met4 over met3 terms of the default variant of the ngspice extraction style."""
-    path = Path(path or tech_path())
+    path = Path(path or kit.magic_tech())
     try:
         lines = path.read_text().splitlines()
     except OSError as error:

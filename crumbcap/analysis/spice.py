@@ -4,6 +4,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from crumbcap import kit
+
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 # An instance line that ngspice cannot read is only a warning to it (it drops the line, or reads a garbled value
 # as a model name), so both count as errors here.
@@ -100,16 +102,12 @@ CORNERS = {"tt": ("tt", "nom", "typical"), "ss": ("ss", "high", "high"), "ff": (
 MODEL_FILES = ("models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")
 
 
-def kit_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
-
-
 def header(corner, temp, vdd, root=None):
     """Model includes of one corner without mismatch, as signoff writes them for its own runs, for the runs that
     the project makes outside signoff (the schematic at a corner)."""
     if corner not in CORNERS:
         raise SpiceError(f"corner {corner} is none of {', '.join(CORNERS)}")
-    root = Path(root or kit_root())
+    root = Path(root or kit.kit_root())
     process, parameters, rescap = CORNERS[corner]
     files = [
         root / "continuous" / f"parameters_fet_{process}.spice",

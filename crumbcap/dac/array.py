@@ -1,7 +1,7 @@
 import math
 
 from crumbcap.dac.sizing import MAIN_BITS, UNIT_SIDE_UM
-from crumbcap.prims.mim import Group, MimArrayParams, place
+from crumbcap.prims.mimarray import Group, MimArrayParams, place
 
 SUB_BITS = 4
 COLUMNS = 8

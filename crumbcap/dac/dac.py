@@ -7,7 +7,8 @@ from crumbcap.dac import logic, sw3
 from crumbcap.dac.array import BRIDGE_SIDE_UM, SUB_BITS, grid_rows, side_array, side_groups
 from crumbcap.dac.logic import LOGIC_N, LOGIC_P, SUPPLY, Gates
 from crumbcap.dac.sizing import MAIN_BITS, TRIM_SIDE_UM, UNIT_SIDE_UM
-from crumbcap.prims.mim import MimTrim, MimUnitArray, TrimParams
+from crumbcap.prims.mim import MimTrim, TrimParams
+from crumbcap.prims.mimarray import MimUnitArray
 
 TRIM_BITS = 3
 TRIM_SWITCH_WIDTH = 0.42  # um, each device; the largest trim node holds about 4 Ct

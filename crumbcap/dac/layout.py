@@ -8,7 +8,8 @@ from crumbcap.dac.rows import BUS_WIDTH, TRACK_PITCH, TRACK_WIDTH, RowLayout
 from crumbcap.dac.sw3 import CHANNEL_TRACKS, GATE_NETS
 from crumbcap.prims.draw import Drawing, snap
 from crumbcap.prims.guardring import GuardRing, GuardRingParams
-from crumbcap.prims.mim import BUS_WIDTH as ARRAY_BUS_WIDTH, RISER_WIDTH, TRIM_RAIL_WIDTH
+from crumbcap.prims.mim import TRIM_RAIL_WIDTH
+from crumbcap.prims.mimarray import BUS_WIDTH as ARRAY_BUS_WIDTH, RISER_WIDTH
 
 # FLOORPLAN (um)
 SPINE = 3.0  # rows end this far from the block's axis; the supply straps run between them

@@ -4,8 +4,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from crumbcap import tech
-from crumbcap.analysis import spice
+from crumbcap import kit, tech
 
 # DAC
 BITS = 10
@@ -53,7 +52,7 @@ class MimCorner:
 
 
 def kit_folder():
-    return spice.kit_root() / "continuous"
+    return kit.kit_root() / "continuous"
 
 
 def _corner_parameter(text, name, path):

@@ -1,6 +1,6 @@
 # Unit array
 
-One side of the DAC is a 6 x 8 grid of `cap_mim_m3_1` units of 7.6 um inside one ring of dummies. The main array (m16 to m1) sits on top net x in the four middle rows, and the sub array (s8 to s1) on top net y in the rows above and below. The bridge is a MIM of its own size centred in a unit slot at the left end of the upper y row, with its top plate on x and its bottom plate on y. The DAC's groups, the unit side and the bridge side live in `crumbcap/dac/array.py`, and the primitive in `crumbcap/prims/mim.py` takes them as a parameter.
+One side of the DAC is a 6 x 8 grid of `cap_mim_m3_1` units of 7.6 um inside one ring of dummies. The main array (m16 to m1) sits on top net x in the four middle rows, and the sub array (s8 to s1) on top net y in the rows above and below. The bridge is a MIM of its own size centred in a unit slot at the left end of the upper y row, with its top plate on x and its bottom plate on y. The DAC's groups, the unit side and the bridge side live in `crumbcap/dac/array.py`, and the primitive in `crumbcap/prims/mimarray.py` takes them as a parameter.
 
     FGIHGGHG      A m16  B m8  C m4  D m2  E m1  F bridge
     .CDCAAAA      G s8  H s4  I s2  J s1  . spare
