@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 # the pins live in pyproject.toml
 PINS = $(shell $(PYTHON_SYSTEM) -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; print(' '.join(p['dependencies'] + p['optional-dependencies']['test']))")
 
-.PHONY: all views cells test rings extract signoff clean
+.PHONY: all views cells pictures test rings centroids extract signoff clean
 
 all: views
 
@@ -22,6 +22,10 @@ views: $(PYTHON)
 cells: views
 	cp build/cells/*.spice cells/
 
+# the layout pictures of doc/pair_mirror.md, rendered from the GDS with the kit's KLayout layer colours
+pictures: views
+	PYTHONPATH=. $(PYTHON) doc/pictures.py matchedpair_n mirror_p
+
 # CHECKS
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -29,15 +33,23 @@ test: $(PYTHON)
 # The ring check of the drawn rings. signoff runs no bench that reads only a layout, so this stands in for the
 # ring_closed row (signoff/pending) and fails unless every ring is closed.
 rings: views
-	$(PYTHON) -m crumbcap.checks.rings build/gds/guardring_psub.gds build/gds/guardring_nwell.gds build/gds/dac.gds > build/rings.txt || { cat build/rings.txt; exit 1; }
+	$(PYTHON) -m crumbcap.checks.rings build/gds/guardring_psub.gds build/gds/guardring_nwell.gds build/gds/matchedpair_n.gds \
+		build/gds/mirror_p.gds build/gds/dac.gds > build/rings.txt || { cat build/rings.txt; exit 1; }
 	@cat build/rings.txt
 	@grep -qx "ring_closed = 1" build/rings.txt
+
+# The common-centroid check of the pair and the mirror. The kit's mismatch has no term for a device's position, so
+# a wrong finger order shows only here: it fails when the gate-area centroids of the two halves are over 5 nm apart.
+centroids: views
+	$(PYTHON) -m crumbcap.checks.centroid build/gds/matchedpair_n.gds build/gds/mirror_p.gds > build/centroids.txt || { cat build/centroids.txt; exit 1; }
+	@cat build/centroids.txt
+	@grep -qx "centroid_ok = 1" build/centroids.txt
 
 # the extraction step of the dac command alone: the layout and signoff extract into build/extract/dac_tt.spice
 extract: $(PYTHON)
 	$(PYTHON) -m crumbcap dac --extract-only
 
-signoff: views rings
+signoff: views rings centroids
 	signoff run signoff/prims.toml
 	signoff run signoff/dac.toml
 	@echo "signoff/pending:"

@@ -17,7 +17,9 @@ def library():
     from crumbcap.prims.guardring import GuardRing, GuardRingParams
     from crumbcap.prims.mim import MimTrim, MimUnit, MimUnitParams, TrimParams
     from crumbcap.prims.mimarray import MimUnitArray
+    from crumbcap.prims.mirror import Mirror, MirrorParams
     from crumbcap.prims.mos import Mos, MosParams
+    from crumbcap.prims.pair import MatchedPair, PairParams
 
     mos_p = Mos(MosParams(kind="p", w=2.0, l=0.5, fingers=4, name="mos_p"))
     yield "unitarray", MimUnitArray(side_array("unitarray"))
@@ -29,6 +31,8 @@ def library():
     yield "guardring_nwell", GuardRing(GuardRingParams("nwell", mos_p, name="guardring_nwell"))
     yield "mos_n", Mos(MosParams(kind="n", w=2.0, l=0.5, fingers=4, name="mos_n"))
     yield "mos_p", mos_p
+    yield "matchedpair_n", MatchedPair(PairParams(kind="n"))
+    yield "mirror_p", Mirror(MirrorParams(kind="p", ratio=4))
     yield "sw3_msb", Sw3(Sw3Params(units=16, name="sw3_msb"))
     yield "sw3_lsb", Sw3(Sw3Params(units=1, name="sw3_lsb"))
     yield "dac", Dac3Level(Dac3LevelParams())

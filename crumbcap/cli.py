@@ -125,6 +125,85 @@ def guardring(args):
     return 0
 
 
+# ----------------------------------------------------------------------------
+# PRIM PAIR AND PRIM MIRROR
+
+
+def pair(args):
+    from crumbcap.analysis import pelgrom
+    from crumbcap.prims.pair import MatchedPair, PairParams
+
+    out = _out_path(args.out or f"build/gds/matchedpair_{args.kind}.gds")
+    try:
+        generator = MatchedPair(PairParams(kind=args.kind, w=args.w, l=args.l, fingers=args.fingers,
+                                           pattern=args.pattern, name=out.stem))
+    except ValueError as error:
+        raise UsageError(str(error)) from error
+    p = generator.params
+    box = _draw_prim(generator, out, "python -m crumbcap prim pair")
+    print(f"pair: {pelgrom.MODELS[p.kind]}, {p.fingers} fingers a side of {p.w:g} / {p.l:g} um, "
+          f"{p.fingers * p.w * p.l:g} um2 of gate a side, in a {generator.ring.params.kind} ring on {generator.supply}")
+    print(f"pattern ({p.pattern}, top row first; A and B two-finger units, D a one-finger dummy):")
+    for line in generator.pattern_lines():
+        print(f"  {line}")
+    try:
+        sigma = f"{pelgrom.pair_sigma_mv(p.kind, p.w, p.l, p.fingers):.3f} mV"
+    except pelgrom.KitError as error:
+        sigma = f"unknown ({error})"
+    print(f"offset sigma by Pelgrom: {sigma}")
+    print(f"area: {box[0]:.2f} x {box[1]:.2f} um = {box[0] * box[1]:.1f} um2")
+    print(f"wrote {out} and {out.with_suffix('.spice')}")
+    return 0
+
+
+def mirror(args):
+    from crumbcap.analysis import pelgrom
+    from crumbcap.prims.mirror import Mirror, MirrorParams
+
+    out = _out_path(args.out or f"build/gds/mirror_{args.kind}.gds")
+    try:
+        generator = Mirror(MirrorParams(kind=args.kind, w=args.w, l=args.l, ratio=args.ratio, fingers=args.fingers,
+                                        name=out.stem))
+    except ValueError as error:
+        raise UsageError(str(error)) from error
+    p = generator.params
+    box = _draw_prim(generator, out, "python -m crumbcap prim mirror")
+    print(f"mirror: {pelgrom.MODELS[p.kind]} 1:{p.ratio}, {p.fingers} reference and {p.ratio * p.fingers} output "
+          f"fingers of {p.w:g} / {p.l:g} um, in a {generator.ring.params.kind} ring on {generator.supply}")
+    print("pattern (R reference and O output two-finger units, D a one-finger dummy):")
+    for line in generator.pattern_lines():
+        print(f"  {line}")
+    print(f"area: {box[0]:.2f} x {box[1]:.2f} um = {box[0] * box[1]:.1f} um2")
+    print(f"wrote {out} and {out.with_suffix('.spice')}")
+    return 0
+
+
+def _out_path(text):
+    out = Path(text)
+    if out.suffix != ".gds":
+        raise UsageError(f"--out must name a .gds file, not {text}")
+    if not re.fullmatch(r"[A-Za-z_]\w*", out.stem):
+        raise UsageError(f"--out file name {out.stem} is not a legal cell name")
+    return out
+
+
+def _draw_prim(generator, out, command):
+    """Draws the cell, writes it with its netlist, and returns its width and height in um."""
+    import klayout.db as db
+
+    from crumbcap.netlist import spice_text
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    try:
+        cell = generator.cell(layout)
+    except ValueError as error:
+        raise UsageError(str(error)) from error
+    write_views(layout, out, spice_text(generator.module(), command))
+    box = cell.dbbox()
+    return box.width(), box.height()
+
+
 def write_views(layout, out, netlist):
     """Writes the GDS and the netlist beside it, both or neither, and returns the netlist's path."""
     import klayout.db as db
@@ -366,6 +445,9 @@ positive.__name__ = "positive integer"
 
 
 def parser():
+    from crumbcap.prims.mirror import MirrorParams
+    from crumbcap.prims.pair import PairParams
+
     top = Parser(prog="crumbcap")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
 
@@ -386,6 +468,23 @@ def parser():
     ring.add_argument("--width", type=float, default=None, help="tap width in um")
     ring.add_argument("--out", default=None, help="default: AROUND_KIND.gds beside the input")
     ring.set_defaults(run=guardring)
+
+    matched = kinds.add_parser("pair", help="a common-centroid matched pair in a guard ring")
+    matched.add_argument("--kind", required=True, choices=["n", "p"])
+    matched.add_argument("--w", type=float, default=PairParams.w, help="finger width in um")
+    matched.add_argument("--l", type=float, default=PairParams.l, help="length in um")
+    matched.add_argument("--fingers", type=int, default=PairParams.fingers, help="fingers a side")
+    matched.add_argument("--pattern", default=PairParams.pattern, help="ABBA (one row) or ABBA/BAAB (two rows)")
+    matched.add_argument("--out", default=None, help="default: build/gds/matchedpair_KIND.gds")
+    matched.set_defaults(run=pair)
+    mirrored = kinds.add_parser("mirror", help="a current mirror with its reference at the centre, in a guard ring")
+    mirrored.add_argument("--kind", required=True, choices=["n", "p"])
+    mirrored.add_argument("--ratio", type=int, default=MirrorParams.ratio, help="output to reference")
+    mirrored.add_argument("--w", type=float, default=MirrorParams.w, help="finger width in um")
+    mirrored.add_argument("--l", type=float, default=MirrorParams.l, help="length in um")
+    mirrored.add_argument("--fingers", type=int, default=MirrorParams.fingers, help="reference fingers")
+    mirrored.add_argument("--out", default=None, help="default: build/gds/mirror_KIND.gds")
+    mirrored.set_defaults(run=mirror)
 
     block = commands.add_parser("dac", help="the split-capacitor DAC: sizing, bridge study and weights at one point")
     block.add_argument("--main", type=positive, default=5, help="main array bits")

@@ -243,8 +243,8 @@ The third review read the plan for the two-phase reset, the matched pair and mir
      - The kit's mismatch has no position term and the library extracts with capacitance only, so an AABB pair or a mirror with its reference fingers at one end reads the same offset and sigma as a common-centroid one. A well-matched pair reads microvolts, which signoff takes for a missing unit prefix.
      - medium
      - Both cells extract with resistance, a centroid check holds the halves' gate-area centroids within 5 nm with the fault ``pair_pattern_aabb``, and the offset is printed in uV and listed in ``as_printed``.
-     - Not built yet (``crumbcap:cell:matchedpair_n``, ``crumbcap:cell:mirror_p``). The centroid check's tests at 4.9 and 5.1 nm and the ``pair_pattern_aabb`` fault.
-     - open, fix planned
+     - ``matchedpair_n`` and ``mirror_p`` extract with ``parasitics = "rc"``; ``pair`` lists ``offset_abs_uv`` and ``offset_mv`` in ``as_printed``, and ``mirror`` its two ratio figures. ``crumbcap/checks/centroid.py`` runs in ``make centroids`` before ``signoff run``, and the fault ``pair_pattern_aabb`` (both rows AAAABBBB) reads 12,040 nm and is caught. ``tests/test_centroid.py`` passes 4.9 nm and fails 5.1 nm for a pair and a mirror, and fails AABB and a mirror with its reference at one end; ``tests/test_pair_mirror.py`` passes the drawn cells at 0.000 nm, fails the same fingers drawn AAAABBBB, and reads a copy of the pair with about 24 ohm more in half A's source at -314 uV against -0.012 uV as drawn (``test_longer_source_on_one_half_reads_a_larger_offset``), so the RC extraction sees a one-sided source.
+     - covered
    * - N4
      - Inverted comparator divides by zero
      - With an inverted comparator every input converts to code 0 or 1023, so codes 1 to 1022 have width 0, one LSB as their mean width is 0, and DNL is 0/0. The planted fault would crash, which is no catch.

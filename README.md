@@ -1,6 +1,6 @@
 # crumbcap
 
-SKY130 layout primitives (MIM unit arrays and trim capacitors, 3.3 V devices and guard rings, and in time matched pairs and mirrors) and a trimmable 10-bit split-capacitor DAC built from them, the first block of a 3.3 V SAR ADC. The DAC, `Dac3Level`, is drawn whole and passes drc, lvs and extraction; its benches on the extracted netlist are being built. The plan is in the team's architecture note; the project's own review table is `doc/design_review.rst`.
+SKY130 layout primitives (MIM unit arrays and trim capacitors, 3.3 V devices, matched pairs, current mirrors and guard rings) and a trimmable 10-bit split-capacitor DAC built from them, the first block of a 3.3 V SAR ADC. The DAC, `Dac3Level`, is drawn whole and passes drc, lvs and extraction; its benches on the extracted netlist are being built. The plan is in the team's architecture note; the project's own review table is `doc/design_review.rst`.
 
 ## Getting started
 
@@ -17,7 +17,7 @@ Both create `.venv` on first use, with the pinned versions of `pyproject.toml` (
 | ngspice, Magic, Netgen, KLayout | called by `signoff` and by the project's own benches |
 | the sky130A kit under `$PDK_ROOT` | models, rules and device layers |
 
-`make signoff` runs `make rings` (the ring check, which stands in for the `ring_closed` row that signoff cannot run), then `signoff run` on `signoff/prims.toml` (the primitives) and on `signoff/dac.toml` (the DAC against its locked limits in `signoff/dac.limits.toml`), then prints `signoff/pending`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds a row for every figure not yet met and every row, cell, view and fault not yet built. No release is cut while it holds a row.
+`make signoff` runs `make rings` (the ring check, which stands in for the `ring_closed` row that signoff cannot run) and `make centroids` (the common-centroid check of the pair and the mirror), then `signoff run` on `signoff/prims.toml` (the primitives) and on `signoff/dac.toml` (the DAC against its locked limits in `signoff/dac.limits.toml`), then prints `signoff/pending`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds a row for every figure not yet met and every row, cell, view and fault not yet built. No release is cut while it holds a row.
 
 ## Commands
 
@@ -25,7 +25,10 @@ Both create `.venv` on first use, with the pinned versions of `pyproject.toml` (
 |---|---|
 | `python -m crumbcap prim mimarray --rows 6 --cols 8 --dummies 1 --centroid --out build/gds/unitarray.gds` | one side of the DAC (groups of `crumbcap/dac/array.py`, bridge included) as a common-centroid array of `cap_mim_m3_1` units, with its SPICE netlist beside the GDS; prints unit size, group map and area |
 | `python -m crumbcap prim guardring --around build/gds/unitarray.gds --kind psub` | a new top cell holding the old one inside a closed p+ tap ring on vss (`--kind nwell`: an n+ ring in its own n-well on vdd), joined to the contents' net of that name on met1, written to `build/gds/unitarray_psub.gds` with its netlist beside it unless `--out` names another path; prints the ring's outline and area |
-| `python -m crumbcap.checks.rings build/gds/guardring_psub.gds [more.gds]` | every guard ring of the layouts, closed or open and why, then `rings_found`, `ring_closed` and `ring_gap_um`; `make rings` runs it on the library's two ring cells and on the DAC, and fails unless every ring is closed |
+| `python -m crumbcap prim pair --kind n [--w 8 --l 0.75 --fingers 16 --pattern ABBA/BAAB] [--out build/gds/matchedpair_n.gds]` | a matched pair of `nfet_g5v0d10v5` (`--kind p`: `pfet_g5v0d10v5`) on a common centroid, `--fingers` a side, in a psub ring on vss (p: an nwell ring on vdd), with its netlist beside the GDS; prints the pattern, the gate area, the offset sigma that the kit's mismatch gives and the area |
+| `python -m crumbcap prim mirror --kind p --ratio 4 [--w 5 --l 5 --fingers 2] [--out build/gds/mirror_p.gds]` | a 1:ratio current mirror with `--fingers` reference fingers at the centre of one row and the output fingers on both sides, in a guard ring of its kind, with its netlist beside the GDS; prints the pattern and the area |
+| `python -m crumbcap.checks.centroid build/gds/matchedpair_n.gds build/gds/mirror_p.gds` | the gate-area centroids of each pair's halves (gates on ga and gb) and of each mirror's reference and output (drains on ref and out), read from the GDS, then `centroid_offset_nm` and `centroid_ok`; `make centroids` runs it on the library's pair and mirror and fails when two centroids lie more than 5 nm apart |
+| `python -m crumbcap.checks.rings build/gds/guardring_psub.gds [more.gds]` | every guard ring of the layouts, closed or open and why, then `rings_found`, `ring_closed` and `ring_gap_um`; `make rings` runs it on the library's ring cells, the pair, the mirror and the DAC, and fails unless every ring is closed |
 | `python -m crumbcap dac --main 5 --sub 4 --trim 3 --corner ss --temp 85 --vdd 2.97` | `Dac3Level` from one parameter set at one point of the table (tt, ss or ff, 2.97 to 3.63 V, 0 to 85 degC): the sizing, the layout and its extraction by `signoff extract` into `build/extract/dac_tt.spice`, the bridge study, and the weights of its schematic from ngspice, with the netlist and run under `build/dac/ss_85C_2.97V/`. `--extract-only` stops after the extraction. The simulation of the extracted DAC is not built yet |
 | `make extract` | the layout and extraction step of `dac` alone, for the default DAC |
 | `python -m crumbcap trim build/extract/dac_tt.spice` | on a missing file, exits 2 and names the `dac` command that makes it; otherwise exits 2 because the linearity step (SAR loop and trim search) is not built yet |
@@ -39,6 +42,28 @@ Both create `.venv` on first use, with the pinned versions of `pyproject.toml` (
 
 Bad input gives one line on stderr and exit status 2, and leaves existing files as they were.
 
+## From Python
+
+Each generator takes one frozen parameter dataclass; `.module()` gives the Hdl21 module and `.cell(layout)` the `klayout.db` cell, and both read only that dataclass.
+
+| class | parameters | file |
+|---|---|---|
+| `MimUnitArray` | `MimArrayParams` (rows, cols, dummies, centroid, unit side, groups) | `crumbcap/prims/mimarray.py` |
+| `MatchedPair` | `PairParams` (kind, w, l, fingers a side, pattern) | `crumbcap/prims/pair.py` |
+| `Mirror` | `MirrorParams` (kind, w, l, ratio, reference fingers) | `crumbcap/prims/mirror.py` |
+| `GuardRing` | `GuardRingParams` (kind, contents, space, width) | `crumbcap/prims/guardring.py` |
+| `Mos` | `MosParams` (kind, w, l, fingers, tie) | `crumbcap/prims/mos.py` |
+| `Dac3Level` | `Dac3LevelParams` (main, sub and trim bits, unit, bridge and switch sizes) | `crumbcap/dac/dac.py` |
+
+    import klayout.db as db
+    from crumbcap.prims.pair import MatchedPair, PairParams
+
+    pair = MatchedPair(PairParams(kind="n", w=8.0, l=0.75, fingers=16, pattern="ABBA/BAAB"))
+    layout = db.Layout()
+    layout.dbu = 0.001
+    pair.cell(layout)            # matchedpair_n in its psub ring
+    module = pair.module()       # the same fingers as an Hdl21 module
+
 ## Layout of the repository
 
 | folder | holds |
@@ -48,4 +73,4 @@ Bad input gives one line on stderr and exit status 2, and leaves existing files 
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `benches/` | ngspice decks that sign-off runs on the extracted cells; `crumbcap/analysis/bbm.py` reads the waveforms of the break-before-make decks |
 | `tests/` | unit tests, with inputs we wrote in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design review table, CI budget and design notes (`sw3.md`, `unit_array.md`, `guardring.md`, `bridge_study.md`, `dac.md`) |
+| `doc/` | design review table, CI budget and design notes (`sw3.md`, `unit_array.md`, `guardring.md`, `pair_mirror.md`, `bridge_study.md`, `dac.md`); `make pictures` renders the layout pictures of `pair_mirror.md` with `doc/pictures.py` |
