@@ -133,14 +133,10 @@ def pair(args):
     from crumbcap.analysis import pelgrom
     from crumbcap.prims.pair import MatchedPair, PairParams
 
-    out = _out_path(args.out or f"build/gds/matchedpair_{args.kind}.gds")
-    try:
-        generator = MatchedPair(PairParams(kind=args.kind, w=args.w, l=args.l, fingers=args.fingers,
-                                           pattern=args.pattern, name=out.stem))
-    except ValueError as error:
-        raise UsageError(str(error)) from error
+    generator, box = _prim(lambda name: MatchedPair(PairParams(kind=args.kind, w=args.w, l=args.l,
+                                                               fingers=args.fingers, pattern=args.pattern, name=name)),
+                           args.out or f"build/gds/matchedpair_{args.kind}.gds", "python -m crumbcap prim pair")
     p = generator.params
-    box = _draw_prim(generator, out, "python -m crumbcap prim pair")
     print(f"pair: {pelgrom.MODELS[p.kind]}, {p.fingers} fingers a side of {p.w:g} / {p.l:g} um, "
           f"{p.fingers * p.w * p.l:g} um2 of gate a side, in a {generator.ring.params.kind} ring on {generator.supply}")
     print(f"pattern ({p.pattern}, top row first; A and B two-finger units, D a one-finger dummy):")
@@ -152,7 +148,7 @@ def pair(args):
         sigma = f"unknown ({error})"
     print(f"offset sigma by Pelgrom: {sigma}")
     print(f"area: {box[0]:.2f} x {box[1]:.2f} um = {box[0] * box[1]:.1f} um2")
-    print(f"wrote {out} and {out.with_suffix('.spice')}")
+    print(f"wrote {box[2]} and {box[2].with_suffix('.spice')}")
     return 0
 
 
@@ -160,21 +156,17 @@ def mirror(args):
     from crumbcap.analysis import pelgrom
     from crumbcap.prims.mirror import Mirror, MirrorParams
 
-    out = _out_path(args.out or f"build/gds/mirror_{args.kind}.gds")
-    try:
-        generator = Mirror(MirrorParams(kind=args.kind, w=args.w, l=args.l, ratio=args.ratio, fingers=args.fingers,
-                                        name=out.stem))
-    except ValueError as error:
-        raise UsageError(str(error)) from error
+    generator, box = _prim(lambda name: Mirror(MirrorParams(kind=args.kind, w=args.w, l=args.l, ratio=args.ratio,
+                                                            fingers=args.fingers, name=name)),
+                           args.out or f"build/gds/mirror_{args.kind}.gds", "python -m crumbcap prim mirror")
     p = generator.params
-    box = _draw_prim(generator, out, "python -m crumbcap prim mirror")
     print(f"mirror: {pelgrom.MODELS[p.kind]} 1:{p.ratio}, {p.fingers} reference and {p.ratio * p.fingers} output "
           f"fingers of {p.w:g} / {p.l:g} um, in a {generator.ring.params.kind} ring on {generator.supply}")
     print("pattern (R reference and O output two-finger units, D a one-finger dummy):")
     for line in generator.pattern_lines():
         print(f"  {line}")
     print(f"area: {box[0]:.2f} x {box[1]:.2f} um = {box[0] * box[1]:.1f} um2")
-    print(f"wrote {out} and {out.with_suffix('.spice')}")
+    print(f"wrote {box[2]} and {box[2].with_suffix('.spice')}")
     return 0
 
 
@@ -187,21 +179,24 @@ def _out_path(text):
     return out
 
 
-def _draw_prim(generator, out, command):
-    """Draws the cell, writes it with its netlist, and returns its width and height in um."""
+def _prim(make, out_text, command):
+    """The generator that make(name) gives for the cell named by the output file, drawn and written with its
+    netlist; returns it with the cell's width and height in um and the GDS path."""
     import klayout.db as db
 
     from crumbcap.netlist import spice_text
 
+    out = _out_path(out_text)
     layout = db.Layout()
     layout.dbu = 0.001
     try:
+        generator = make(out.stem)
         cell = generator.cell(layout)
     except ValueError as error:
         raise UsageError(str(error)) from error
     write_views(layout, out, spice_text(generator.module(), command))
     box = cell.dbbox()
-    return box.width(), box.height()
+    return generator, (box.width(), box.height(), out)
 
 
 def write_views(layout, out, netlist):

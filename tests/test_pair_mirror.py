@@ -62,22 +62,20 @@ def _schematic_devices(generator):
 
 
 # ONE PARAMETER SET
-@pytest.mark.parametrize("params", PAIRS, ids=["default", "small_p"])
-def test_pair_layout_holds_the_schematic_fingers(params):
-    pair = MatchedPair(params)
-    layout, top = _draw(pair)
+@pytest.mark.parametrize("generator, fingers", [
+    (MatchedPair(PAIRS[0]), 2 * 16 + 2 * 2),
+    (MatchedPair(PAIRS[1]), 2 * 8 + 2),
+    (Mirror(MIRRORS[0]), (4 + 1) * 2 + 2),
+    (Mirror(MIRRORS[1]), (2 + 1) * 4 + 2),
+], ids=["pair", "pair_small_p", "mirror", "mirror_small_n"])
+def test_layout_holds_the_schematic_fingers(generator, fingers):
+    """Kind, finger width and length of every gate drawn equal the flattened schematic's devices, from one
+    parameter set, dummies included."""
+    layout, top = _draw(generator)
     devices = _layout_devices(layout, top)
-    assert devices == _schematic_devices(pair)
-    assert devices == {(params.kind, params.w, params.l): 2 * params.fingers + 2 * len(pair.rows)}
-
-
-@pytest.mark.parametrize("params", MIRRORS, ids=["default", "small_n"])
-def test_mirror_layout_holds_the_schematic_fingers(params):
-    mirror = Mirror(params)
-    layout, top = _draw(mirror)
-    devices = _layout_devices(layout, top)
-    assert devices == _schematic_devices(mirror)
-    assert devices == {(params.kind, params.w, params.l): (params.ratio + 1) * params.fingers + 2}
+    assert devices == _schematic_devices(generator)
+    p = generator.params
+    assert devices == {(p.kind, p.w, p.l): fingers}
 
 
 def test_pair_ports_and_pattern():

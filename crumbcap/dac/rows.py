@@ -3,7 +3,8 @@ from dataclasses import dataclass
 from crumbcap import tech
 from crumbcap.dac import logic
 from crumbcap.dac.logic import FINGER_MAX
-from crumbcap.prims.draw import Drawing, snap
+from crumbcap.prims.draw import M1_PATCH, VIA2_PAD, Drawing, snap
+from crumbcap.prims.draw import riser as channel_riser
 from crumbcap.prims.mos import Mos, MosParams
 
 SUPPLIES = logic.SUPPLY
@@ -18,9 +19,6 @@ SHIFT_STEP = 0.05
 BUS_WIDTH = 0.4
 BUS_STEP = 0.7  # outer (VCM) bus to inner (reference) bus, centre to centre
 EDGE_GAP = tech.MET3_SPACE / 2  # channel met3 kept from the cell edge, so abutted cells keep their space
-VIA1_PAD = (tech.VIA1.size + 2 * tech.VIA1.enc_above, tech.VIA1.size + 2 * tech.VIA1.enc_above_end)
-VIA2_PAD = (tech.VIA2.size + 2 * tech.VIA2.enc_below, tech.VIA2.size + 2 * tech.VIA2.enc_below_end)
-M1_PATCH = tech.VIA1.size + 2 * tech.VIA1.enc_below_end  # met1 across a strap where via1 lands on it
 RISER_WIDTH = tech.VIA3.size + 2 * tech.VIA3.enc_above
 RISER_INSET = 0.5  # met4 VCM riser, from the right edge
 
@@ -177,14 +175,7 @@ class RowLayout:
     def _draw_channel(self, drawing):
         for device in self.devices:
             for net, x, pin in device.slots():
-                pin_y = (pin[1] + pin[3]) / 2
-                track = self.track_y(net)
-                drawing.box("met1", x - M1_PATCH / 2, pin[1], x + M1_PATCH / 2, pin[3])
-                drawing.via("via1", x, pin_y)
-                drawing.box("met2", x - VIA1_PAD[0] / 2, pin_y - VIA1_PAD[1] / 2, x + VIA1_PAD[0] / 2, pin_y + VIA1_PAD[1] / 2)
-                drawing.box("met2", x - tech.MET2_WIDTH / 2, min(pin_y, track), x + tech.MET2_WIDTH / 2, max(pin_y, track))
-                drawing.box("met2", x - VIA2_PAD[0] / 2, track - VIA2_PAD[1] / 2, x + VIA2_PAD[0] / 2, track + VIA2_PAD[1] / 2)
-                drawing.via("via2", x, track)
+                channel_riser(drawing, x, pin, self.track_y(net))
         for net, (left, right) in self.spans.items():
             y = self.track_y(net)
             drawing.box("met3", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)

@@ -3,6 +3,9 @@ import klayout.db as db
 from crumbcap import tech
 
 VIA_RULES = {"via1": tech.VIA1, "via2": tech.VIA2, "via3": tech.VIA3}
+VIA1_PAD = (tech.VIA1.size + 2 * tech.VIA1.enc_above, tech.VIA1.size + 2 * tech.VIA1.enc_above_end)  # met2, x and y
+VIA2_PAD = (tech.VIA2.size + 2 * tech.VIA2.enc_below, tech.VIA2.size + 2 * tech.VIA2.enc_below_end)
+M1_PATCH = tech.VIA1.size + 2 * tech.VIA1.enc_below_end  # met1 across a strap where via1 lands on it
 
 
 def snap(value):
@@ -66,3 +69,15 @@ class Drawing:
 
     def label(self, layer, x, y, text):
         self.cell.shapes(self.layer(f"{layer}_label")).insert(db.Text(text, self.dbu(snap(x)), self.dbu(snap(y))))
+
+
+def riser(drawing, x, pin, track):
+    """A met2 line at x from a met1 strap or rail (the box pin) to a met3 track at height track, with via1 on the
+    pin and via2 under the track."""
+    pin_y = (pin[1] + pin[3]) / 2
+    drawing.box("met1", x - M1_PATCH / 2, pin[1], x + M1_PATCH / 2, pin[3])
+    drawing.via("via1", x, pin_y)
+    drawing.box("met2", x - VIA1_PAD[0] / 2, pin_y - VIA1_PAD[1] / 2, x + VIA1_PAD[0] / 2, pin_y + VIA1_PAD[1] / 2)
+    drawing.box("met2", x - tech.MET2_WIDTH / 2, min(pin_y, track), x + tech.MET2_WIDTH / 2, max(pin_y, track))
+    drawing.box("met2", x - VIA2_PAD[0] / 2, track - VIA2_PAD[1] / 2, x + VIA2_PAD[0] / 2, track + VIA2_PAD[1] / 2)
+    drawing.via("via2", x, track)

@@ -4,18 +4,16 @@ import hdl21 as h
 import klayout.db as db
 
 from crumbcap import tech
-from crumbcap.prims.draw import Drawing, cut_centres, snap
+from crumbcap.prims.draw import Drawing, cut_centres, riser, snap
 from crumbcap.prims.mos import Mos, MosParams
 
 SUPPLY = {"n": "vss", "p": "vdd"}  # body, dummies and the guard ring's net
+RING = {"n": "psub", "p": "nwell"}
 
 # CHANNEL
 TRACK_WIDTH = tech.VIA2.size + 2 * tech.VIA2.enc_above
 TRACK_PITCH = 0.65
 CHANNEL_MARGIN = 0.5  # row edge to the nearest track centre
-VIA1_PAD = (tech.VIA1.size + 2 * tech.VIA1.enc_above, tech.VIA1.size + 2 * tech.VIA1.enc_above_end)
-VIA2_PAD = (tech.VIA2.size + 2 * tech.VIA2.enc_below, tech.VIA2.size + 2 * tech.VIA2.enc_below_end)
-M1_PATCH = tech.VIA1.size + 2 * tech.VIA1.enc_below_end  # met1 across a strap where via1 lands on it
 GATE_OFFSET = 0.45  # gate riser, left of the unit's drain riser
 JOIN_WIDTH = tech.VIA3.size + 2 * tech.VIA3.enc_above
 JOIN_PITCH = 0.7  # met4 joins of the two channels, at the row ends
@@ -226,19 +224,10 @@ class FingerRows:
             gate_x = centre + GATE_OFFSET if _x_turned(trans) else centre - GATE_OFFSET
             for net, x, pin in ((role.drain, centre, drain), (role.gate, gate_x, gate)):
                 y = tracks[(row, net)]
-                self._riser(drawing, x, pin, y)
+                riser(drawing, x, pin, y)
                 left, right = spans.get((row, net), (x, x))
                 spans[(row, net)] = (min(left, x - TRACK_END), max(right, x + TRACK_END))
         return spans
-
-    def _riser(self, drawing, x, pin, track):
-        pin_y = (pin[1] + pin[3]) / 2
-        drawing.box("met1", x - M1_PATCH / 2, pin[1], x + M1_PATCH / 2, pin[3])
-        drawing.via("via1", x, pin_y)
-        drawing.box("met2", x - VIA1_PAD[0] / 2, pin_y - VIA1_PAD[1] / 2, x + VIA1_PAD[0] / 2, pin_y + VIA1_PAD[1] / 2)
-        drawing.box("met2", x - tech.MET2_WIDTH / 2, min(pin_y, track), x + tech.MET2_WIDTH / 2, max(pin_y, track))
-        drawing.box("met2", x - VIA2_PAD[0] / 2, track - VIA2_PAD[1] / 2, x + VIA2_PAD[0] / 2, track + VIA2_PAD[1] / 2)
-        drawing.via("via2", x, track)
 
     def _draw_joins(self, drawing, tracks, spans):
         """The nets of the lower row's first role meet their tracks in the upper channel on met4 at the left
@@ -266,3 +255,22 @@ def _x_turned(trans):
     """True when the transformation turns x round (a mirror at the y axis or a 180 degree turn)."""
     point = trans * db.DPoint(1, 0) - trans * db.DPoint(0, 0)
     return point.x < 0
+
+
+class Contents:
+    """A pair's or a mirror's fingers without their ring, as GuardRing takes its contents."""
+
+    def __init__(self, owner):
+        self.owner = owner
+        self.name = owner.core.name
+
+    def module(self):
+        return self.owner.core.module(self.owner.ports())
+
+    def cell(self, layout):
+        return self.owner.core.cell(layout, self.owner.ports())
+
+
+def check_device(kind, w, l):
+    """The kind, finger width and length that Mos accepts, with its own messages."""
+    Mos(MosParams(kind=kind, w=w, l=l))

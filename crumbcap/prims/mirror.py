@@ -1,13 +1,9 @@
 import re
 from dataclasses import dataclass
 
-from crumbcap import tech
-from crumbcap.prims.fingers import SUPPLY, FingerRows, Role
+from crumbcap.prims.fingers import RING, SUPPLY, Contents, FingerRows, Role, check_device
 from crumbcap.prims.guardring import GuardRing, GuardRingParams
-from crumbcap.prims.mos import MODELS
-from crumbcap.prims.draw import snap
 
-RING = {"n": "psub", "p": "nwell"}
 ROLES = {"R": Role("ref", "ref"), "O": Role("out", "ref")}
 TRACKS = ["ref", "out"]  # nearest the row first
 
@@ -36,7 +32,7 @@ class Mirror:
         self.rows = [row_pattern(params.ratio, params.fingers)]
         self.core = FingerRows(f"{self.name}_core", params.kind, params.w, params.l, self.rows, ROLES,
                                self.supply, TRACKS)
-        self.ring = GuardRing(GuardRingParams(RING[params.kind], _Core(self), name=self.name))
+        self.ring = GuardRing(GuardRingParams(RING[params.kind], Contents(self), name=self.name))
 
     def ports(self):
         return ["ref", "out", self.supply]
@@ -52,20 +48,6 @@ class Mirror:
         return ["D" + row + "D" for row in self.rows]
 
 
-class _Core:
-    """The fingers without their ring, as GuardRing takes its contents."""
-
-    def __init__(self, mirror):
-        self.mirror = mirror
-        self.name = mirror.core.name
-
-    def module(self):
-        return self.mirror.core.module(self.mirror.ports())
-
-    def cell(self, layout):
-        return self.mirror.core.cell(layout, self.mirror.ports())
-
-
 def row_pattern(ratio, fingers):
     reference = fingers // 2
     side = "O" * (ratio * reference // 2)
@@ -73,16 +55,7 @@ def row_pattern(ratio, fingers):
 
 
 def _check(params):
-    if params.kind not in MODELS:
-        raise ValueError(f"kind must be 'n' or 'p', not {params.kind!r}")
-    model = MODELS[params.kind]
-    if params.w < tech.MOS_MIN_WIDTH:
-        raise ValueError(f"finger width {params.w:g} um is below the least {model} width of {tech.MOS_MIN_WIDTH} um")
-    if params.l < tech.MOS_MIN_LENGTH:
-        raise ValueError(f"length {params.l:g} um is below the least {model} length of {tech.MOS_MIN_LENGTH} um")
-    for label, value in (("finger width", params.w), ("length", params.l)):
-        if abs(snap(value) - value) > 1e-9:
-            raise ValueError(f"{label} {value:g} um is off the {tech.GRID} um grid")
+    check_device(params.kind, params.w, params.l)
     if not isinstance(params.ratio, int) or params.ratio < 1:
         raise ValueError(f"ratio must be a whole number of at least 1, not {params.ratio}")
     if not isinstance(params.fingers, int) or params.fingers < 2 or params.fingers % 2:

@@ -1,14 +1,10 @@
 import re
 from dataclasses import dataclass
 
-from crumbcap import tech
-from crumbcap.prims.fingers import SUPPLY, FingerRows, Role
+from crumbcap.prims.fingers import RING, SUPPLY, Contents, FingerRows, Role, check_device
 from crumbcap.prims.guardring import GuardRing, GuardRingParams
-from crumbcap.prims.mos import MODELS
-from crumbcap.prims.draw import snap
 
 PATTERNS = {"ABBA": 1, "ABBA/BAAB": 2}  # rows
-RING = {"n": "psub", "p": "nwell"}
 ROLES = {"A": Role("da", "ga"), "B": Role("db", "gb")}
 PARTNER = {"da": "db", "db": "da", "ga": "gb", "gb": "ga"}
 TRACKS = ["ga", "da", "db", "gb"]  # lower channel, nearest the row first
@@ -40,7 +36,7 @@ class MatchedPair:
         self.rows = pattern_rows(params.pattern, params.fingers)
         self.core = FingerRows(f"{self.name}_core", params.kind, params.w, params.l, self.rows, ROLES, "s",
                                TRACKS, PARTNER)
-        self.ring = GuardRing(GuardRingParams(RING[params.kind], _Core(self), name=self.name))
+        self.ring = GuardRing(GuardRingParams(RING[params.kind], Contents(self), name=self.name))
 
     def ports(self):
         return ["da", "db", "ga", "gb", "s", self.supply]
@@ -56,20 +52,6 @@ class MatchedPair:
         return ["D" + row + "D" for row in reversed(self.rows)]
 
 
-class _Core:
-    """The fingers without their ring, as GuardRing takes its contents."""
-
-    def __init__(self, pair):
-        self.pair = pair
-        self.name = pair.core.name
-
-    def module(self):
-        return self.pair.core.module(self.pair.ports())
-
-    def cell(self, layout):
-        return self.pair.core.cell(layout, self.pair.ports())
-
-
 def pattern_rows(pattern, fingers):
     """Rows of unit letters, bottom first. The upper row of ABBA/BAAB is the lower one turned by 180 degrees with
     A and B exchanged, which leaves the letters of ABBA... in the order BAAB... ."""
@@ -83,16 +65,7 @@ def pattern_rows(pattern, fingers):
 
 
 def _check(params):
-    if params.kind not in MODELS:
-        raise ValueError(f"kind must be 'n' or 'p', not {params.kind!r}")
-    model = MODELS[params.kind]
-    if params.w < tech.MOS_MIN_WIDTH:
-        raise ValueError(f"finger width {params.w:g} um is below the least {model} width of {tech.MOS_MIN_WIDTH} um")
-    if params.l < tech.MOS_MIN_LENGTH:
-        raise ValueError(f"length {params.l:g} um is below the least {model} length of {tech.MOS_MIN_LENGTH} um")
-    for label, value in (("finger width", params.w), ("length", params.l)):
-        if abs(snap(value) - value) > 1e-9:
-            raise ValueError(f"{label} {value:g} um is off the {tech.GRID} um grid")
+    check_device(params.kind, params.w, params.l)
     if params.pattern not in PATTERNS:
         raise ValueError(f"pattern must be one of {', '.join(PATTERNS)}, not {params.pattern!r}")
     if not isinstance(params.fingers, int) or params.fingers < 1:
