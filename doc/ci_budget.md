@@ -4,17 +4,19 @@ CI must end within 60 minutes on a 2-core machine. We keep 15 % slack, so the me
 
 ## Measured
 
-Run: `.ci/run` on a clean clone of main at 15033ef, under `taskset -c 0,1`, with an empty HOME and no `.venv`, on 2026-12-25. The tools were already on the machine, so nothing was installed through apt. The step times are those that `.ci/run` printed, and the check times those that `signoff run` reported in the same run. Checks report their own seconds and may overlap, since signoff runs some of them side by side, so the step times are the figures that count.
+Run: `.ci/run` on a clean clone of main at cc244ad, under `taskset -c 0,1`, with an empty HOME and no `.venv`, on 2026-12-25. The tools were already on the machine, so nothing was installed through apt. The step times are those that `.ci/run` printed, and the check times those that `signoff run` reported in the same run. Checks report their own seconds and may overlap, since signoff runs some of them side by side, so the step times are the figures that count.
 
 | item | budget | measured | notes |
 |---|---|---|---|
-| tools (apt where missing) | 4 min with the venv | 1 s | every tool present |
-| venv (pip, pinned versions) | | 53 s | hdl21, sky130-hdl21, klayout, numpy, pytest |
-| `make test` | 3 min | 1115 s | 482 tests and six listed misses; see below |
-| `make signoff`: views, `make rings`, `signoff run` on both configurations | 3 min for prims, 8 min for DAC drc, lvs and extraction | 241 s | prims: drc 13 s, lvs 14 s, pex 14 s, spec 67 s, faults 70 s. dac: drc 13 s, lvs 29 s, pex 62 s (Magic's RC extraction of the whole DAC), faults 31 s (bridge_short_lvs and ring_open). The DAC has no bench in `signoff/dac.toml` yet |
-| whole run | 52 min | 1410 s | tools 1 s, venv 53 s, test 1115 s, signoff 241 s |
+| tools (apt where missing) | 4 min with the venv | 0 s | every tool present |
+| venv (pip, pinned versions) | | 50 s | hdl21, sky130-hdl21, klayout, numpy, pytest |
+| `make test` | 3 min | 944 s | 589 tests and six listed misses; see below |
+| `make signoff`: views, `make rings`, `make centroids`, `signoff run` on both configurations | 3 min for prims, 8 min for DAC drc, lvs and extraction | 242 s | prims: drc 11 s, lvs 12 s, pex 15 s, spec 103 s, faults 64 s. dac: drc 9 s, lvs 18 s, pex 42 s (Magic's RC extraction of the whole DAC), faults 24 s (bridge_short_lvs and ring_open). The DAC has no bench in `signoff/dac.toml` yet |
+| whole run | 52 min | 1236 s | tools 0 s, venv 50 s, test 944 s, signoff 242 s |
 
-The test step is 15.6 minutes over its share. Per-test times were not taken in this run. `pytest --durations=20` on the tree at 2a26a13, under `taskset -c 2,3` while other runs went on beside it, gave these for the slow tests, before the reset bench gained its sample and its flat-netlist run:
+The matched pair and the mirror added 36 s to the primitives' spec (their four rows: 3 corners and 40 samples each, 86 small runs) and the `pair_pattern_aabb` fault to their faults, which rebuilds the views and runs `make centroids`. Their tests (`tests/test_pair_mirror.py`, `tests/test_matching.py`, `tests/test_centroid.py`) took 38 s on one core alone at 762790e; the slowest is the pair's sigma test, 13 s for 40 copies of the schematic in four runs. The earlier run at 15033ef took 1410 s (test 1115 s, signoff 241 s), so the test step's time moves by a few minutes between runs on this machine.
+
+The test step is 12.7 minutes over its share. Per-test times were not taken in this run. `pytest --durations=20` on the tree at 2a26a13, under `taskset -c 2,3` while other runs went on beside it, gave these for the slow tests, before the reset bench gained its sample and its flat-netlist run:
 
 | test | time | what it runs |
 |---|---|---|
@@ -48,4 +50,4 @@ On Magic's C-only extraction of the same layout (`parasitics = "c"`, 13.6 s to e
 | `settling`, `bbm` on the DAC and `enob` | 3 min |
 | faults on the DAC's rows | 14 min |
 
-Today's measured items and these shares add up to 55.5 minutes, 3.5 minutes over the 52 we allow, and the tests alone take 18.6 minutes of it.
+Today's measured items and these shares add up to 52.6 minutes, 0.6 minutes over the 52 we allow, and the tests alone take 15.7 minutes of it.

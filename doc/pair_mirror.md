@@ -45,7 +45,7 @@ The mirror is one row, D O O R O O D, with the reference at the centre and half 
 | mirror_ratio | 0.2 % | 0.00194, 0.00173 and 0.00208 % at tt, ss and ff | extracted with RC |
 | mirror_ratio_sigma | 1 % | 0.676 %, 40 samples | tt |
 
-These figures come from `signoff run signoff/prims.toml` on the sources of commit RUN_COMMIT, under `taskset -c 3,4`, which took 178 s in all (spec 104 s, faults 73 s).
+These figures come from `.ci/run` on a clean clone at cc244ad under `taskset -c 0,1`, where the primitives' spec took 103 s and their faults 64 s. `signoff run signoff/prims.toml` on the same sources before that commit gave the same figures.
 
 ## Tests
 
@@ -53,7 +53,7 @@ These figures come from `signoff run signoff/prims.toml` on the sources of commi
 
 - finger count, width and length of every gate in the layout equal the flattened schematic's devices, for both classes at the default and at one other size (a one-row pfet pair, a 1:2 nfet mirror);
 - the schematic pair reads 0.0004 uV, and the extracted pair stays within 5 uV of it at tt, ss and ff; the extracted mirror stays within 0.02 % of the schematic's;
-- 40 copies of each schematic, with the test's own seeds, read 1.144 mV against 1.184 mV from the kit's coefficient for the pair, and 0.692 % against 0.646 % for the mirror (the tolerance is 30 %);
+- 40 copies of each schematic, with the test's own seeds (1007 and up), read 1.144 mV against 1.184 mV from the kit's coefficient for the pair, and 0.692 % against 0.646 % for the mirror (the tolerance is 30 %). The test does not read the rows' own figures, which come later in CI; those, 1.148 mV and 0.676 %, lie 3 % under and 5 % over the same estimates, as read from that run;
 - a copy of the pair's layout in which each unit of half A reaches the source bar through about 190 ohm of li in place of its via1 row (about 24 ohm for the half) reads -314 uV against -0.012 uV as drawn;
 - the drawn cells pass the centroid check and the same fingers drawn AAAABBBB fail it;
 - both `prim` commands write the GDS and the netlist, and bad input (an odd finger count, the kind `nokind`, a width under 0.42 um, a ratio of 0) gives one line, exit 2 and no file.
