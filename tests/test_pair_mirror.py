@@ -1,6 +1,4 @@
-import os
 import re
-import shutil
 import statistics
 import subprocess
 import tomllib
@@ -18,7 +16,7 @@ from crumbcap.netlist import spice_text
 from crumbcap.prims.draw import Drawing
 from crumbcap.prims.fingers import FingerRows
 from crumbcap.prims.mirror import Mirror, MirrorParams
-from crumbcap.prims.pair import ROLES, MatchedPair, PairParams
+from crumbcap.prims.pair import PARTNER, ROLES, TRACKS, MatchedPair, PairParams
 from test_layout import KIT, _layout_devices
 from test_dac import _subcircuits
 
@@ -26,7 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PAIRS = [PairParams(), PairParams(kind="p", w=2.0, l=0.5, fingers=8, pattern="ABBA", name="pair_small")]
 MIRRORS = [MirrorParams(), MirrorParams(kind="n", w=3.0, l=1.0, ratio=2, fingers=4, name="mirror_small")]
 SAMPLES = 40
-SEED = 1007  # signoff draws its samples from seeds 1 and up; this test takes its own
+SEED = 1007  # signoff's first sample runs with seed 1; this test takes seeds of its own
 CHUNK = 10
 PELGROM_TOLERANCE = 0.3
 SCHEMATIC_OFFSET_UV = 5.0
@@ -162,8 +160,7 @@ def test_drawn_cells_pass_the_centroid_check(tmp_path, capsys):
 def test_pair_drawn_aabb_fails_the_centroid_check(tmp_path, capsys):
     """The same fingers and wiring with both rows AAAABBBB: the halves' centroids lie four units apart."""
     pair = MatchedPair(PairParams())
-    rows = FingerRows("matchedpair_n", "n", 8.0, 0.75, ["AAAABBBB", "AAAABBBB"], ROLES, "s", ["ga", "da", "db", "gb"],
-                      {"da": "db", "db": "da", "ga": "gb", "gb": "ga"})
+    rows = FingerRows("matchedpair_n", "n", 8.0, 0.75, ["AAAABBBB", "AAAABBBB"], ROLES, "s", TRACKS, PARTNER)
     layout = db.Layout()
     layout.dbu = 0.001
     rows.cell(layout, pair.ports())
@@ -209,7 +206,7 @@ def _copies(netlist, body, control, folder):
 
 
 def test_pair_sigma_against_pelgrom(tmp_path):
-    """40 pairs of the schematic in one run, each its own mismatch draw: the sigma of their offsets against
+    """40 pairs of the schematic in four runs, each pair its own mismatch draw: the sigma of their offsets against
     sqrt(2) A_VT / sqrt(F W L) with A_VT read from the kit."""
     params = PairParams()
     netlist = spice_text(MatchedPair(params).module(), "test")
@@ -235,12 +232,12 @@ def test_pair_sigma_against_pelgrom(tmp_path):
     assert sigma < _spec("pair_offset_sigma")["max"]
 
 
-def _gm_over_id(kind, w, l, current):
+def _gm_over_id(kind, w, l, current, folder):
     """gm/Id of one finger carrying CURRENT as a diode, from the kit's model at tt."""
     model = f"sky130_fd_pr__{pelgrom.MODELS[kind]}"
     deck = (f"gm\n{_header()}\nvdd vdd 0 3.3\nxd g g vdd vdd {model} w={w} l={l}\nisink g 0 {current}\n"
             f".control\nop\nlet gm = @m.xd.m{model}[gm]\necho \"finger gm = $&gm\"\n.endc\n.end\n")
-    return spice.values(spice.run(deck, Path(os.environ.get("TMPDIR", "/tmp")) / "crumbcap_gm", "gm"), "finger ")["gm"] / current
+    return spice.values(spice.run(deck, folder, "gm"), "finger ")["gm"] / current
 
 
 def test_mirror_sigma_against_pelgrom(tmp_path):
@@ -257,7 +254,7 @@ def test_mirror_sigma_against_pelgrom(tmp_path):
               for value in spice.values(output, "sample ").values()]
     assert len(errors) == SAMPLES
     sigma = statistics.stdev(errors)
-    gm_over_id = _gm_over_id(params.kind, params.w, params.l, 10e-6 / params.fingers)
+    gm_over_id = _gm_over_id(params.kind, params.w, params.l, 10e-6 / params.fingers, tmp_path / "gm")
     estimate = pelgrom.mirror_sigma_pct(params.kind, params.w, params.l, params.fingers, params.ratio, gm_over_id)
     print(f"mirror ratio sigma {sigma:.3f} %, Pelgrom {estimate:.3f} % at gm/Id {gm_over_id:.2f} /V")
     assert sigma == pytest.approx(estimate, rel=PELGROM_TOLERANCE), f"{sigma:.3f} % against {estimate:.3f} %"

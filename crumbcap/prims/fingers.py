@@ -76,7 +76,6 @@ class FingerRows:
                 index += 1
         return module
 
-
     # LAYOUT
     def cell(self, layout, labels):
         drawing = Drawing(layout, self.name)
