@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from crumbcap.analysis import spice
+
 RULE_MARGIN = 0.1  # V below |VTH| at which a device still counts as conducting
 SETTLED_BEFORE = 1e-9  # a state is read this long before the control edge that ends it
 CURRENT_FRACTION = 0.1  # a switch conducts, by current, above this fraction of the bleed current at VCM
@@ -82,29 +84,14 @@ def gap(time, opening, closing, start, stop):
 # WAVEFORMS
 def read(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
-    path = Path(path)
-    if not path.is_file():
-        raise BbmError(f"waveform file {path} not found")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise BbmError(f"waveform file {path} is empty")
-    names = lines[0].split()
-    if not names or names[0] != "time" or len(set(names)) != len(names):
+    try:
+        names, data = spice.read_wrdata(path, "waveform file")
+    except spice.SpiceError as error:
+        raise BbmError(str(error)) from error
+    if names[0] != "time":
         raise BbmError(f"waveform file {path} has no header of distinct vector names")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(names):
-            raise BbmError(f"{path} data line {number} has {len(words)} values for {len(names)} vectors")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError as error:
-            raise BbmError(f"{path} data line {number} is not numeric: {line.strip()[:60]}") from error
-    if len(rows) < 2:
+    if len(data) < 2:
         raise BbmError(f"waveform file {path} holds fewer than two time points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BbmError(f"waveform file {path} holds a NaN or an infinite value")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise BbmError(f"waveform file {path} has a time column that does not increase")
     return {name: data[:, column] for column, name in enumerate(names)}

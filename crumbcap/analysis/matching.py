@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from crumbcap.analysis import spice
+
 # The crossing is found by linear interpolation of Ia - Ib, so the sweep step is checked against the local curvature
 # and a figure is refused where the interpolation could be off by more than this.
 RESOLUTION = 0.01e-6  # V
@@ -20,36 +22,15 @@ class MatchingError(RuntimeError):
 # DATA FILES
 def read(path, names):
     """Columns NAMES of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise MatchingError(f"data file {path} not found")
     try:
-        text = path.read_text()
-    except UnicodeDecodeError as error:
-        raise MatchingError(f"data file {path} is not text") from error
-    lines = [line for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise MatchingError(f"data file {path} is empty")
-    header = lines[0].split()
-    if len(set(header)) != len(header):
-        raise MatchingError(f"data file {path} has a vector name twice in its header")
+        header, data = spice.read_wrdata(path)
+    except spice.SpiceError as error:
+        raise MatchingError(str(error)) from error
     missing = [name for name in names if name not in header]
     if missing:
         raise MatchingError(f"data file {path} has no column {missing[0]}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(header):
-            raise MatchingError(f"{path} line {number} has {len(words)} values for {len(header)} columns")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError as error:
-            raise MatchingError(f"{path} line {number} is not numeric: {line.strip()[:60]}") from error
-    if not rows:
+    if not len(data):
         raise MatchingError(f"data file {path} holds no data line")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MatchingError(f"data file {path} holds a NaN or an infinite value")
     return {name: data[:, header.index(name)] for name in names}
 
 

@@ -4,6 +4,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from crumbcap import kit
 
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
@@ -94,6 +96,38 @@ def values(output, prefix):
             raise SpiceError(f"result {name} printed twice")
         found[name] = number
     return found
+
+
+# DATA FILES
+def read_wrdata(path, what="data file"):
+    """Header names and rows of an ngspice wrdata file written with wr_singlescale and wr_vecnames. Every line
+    must hold one finite number a name; the rows may be none."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{what} {path} not found")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as error:
+        raise SpiceError(f"{what} {path} is not text") from error
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise SpiceError(f"{what} {path} is empty")
+    names = lines[0].split()
+    if len(set(names)) != len(names):
+        raise SpiceError(f"{what} {path} has no header of distinct vector names")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            raise SpiceError(f"{path} line {number} has {len(words)} values for {len(names)} vectors")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError as error:
+            raise SpiceError(f"{path} line {number} is not numeric: {line.strip()[:60]}") from error
+    data = np.array(rows).reshape(len(rows), len(names))
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{what} {path} holds a NaN or an infinite value")
+    return names, data
 
 
 # KIT HEADER

@@ -6,7 +6,7 @@ import klayout.db as db
 from crumbcap import tech
 from crumbcap.dac.rows import BUS_WIDTH, TRACK_PITCH, TRACK_WIDTH, RowLayout
 from crumbcap.dac.sw3 import CHANNEL_TRACKS, GATE_NETS
-from crumbcap.prims.draw import Drawing, snap
+from crumbcap.prims.draw import VIA1_PAD, VIA2_PAD, Drawing, snap
 from crumbcap.prims.guardring import GuardRing, GuardRingParams
 from crumbcap.prims.mim import TRIM_RAIL_WIDTH
 from crumbcap.prims.mimarray import BUS_WIDTH as ARRAY_BUS_WIDTH, RISER_WIDTH
@@ -28,8 +28,6 @@ STRAP = 0.8  # spine straps
 PIN_LENGTH = 5.0  # least track of a shared logic pin
 VIA3_END = tech.VIA3.size / 2 + tech.VIA3.enc_below_end + 0.01  # via3 centre to the end of a met3 track
 VIA3_PAD = tech.VIA3.size + 2 * tech.VIA3.enc_above
-VIA2_PAD_M2 = (tech.VIA2.size + 2 * tech.VIA2.enc_below, tech.VIA2.size + 2 * tech.VIA2.enc_below_end)
-VIA1_PAD_M2 = (tech.VIA1.size + 2 * tech.VIA1.enc_above, tech.VIA1.size + 2 * tech.VIA1.enc_above_end)
 
 # SPINE STRAPS: net, layer, centre x
 STRAPS = (("vss", "met2", -2.2), ("vdd", "met2", 2.2), ("vrefp", "met4", -2.2), ("vcm", "met4", 0.0),
@@ -542,7 +540,7 @@ class DacLayout:
         for group, (bus_y, bus_left, bus_right) in self._array_buses().items():
             bit = next(b for b, g, _ in self.bits if g == group)
             net = f"bot{side}_{bit}"
-            top = snap(bus_y + VIA1_PAD_M2[1] / 2)
+            top = snap(bus_y + VIA1_PAD[1] / 2)
             x = plan["met2"].choose(ring_x + bus_left + 0.3, ring_x + bus_right - 0.3, DOWN, top, DROP, net,
                                     target=targets[net])
             if x is None:
@@ -744,7 +742,7 @@ class DacLayout:
             track = self.bp_track_y(side, net)
             middle = snap(trim_y - (box[0] + box[2]) / 2)
             canvas.box("met2", column - DROP / 2, middle - DROP / 2, trim_x + box[3], middle + DROP / 2)
-            canvas.box("met2", column - DROP / 2, track - VIA2_PAD_M2[1] / 2, column + DROP / 2, middle + DROP / 2)
+            canvas.box("met2", column - DROP / 2, track - VIA2_PAD[1] / 2, column + DROP / 2, middle + DROP / 2)
             canvas.via("via2", column, track)
 
         # bottom-plate buses down to the channel
@@ -752,7 +750,7 @@ class DacLayout:
             top = snap(self.ring_y + bus_y)
             track = self.bp_track_y(side, net)
             canvas.via("via1", x, top)
-            canvas.box("met2", x - DROP / 2, track - VIA2_PAD_M2[1] / 2, x + DROP / 2, top + VIA1_PAD_M2[1] / 2)
+            canvas.box("met2", x - DROP / 2, track - VIA2_PAD[1] / 2, x + DROP / 2, top + VIA1_PAD[1] / 2)
             canvas.via("via2", x, track)
 
         # channel to the cells below
