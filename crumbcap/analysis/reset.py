@@ -42,6 +42,12 @@ CONTROLS = {"late": ("v(xdac.late)", True), "release": ("v(xdac.hold)", False), 
 MAX_STEP = 200e-12
 TRTOL = 1
 
+# SOLVER
+# This deck names ngspice's own sparse solver, after any header that asks for KLU (signoff's does, from
+# signoff/dac.toml). Under KLU one end code of the schematic at ff 3.63 V 0 degC had reached 8.6 ns of its
+# first 21 ns after 8 minutes, where Sparse 1.3 ran the whole code in 125 s (doc/simulation.md).
+SOLVER = ".options sparse"
+
 # NET NAMES
 # Extraction flattens the DAC into one subckt. Its own nets keep their names (botp_8, hold), and a net inside a
 # cell (xswp_8/s0_b) becomes the net xswp_8_s0_b, so only the switch cells' gate nets differ between the forms.
@@ -192,13 +198,14 @@ def vectors(dac, naming=HIERARCHICAL):
     return names
 
 
-def deck(dac, netlist, header, vdd, title, naming=HIERARCHICAL, ports=None, codes=CODES, trim=TRIM, span=SPAN):
+def deck(dac, netlist, header, vdd, title, naming=HIERARCHICAL, ports=None, codes=CODES, trim=TRIM, span=SPAN,
+         solver=SOLVER):
     bits = [bit for bit, _, _ in dac.bits()]
     ports = " ".join("0" if port == "vss" else port for port in ports or dac.ports())
     end = RISE + span
     vcm = vdd / 2
     smp = f"pwl(0 {vdd} {FALL:g} {vdd} {FALL + EDGE:g} 0 {RISE:g} 0 {RISE + EDGE:g} {vdd})"
-    lines = [f"reset and sampling of {dac.params.name} from the end of a conversion, {title}", header,
+    lines = [f"reset and sampling of {dac.params.name} from the end of a conversion, {title}", header, solver,
              f".include {Path(netlist).resolve()}", REPLICAS, sampling.subckts()]
 
     # supplies and controls
@@ -389,11 +396,17 @@ def measure_code(waves, dac, vdd, code, naming=HIERARCHICAL, span=SPAN):
                       transitions[least], gaps, found)
 
 
-def simulate(dac, netlist, header, vdd, title, folder, codes=CODES, span=SPAN):
-    """Runs one point in one ngspice process and measures every code."""
+def simulate(dac, netlist, header, vdd, title, folder, codes=CODES, span=SPAN, supplies="whole", solver=SOLVER):
+    """Runs one point in one ngspice process and measures every code. With supplies "merged" the pieces of vdd
+    and vss of an extracted netlist are joined first (spice.merge_supplies)."""
     folder = Path(folder)
     form, ports = netlist_naming(netlist, dac)
-    output = spice.run(deck(dac, netlist, header, vdd, title, form, ports, codes, span=span), folder, "reset")
+    if supplies == "merged":
+        netlist = spice.merged_netlist(netlist, folder)
+    elif supplies != "whole":
+        raise ResetError(f"supplies {supplies} is neither whole nor merged")
+    output = spice.run(deck(dac, netlist, header, vdd, title, form, ports, codes, span=span, solver=solver), folder,
+                       "reset")
     inputs = spice.values(output, "input ")
     samples = spice.values(output, "sample ")
     results = []
@@ -471,6 +484,11 @@ def main(argv=None):
     parser.add_argument("--point", choices=POINTS, help="default ff_0C_3.63V")
     parser.add_argument("--out", help="run folder, default build/reset/POINT")
     parser.add_argument("--span", type=float, default=SPAN * 1e9, help="ns from smp's rise to the end of each run")
+    parser.add_argument("--supplies", choices=("whole", "merged"), default="whole",
+                        help="merged: join the pieces of vdd and vss of an extracted netlist before simulating")
+    parser.add_argument("--codes", help="end codes, d_8 to d_0, separated by commas (default all four)")
+    parser.add_argument("--solver", choices=("klu", "default"), default="default",
+                        help="klu: KLU in place of ngspice's own sparse solver, for comparison runs")
     parser.add_argument("--signoff", action="store_true",
                         help="measure $SIGNOFF_NETLIST at signoff's point, with its header, in $SIGNOFF_DIR")
     args = parser.parse_args(argv)
@@ -502,8 +520,12 @@ def main(argv=None):
         header = header or spice.header(corner, temp, vdd)
         if not args.span > 0:
             raise ResetError(f"--span {args.span:g} ns is not positive")
-        print(report(simulate(Dac3Level(Dac3LevelParams()), netlist, header, vdd, title, folder,
-                              span=args.span * 1e-9)))
+        codes = tuple(args.codes.split(",")) if args.codes else CODES
+        if any(len(code) != 9 or set(code) - set("01") for code in codes):
+            raise ResetError(f"--codes {args.codes} is not a list of nine-bit codes")
+        print(report(simulate(Dac3Level(Dac3LevelParams()), netlist, header, vdd, title, folder, codes,
+                              span=args.span * 1e-9, supplies=args.supplies,
+                              solver=spice.SOLVER if args.solver == "klu" else SOLVER)))
     except (ResetError, bbm.BbmError, spice.SpiceError, OSError) as error:
         print(f"reset: {error}", file=sys.stderr)
         return 1

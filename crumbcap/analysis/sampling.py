@@ -64,7 +64,7 @@ def gate_sources(vdd):
 def ron_deck(dac, netlist, header, vdd):
     level = vdd / 2
     lines = [f"on-resistance of {NAME} against the main s0 switches of {dac.params.name}, p side", header,
-             f".include {Path(netlist).resolve()}", subckts(),
+             spice.SOLVER, f".include {Path(netlist).resolve()}", subckts(),
              f"vdd vdd 0 {vdd:g}", f"vrefp vrefp 0 {vdd:g}", "vrefn vrefn 0 0", f"vcm vcm 0 {level:g}"]
     main = [(bit, units) for bit, group, units in dac.bits() if group.startswith("m")]
     for bit, units in main:

@@ -18,6 +18,12 @@ NGSPICE_ERROR = re.compile(
 )
 
 
+# Every deck of the DAC solves with KLU. On Magic's RC extraction the default sparse solver took 11.7 min for one
+# operating point and KLU 31 s (doc/simulation.md).
+SOLVER = ".options klu"
+SUPPLIES = ("vdd", "vss")
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -44,6 +50,57 @@ def joined_lines(text):
         else:
             lines.append(raw)
     return lines
+
+
+# SUPPLY MERGE
+def merge_supplies(text, supplies=SUPPLIES, source="the netlist"):
+    """The netlist with every piece of each supply (vdd__*, vss__*) renamed to the supply and the resistors
+    between its pieces dropped; every other element is kept as it is. Returns the text and the number of
+    resistors dropped."""
+    pieces = {supply: re.compile(rf"^{re.escape(supply)}(__\S+)?$") for supply in supplies}
+    seen = {supply: False for supply in supplies}
+    lines, dropped = [], 0
+    for line in joined_lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].startswith("."):
+            if words and words[0].lower() == ".subckt":
+                for word in words[2:]:
+                    for supply, pattern in pieces.items():
+                        seen[supply] |= bool(pattern.match(word))
+            lines.append(line)
+            continue
+        renamed = [words[0]]
+        for word in words[1:]:
+            for supply, pattern in pieces.items():
+                if "=" not in word and pattern.match(word):
+                    seen[supply] = True
+                    word = supply
+                    break
+            renamed.append(word)
+        if words[0][0] in "rR":
+            if len(words) < 4:
+                raise SpiceError(f"{source}: resistor line with too few fields: {line.strip()[:60]}")
+            if renamed[1] == renamed[2] and renamed[1] in pieces:
+                dropped += 1
+                continue
+        lines.append(" ".join(renamed))
+    missing = [supply for supply, found in seen.items() if not found]
+    if missing:
+        raise SpiceError(f"{source} has no net {' or '.join(missing)} to merge")
+    return "\n".join(lines) + "\n", dropped
+
+
+def merged_netlist(netlist, folder):
+    """Writes the supply-merged copy of a netlist into a run folder and returns its path."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise SpiceError(f"netlist {netlist} not found")
+    text, _ = merge_supplies(path.read_text(), source=str(netlist))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    merged = folder / f"{path.stem}_merged.spice"
+    merged.write_text(text)
+    return merged
 
 
 def run(deck, folder, name):
@@ -128,6 +185,45 @@ def read_wrdata(path, what="data file"):
     if not np.all(np.isfinite(data)):
         raise SpiceError(f"{what} {path} holds a NaN or an infinite value")
     return names, data
+
+
+def read_raw(path, what="raw file"):
+    """Vectors of an ASCII ngspice raw file with one plot, by name; complex plots give complex arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{what} {path} not found")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        start = lines.index("Variables:")
+        end = lines.index("Values:")
+    except ValueError:
+        raise SpiceError(f"{what} {path} has no Variables or no Values section") from None
+    fields = {}
+    for line in lines[:start]:
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise SpiceError(f"{what} {path} does not give its number of variables and points") from None
+    names = [line.split()[1] for line in lines[start + 1:end] if line.strip()]
+    if len(names) != count:
+        raise SpiceError(f"{what} {path} lists {len(names)} variables, not {count}")
+    complex_ = "complex" in fields.get("Flags", "")
+    words = " ".join(lines[end + 1:]).split()
+    if len(words) != points * (count + 1):
+        raise SpiceError(f"{what} {path} holds {len(words)} values for {points} points of {count} variables")
+    try:
+        if complex_:
+            table = np.array([[complex(*map(float, word.split(","))) for word in words[point * (count + 1) + 1:
+                               (point + 1) * (count + 1)]] for point in range(points)])
+        else:
+            table = np.array(words, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError as error:
+        raise SpiceError(f"{what} {path} holds a value that is not a number: {error}") from None
+    if not np.all(np.isfinite(table)):
+        raise SpiceError(f"{what} {path} holds a NaN or an infinite value")
+    return {name.lower(): table[:, index] for index, name in enumerate(names)}
 
 
 # KIT HEADER
