@@ -288,10 +288,16 @@ def dac(args):
         return code
 
     try:
-        measured = weights.measure(header, netlist, p.name, folder / "weights", args.vdd)
+        measured, _, _, _ = weights.network_weights(header, netlist, p.name, folder / "weights", args.vdd)
         base, nodes = bridge.switch_load(measured, corner, p.unit_um, p.bridge_um, p.trim_um, p.main_bits, p.sub_bits)
     except (OSError, spice.SpiceError, bridge.BridgeError, ValueError) as error:
-        print(f"crumbcap dac: the schematic's weight run failed: {error}", file=sys.stderr)
+        print(f"crumbcap dac: the schematic's weight run failed: {str(error).splitlines()[0]}", file=sys.stderr)
+        return 1
+    try:
+        extracted, _, details, _ = weights.network_weights(header, EXTRACTED, p.name, folder / "extracted",
+                                                           args.vdd)
+    except (OSError, spice.SpiceError, ValueError) as error:
+        print(f"crumbcap dac: the extracted DAC's weight run failed: {str(error).splitlines()[0]}", file=sys.stderr)
         return 1
 
     # BRIDGE STUDY
@@ -309,19 +315,26 @@ def dac(args):
     print(f"  best code {row['code']}, crossing at {row['crossing']:.2f}, {bridge.SIGMAS:g} sigma of mismatch "
           f"{row['low']:.2f} to {row['high']:.2f}; step {row['step']:.3f} LSB a code, each between "
           f"{row['increments'][0]:.2f} and {row['increments'][1]:.2f} of it")
-    print(f"schematic weights (ngspice on {netlist}, MIMs and switches without wiring), at trim code {measured.code}:")
+    print(f"weights at trim code {measured.code}, from the capacitor network of each netlist (a dc walk through "
+          f"the states in ngspice, the network solved in numpy):")
+    print(f"  schematic {netlist} (MIMs and switches, no wiring); extracted {EXTRACTED} (Magic RC)")
     bit_order = list(reversed(range(measured.bits)))
-    unit = weights.lsb(measured, measured.code)
-    differential = weights.differential(measured, measured.code)
-    print("  bit       " + "".join(f"{k:>10}" for k in bit_order))
-    print("  p (V/V)   " + "".join(f"{measured.p[measured.code][k]:>10.6f}" for k in bit_order))
-    print("  n (V/V)   " + "".join(f"{measured.n[measured.code][k]:>10.6f}" for k in bit_order))
-    print("  LSB       " + "".join(f"{differential[k] / unit:>10.4f}" for k in bit_order))
-    errors = weights.step_errors(measured)
-    best = weights.best_code(errors)
-    print("  sub-DAC step error by trim code (LSB): " + " ".join(f"{errors[code]:+.3f}" for code in sorted(errors)))
-    print(f"  best code {best} ({errors[best]:+.3f} LSB), step {weights.trim_step(errors):.3f} LSB a code")
-    print("not built yet: the simulation of the extracted DAC")
+    print("  bit                 " + "".join(f"{k:>10}" for k in bit_order))
+    for name, found in (("schematic", measured), ("extracted", extracted)):
+        unit = weights.lsb(found, found.code)
+        differential = weights.differential(found, found.code)
+        print(f"  {name:<10}p (V/V) " + "".join(f"{found.p[found.code][k]:>10.6f}" for k in bit_order))
+        print(f"  {name:<10}n (V/V) " + "".join(f"{found.n[found.code][k]:>10.6f}" for k in bit_order))
+        print(f"  {name:<10}LSB     " + "".join(f"{differential[k] / unit:>10.4f}" for k in bit_order))
+    for name, found in (("schematic", measured), ("extracted", extracted)):
+        errors = weights.step_errors(found)
+        best = weights.best_code(errors)
+        print(f"  {name} sub-DAC step error by trim code (LSB): "
+              + " ".join(f"{errors[code]:+.3f}" for code in sorted(errors)))
+        print(f"  {name} best code {best} ({errors[best]:+.3f} LSB), step {weights.trim_step(errors):.3f} LSB a code")
+    coupling = [details["x_y"][code, "p"] * 1e15 for code in range(extracted.codes) if (code, "p") in details["x_y"]]
+    print("  extracted X-Y MIM coupling by trim code, p side (fF): " + " ".join(f"{value:.2f}" for value in coupling))
+    print("not built yet: the transient benches of the extracted DAC")
     return 0
 
 

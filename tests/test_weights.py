@@ -84,19 +84,98 @@ def _hand_error(groups, code):
 
 
 # SCHEMATIC AT TT
+def _reversed_trim_bus(text):
+    """The schematic with trim bits 0 and 2 exchanged at the trim switches of both sides."""
+    exchange = {"trim_0": "trim_2", "trim_2": "trim_0"}
+    lines = text.splitlines()
+    for index, line in enumerate(lines[:-1]):
+        if re.fullmatch(r"xtrimsw[pn]_[02]", line.strip()):
+            words = lines[index + 1].split()
+            words[1] = exchange[words[1]]
+            lines[index + 1] = " ".join(words)
+    return "\n".join(lines) + "\n"
+
+
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
-    """The figures of one run of the command on the committed schematic at tt, 27 C, 3.3 V (about 30 s)."""
+    """Three runs of the command on the committed schematic at tt, 27 C, 3.3 V, side by side: the network solve,
+    the AC transfer of the same states, and the network solve of a copy with the trim bus reversed (about 60 s
+    each on one core)."""
     folder = tmp_path_factory.mktemp("weights")
+    copy = folder / "reversed.spice"
+    copy.write_text(_reversed_trim_bus(SCHEMATIC.read_text()))
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    result = subprocess.run(
-        [sys.executable, "-m", "crumbcap.analysis.weights", "--folder", str(folder)],
-        cwd=ROOT, capture_output=True, text=True, env=environment,
-    )
-    assert result.returncode == 0, result.stderr
-    figures = _figures(result.stdout)
-    figures["weights"] = weights.parse((folder / "weights.out").read_text(), BITS, TRIM_BITS, CODE, SUB_BITS)
+    runs = {"network": [], "ac": ["--method", "ac"], "reversed": ["--netlist", str(copy)],
+            "sample": ["--netlist", str(SCHEMATIC), "--seed", "1"]}
+    started = {}
+    for name, argv in runs.items():
+        # the sample runs in its own folder, so its network cache lands there and not in the project's build/
+        started[name] = subprocess.Popen(
+            [sys.executable, "-m", "crumbcap.analysis.weights", "--folder", str(folder / name), *argv],
+            cwd=folder if name == "sample" else ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+            env=dict(environment, PYTHONPATH=str(ROOT)))
+    figures = {}
+    for name, process in started.items():
+        out, err = process.communicate()
+        assert process.returncode == 0, f"{name}: {err}"
+        figures[name] = _figures(out)
+    again = subprocess.run([sys.executable, "-m", "crumbcap.analysis.weights", "--folder", str(folder / "again"),
+                            *runs["sample"]], cwd=folder, capture_output=True, text=True,
+                           env=dict(environment, PYTHONPATH=str(ROOT)))
+    assert again.returncode == 0, again.stderr
+    figures["again"] = _figures(again.stdout)
+    figures["cached"] = sorted(path.name for path in (folder / "build" / "weights" / "cache").glob("*.pickle"))
+    figures.update(figures["ac"])
+    figures["weights"] = weights.parse((folder / "ac" / "weights.out").read_text(), BITS, TRIM_BITS, CODE, SUB_BITS)
+    figures["transfers"] = {
+        "network": weights.read_transfers(folder / "network" / weights.TRANSFERS),
+        "ac": weights.ac_transfers((folder / "ac" / "weights.out").read_text(), BITS, TRIM_BITS, CODE),
+    }
     return figures
+
+
+def test_network_solve_agrees_with_the_ac_transfer(schematic):
+    """Every transfer of the AC run (nine bits at code 3, the sub array against the main 1 Cu at the other seven
+    codes) agrees with the network solve of the same states within 2e-5 of the total."""
+    total = sum(schematic["weights"].p[CODE])
+    ok, difference, key = weights.agrees(schematic["transfers"]["network"], schematic["transfers"]["ac"], total)
+    assert ok, (difference, key)
+
+
+def test_network_solve_picks_the_code_of_the_ac_transfer(schematic):
+    """Both methods give the same best code and step errors within 0.02 LSB at every code."""
+    network, ac = schematic["network"], schematic["ac"]
+    assert network["trim_code"] == ac["trim_code"]
+    for code in range(2**TRIM_BITS):
+        assert network[f"subfs_err_c{code}_lsb"] == pytest.approx(ac[f"subfs_err_c{code}_lsb"], abs=0.02), code
+
+
+def test_sample_redraws_the_mims_around_the_nominal_network(schematic):
+    """A sample (seed 1) moves every weight by less than 0.3 % and by more than nothing, the same seed gives the
+    same figures from the one cached network, and its best code lies within one of the nominal's."""
+    nominal, sample = schematic["network"], schematic["sample"]
+    assert sample["seed"] == 1 and schematic["again"] == sample
+    assert len(schematic["cached"]) == 1
+    for bit in range(BITS):
+        for side in ("p", "n"):
+            name = f"w_{side}_{bit}"
+            assert sample[name] != nominal[name] and sample[name] == pytest.approx(nominal[name], rel=3e-3), name
+    assert abs(sample["trim_code"] - nominal["trim_code"]) <= 1
+
+
+def test_walk_finds_the_four_unit_trim_node_on_a_reversed_bus(schematic):
+    """With trim bits 0 and 2 exchanged at the switches, code 1 joins the 4 Ct node to Y on both sides, and the
+    step error at code 1 moves by about three trim steps from the drawn DAC's."""
+    ct = read_mim_corner("nom").capacitance_ff(TRIM_SIDE_UM)
+    for side in ("p", "n"):
+        drawn = schematic["network"][f"x_y_{side}_c1_ff"] - schematic["network"][f"x_y_{side}_c0_ff"]
+        reversed_ = schematic["reversed"][f"x_y_{side}_c1_ff"] - schematic["reversed"][f"x_y_{side}_c0_ff"]
+        assert drawn == pytest.approx(ct, rel=1e-3), side
+        assert reversed_ == pytest.approx(4 * ct, rel=1e-3), side
+    moved = schematic["network"]["subfs_err_c1_lsb"] - schematic["reversed"]["subfs_err_c1_lsb"]
+    assert moved == pytest.approx(3 * schematic["network"]["trim_step_lsb"], rel=0.1)
+    assert schematic["reversed"]["subfs_err_c7_lsb"] == pytest.approx(schematic["network"]["subfs_err_c7_lsb"],
+                                                                      abs=1e-3)
 
 
 @pytest.mark.xfail(reason="the X hold lowers every weight by about 0.66 % and the Y load the sub bits by more; "

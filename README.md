@@ -29,14 +29,16 @@ Both create `.venv` on first use, with the pinned versions of `pyproject.toml` (
 | `python -m crumbcap prim mirror --kind p --ratio 4 [--w 5 --l 5 --fingers 2] [--out build/gds/mirror_p.gds]` | a 1:ratio current mirror with `--fingers` reference fingers at the centre of one row and the output fingers on both sides, in a guard ring of its kind, with its netlist beside the GDS; prints the pattern and the area |
 | `python -m crumbcap.checks.centroid build/gds/matchedpair_n.gds build/gds/mirror_p.gds` | the gate-area centroids of each pair's halves (gates on ga and gb) and of each mirror's reference and output (drains on ref and out), read from the GDS, then `centroid_offset_nm` and `centroid_ok`; `make centroids` runs it on the library's pair and mirror and fails when two centroids lie more than 5 nm apart |
 | `python -m crumbcap.checks.rings build/gds/guardring_psub.gds [more.gds]` | every guard ring of the layouts, closed or open and why, then `rings_found`, `ring_closed` and `ring_gap_um`; `make rings` runs it on the library's ring cells, the pair, the mirror and the DAC, and fails unless every ring is closed |
-| `python -m crumbcap dac --main 5 --sub 4 --trim 3 --corner ss --temp 85 --vdd 2.97` | `Dac3Level` from one parameter set at one point of the table (tt, ss or ff, 2.97 to 3.63 V, 0 to 85 degC): the sizing, the layout and its extraction by `signoff extract` into `build/extract/dac_tt.spice`, the bridge study, and the weights of its schematic from ngspice, with the netlist and run under `build/dac/ss_85C_2.97V/`. `--extract-only` stops after the extraction. The simulation of the extracted DAC is not built yet |
+| `python -m crumbcap dac --main 5 --sub 4 --trim 3 --corner ss --temp 85 --vdd 2.97` | `Dac3Level` from one parameter set at one point of the table (tt, ss or ff, 2.97 to 3.63 V, 0 to 85 degC): the sizing, the layout and its extraction by `signoff extract` into `build/extract/dac_tt.spice`, the bridge study, and the weights of the schematic and of the extracted DAC side by side, with the netlist and runs under `build/dac/ss_85C_2.97V/`. `--extract-only` stops after the extraction. The transient benches of the extracted DAC are not built yet |
 | `make extract` | the layout and extraction step of `dac` alone, for the default DAC |
 | `python -m crumbcap trim build/extract/dac_tt.spice` | on a missing file, exits 2 and names the `dac` command that makes it; otherwise exits 2 because the linearity step (SAR loop and trim search) is not built yet |
 | `python -m crumbcap.dac.bridge` | the bridge study at the three MIM corners: Cb* from the node equations of X and Y, the step error at each trim code, the best code and its spread over 4 sigma of mismatch, and the series-bridge alternative (`doc/bridge_study.md`); exits 1 when a best code leaves 1 to 6 |
-| `python -m crumbcap.analysis.weights [--corner ss --temp 85 --vdd 2.97]` | each bit's weight on both sides of `cells/dac.spice` as the AC transfer from its reference onto X, 16 states in one ngspice run, with the step error at each trim code and the best code; under a signoff command bench it measures `$SIGNOFF_NETLIST` |
-| `python -m crumbcap.analysis.reset --point ss_85C_2.97V [--netlist build/extract/dac_tt.spice]` | the DAC from four end-of-conversion codes at one of ff_0C_3.63V, ff_85C_3.63V and ss_85C_2.97V: conversion, reset and a full-scale sample at `smp_ok` through the bench's own switch; prints the furthest any bottom plate goes outside VSS to VDD, the least break-before-make gap of any cell in both directions, the time of each phase and `smp_ok` (`doc/dac.md`). It reads the schematic or an extracted netlist, and `--signoff` measures `$SIGNOFF_NETLIST` as a command bench; exits 1 when the run or its waveforms fail |
+| `python -m crumbcap.analysis.weights [--netlist build/extract/dac_tt.spice] [--corner ss --temp 85 --vdd 2.97]` | each bit's weight on both sides of a DAC netlist (default `cells/dac.spice`) at every trim code, from its capacitor network: a dc walk through the states in one ngspice run reads which switches conduct, and numpy solves X and Y (`doc/simulation.md`). Prints the weights, the step error at every trim code, the best code and the X-Y MIM coupling at each code. `--method ac` runs the AC transfer of the same states instead, `--method both` runs the two and prints their agreement, `--seed N` is a mismatch sample (the MIMs of the tt network drawn in numpy), `--solver default` drops KLU for comparison runs. Under a signoff command bench it measures `$SIGNOFF_NETLIST`, and a sample when `$SIGNOFF_SEED` is set |
+| `python -m crumbcap.analysis.msbstep --netlist build/extract/dac_tt.spice --out build/msbstep [--supplies merged] [--solver default]` | one MSB step of the DAC at a point (default ss, 85 degC, 2.97 V): X of both sides 18 ns after the edge, the time to 0.5 LSB and the time of the step's middle, with ngspice's own timing; the comparison runs of `doc/simulation.md` |
+| `python -m crumbcap.analysis.reset --point ss_85C_2.97V [--netlist build/extract/dac_tt.spice]` | the DAC from four end-of-conversion codes at one of ff_0C_3.63V, ff_85C_3.63V and ss_85C_2.97V: conversion, reset and a full-scale sample at `smp_ok` through the bench's own switch; prints the furthest any bottom plate goes outside VSS to VDD, the least break-before-make gap of any cell in both directions, the time of each phase and `smp_ok` (`doc/dac.md`). It reads the schematic or an extracted netlist (`--supplies merged` joins the pieces of vdd and vss first, `--codes` runs fewer end codes, `--solver klu` takes KLU for comparison runs), and `--signoff` measures `$SIGNOFF_NETLIST` as a command bench; exits 1 when the run or its waveforms fail |
 | `python -m crumbcap.analysis.sampling --point ff_0C_3.63V` | the bench's sampling switch against the parallel main s0 switches at VCM (0.7 of their resistance) |
 | `python -m crumbcap cells --out build/cells` | the schematics that sign-off reads; `make cells` copies them to `cells/` |
+| `python -m crumbcap.analysis.mimdraw` | the sigma of a unit MIM over 200 mismatch samples three ways: the kit's formula, the numpy draw that the weight samples use, and ngspice's own draw |
 | `python -m crumbcap.dac.sizing` | the three lower bounds on the unit capacitor at the kit's nominal, cap-high and cap-low MIM parameters, with the chosen unit and the smallest trim increment |
 | `python -m crumbcap.analysis.overlap build/gds/unitarray.gds` | every MIM of a layout with its nets, and the met4 coupling that Magic adds between its plates inside and around the capm |
 
@@ -73,4 +75,4 @@ Each generator takes one frozen parameter dataclass; `.module()` gives the Hdl21
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `benches/` | ngspice decks that sign-off runs on the extracted cells; `crumbcap/analysis/bbm.py` reads the waveforms of the break-before-make decks |
 | `tests/` | unit tests, with inputs we wrote in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design review table, CI budget and design notes (`sw3.md`, `unit_array.md`, `guardring.md`, `pair_mirror.md`, `bridge_study.md`, `dac.md`); `make pictures` renders the layout pictures of `pair_mirror.md` with `doc/pictures.py` |
+| `doc/` | design review table, CI budget and design notes (`simulation.md`, `sw3.md`, `unit_array.md`, `guardring.md`, `pair_mirror.md`, `bridge_study.md`, `dac.md`); `make pictures` renders the layout pictures of `pair_mirror.md` with `doc/pictures.py` |
