@@ -125,9 +125,11 @@ def _main(monkeypatch, capsys, argv, environment=None):
 
 
 @pytest.mark.parametrize("argv", [["--seed", "-1"], ["--seed", "3", "--method", "ac"],
-                                  ["--seed", "3", "--method", "both"]], ids=" ".join)
+                                  ["--seed", "3", "--method", "both"], ["--seed", "3", "--corner", "ss"]],
+                         ids=" ".join)
 def test_bad_seed_exits_2(monkeypatch, capsys, tmp_path, argv):
-    """A negative seed, or a seed with the AC method, exits 2 with one line on stderr."""
+    """A negative seed, a seed with the AC method, or a seed at another corner than tt exits 2 with one line on
+    stderr."""
     status, captured = _main(monkeypatch, capsys, [*argv, "--netlist", NETLIST, "--folder", tmp_path])
 
     assert status == 2 and captured.out == ""

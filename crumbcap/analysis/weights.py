@@ -772,6 +772,9 @@ def main(argv=None):
     if seed is not None and (seed < 0 or args.method != "network"):
         print("weights: a sample takes a seed of 0 or more and the network method", file=sys.stderr)
         return 2
+    if seed is not None and not bench and args.corner != "tt":
+        print(f"weights: a sample is drawn on the tt network, not at {args.corner}", file=sys.stderr)
+        return 2
 
     try:
         ports = spice.subckt_ports(netlist, args.cell)
