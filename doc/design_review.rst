@@ -1,7 +1,7 @@
 Design review
 =============
 
-This note lists the findings of the review of the plan (R1 to R9), the findings of the unit array's first extraction, filed as issue 10 (R10 to R13), the findings on Magic's reading of the MIM and on the next steps (R14 to R18), the cases of a second review of the plan, filed as issue 8 (C1 to C3), and the findings of a third (N1 to N4). For each one we give the fix we adopted and what covers it. So far the MIM unit, the common-centroid unit array, the trim capacitor, the sizing script, the thick-oxide device generator ``Mos``, the three-level switch ``sw3`` and its break-before-make bench, the guard ring with its ring check, the bridge study with its weight measurement, and the DAC ``Dac3Level`` at schematic level are built. Most rows therefore name the pending row that will hold their test until it exists.
+This note lists the findings of the review of the plan (R1 to R9), the findings of the unit array's first extraction, filed as issue 10 (R10 to R13), the findings on Magic's reading of the MIM and on the next steps (R14 to R18), the cases of a second review of the plan, filed as issue 8 (C1 to C3), the findings of a third (N1 to N4) and of a fourth on simulating the extracted DAC (S1 to S4). For each one we give the fix we adopted and what covers it. So far the MIM unit, the common-centroid unit array, the trim capacitor, the sizing script, the thick-oxide device generator ``Mos``, the three-level switch ``sw3`` and its break-before-make bench, the guard ring with its ring check, the bridge study with its weight measurement, and the DAC ``Dac3Level`` at schematic level are built. Most rows therefore name the pending row that will hold their test until it exists.
 
 Findings of the plan review
 ---------------------------
@@ -252,6 +252,51 @@ The third review read the plan for the two-phase reset, the matched pair and mir
      - Where no ramp point falls in codes 1 to 1022, 256 ramp points count as one LSB, so those codes read DNL = -1.
      - Not built yet (``crumbcap:bench:sar_code_density``, ``crumbcap:fault:inverted_comparator``). Tests in which an inverted comparator and a flat transfer each give a finite failing ``dnl_lsb``.
      - open, fix planned
+
+Findings on simulating the extracted DAC
+----------------------------------------
+
+The fourth review read the plan for simulating the DAC's RC netlist, with the timing runs of ``doc/ci_budget.md`` and signoff's manual. ``doc/simulation.md`` holds the runs that cover these rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 26 7 30 14 7
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - S1
+     - Transients over their shares
+     - A 20 ns MSB step cost 179 s of transient on the supply-merged RC netlist with a 20 ps print step, so ``majorcarry`` at 18 points came to about 63 core-minutes and the reset bench to about 66 min a point, past signoff's 30 minutes for a run.
+     - high
+     - Every bench sets its print and maximum steps and its ``minutes`` by measurement, and ``doc/ci_budget.md`` holds each row's cost at every point before the bench lands. A row that does not fit stays pending with its measured time.
+     - ``doc/ci_budget.md`` (Cost of each row of the DAC) gives each row and fault measured or projected from the runs of ``doc/simulation.md``. ``crumbcap/analysis/msbstep.py`` measured the MSB step at ss on both netlist forms (308 s and 190 s of analysis at 20 ps). Still open: the step settings of each transient bench as it lands (``dac:spec:break_before_make``, ``crumbcap:bench:majorcarry``, ``crumbcap:bench:settling``).
+     - open, costs recorded
+   * - S2
+     - Samples redo the operating point
+     - One weight point on signoff's netlist took about 67 s, so 18 points and 40 samples, 58 runs, took about 32 min on 2 cores against 8, and 40 of them redid the operating point only to redraw 174 MIMs.
+     - high
+     - A sample's MIMs are drawn in numpy from the kit's mismatch parameters with the run's seed, on the tt network read once a netlist; the draw is compared once with ngspice's.
+     - ``crumbcap/analysis/mimdraw.py`` draws each MIM with sigma from ``sw_mm_cmim`` and the model's growth, and ``weights.py --seed`` (or ``$SIGNOFF_SEED``) solves the cached tt network with it: about 23 s for the first sample and 1.8 s for each after it on the extracted DAC, pinned to one core. ``tests/test_mimdraw.py`` checks the unit's sigma against the kit's formula and the numpy draw against it; ``tests/test_samples.py`` checks that the network is read once under the lock. Listed miss (``crumbcap:case:mim_draw_sigma``): over 200 units ngspice's draw and numpy's are 11.1 % apart against 10 %.
+     - covered, one listed miss
+   * - S3
+     - A project netlist reaches every copy
+     - ``extracted =`` is a key of the cell, so every bench and every fault's copy would get the project's netlist, which signoff refuses when it does not match the schematic. The bridge-short copy shorts X and Y in the layout alone, so its DNL row would error, and an error is no catch.
+     - high
+     - ``extracted`` stays unset. The transient benches merge the supply pieces of ``$SIGNOFF_NETLIST`` themselves, after comparison runs on the whole netlist.
+     - ``signoff/dac.toml`` sets no ``extracted``. ``spice.merge_supplies`` joins the pieces of vdd and vss and drops the 16,281 resistors between them, keeping every other element (``tests/test_merge.py``). The MSB step at ss reads the whole netlist's figures within 10 uV and 0.95 % on the merged one. Still open (``crumbcap:sim:supply_merge_reset``): the reset bench on the whole netlist, whose end codes ran more than 107 min each without finishing, while the merged netlist read 1261.6 ps and 0.2624 V at ff 3.63 V 0 degC; until it agrees, the reset bench keeps the whole netlist.
+     - open, MSB step compared
+   * - S4
+     - The solve assumes the trim connection
+     - One operating point fixes the trim switches in one code's state, so a solver would assume which trim node joins Y at the other codes. With the trim bus reversed in both views, the chip ties the 4 Ct node at code 1 while the solver ties the 1 Ct node, ``trim_monotonic`` still reads 1, and ``trim`` would print a code that selects other capacitors.
+     - medium
+     - The connection of every plate and trim node in every state is read from the circuit in the same run by a dc walk through the states, and the AC cross-check runs at two trim codes.
+     - ``weights.py`` walks 24 states in one dc sweep and joins nets through every device that conducts in each state. ``tests/test_weights.py`` reverses trim bits 0 and 2 in a copy of the schematic: the walk finds 10.58 fF (4 Ct) joined to Y at code 1 on both sides against 2.645 fF as drawn, and the step error at code 1 moves by three trim steps. The network agrees with the AC transfer of the same states within 1.8e-6 of the total on the schematic at every code, and within 4.7e-6 on the extracted DAC (``doc/simulation.md``). ``tests/test_network.py`` checks the solve against the charge equations of a hand-written network within 1e-9.
+     - covered
 
 Closing a row
 -------------

@@ -199,7 +199,7 @@ def vectors(dac, naming=HIERARCHICAL):
 
 
 def deck(dac, netlist, header, vdd, title, naming=HIERARCHICAL, ports=None, codes=CODES, trim=TRIM, span=SPAN,
-         solver=SOLVER):
+         solver=SOLVER, step=MAX_STEP):
     bits = [bit for bit, _, _ in dac.bits()]
     ports = " ".join("0" if port == "vss" else port for port in ports or dac.ports())
     end = RISE + span
@@ -234,7 +234,7 @@ def deck(dac, netlist, header, vdd, title, naming=HIERARCHICAL, ports=None, code
     for code in codes:
         lines += [f"alter vd{bit} dc = {vdd if level == '1' else 0}" for bit, level in zip(bits, code)]
         lines += [f"alter vin{side}_{age} dc = {vcm}" for side in ("p", "n") for age in ("old", "new")]
-        lines += [f"tran 2p {RISE:g} 0 {MAX_STEP:g}", "let last = length(v(xp)) - 1",
+        lines += [f"tran 2p {RISE:g} 0 {step:g}", "let last = length(v(xp)) - 1",
                   f"let input_p = {vdd:g} - v(xp)[last]", f"let input_n = {vdd:g} - v(xn)[last]",
                   f'echo "input code{code}_p = $&input_p"', f'echo "input code{code}_n = $&input_n"',
                   "if input_p > input_n", "let sample_p = 0", f"let sample_n = {vdd:g}", "else",
@@ -242,7 +242,7 @@ def deck(dac, netlist, header, vdd, title, naming=HIERARCHICAL, ports=None, code
                   f'echo "sample code{code}_p = $&sample_p"', f'echo "sample code{code}_n = $&sample_n"',
                   "alter vinp_old dc = $&input_p", "alter vinn_old dc = $&input_n",
                   "alter vinp_new dc = $&sample_p", "alter vinn_new dc = $&sample_n", "destroy all"]
-        lines += [f"tran 2p {end:g} 0 {MAX_STEP:g}", f"wrdata reset_{code}.data " + " ".join(names), "destroy all"]
+        lines += [f"tran 2p {end:g} 0 {step:g}", f"wrdata reset_{code}.data " + " ".join(names), "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -396,7 +396,8 @@ def measure_code(waves, dac, vdd, code, naming=HIERARCHICAL, span=SPAN):
                       transitions[least], gaps, found)
 
 
-def simulate(dac, netlist, header, vdd, title, folder, codes=CODES, span=SPAN, supplies="whole", solver=SOLVER):
+def simulate(dac, netlist, header, vdd, title, folder, codes=CODES, span=SPAN, supplies="whole", solver=SOLVER,
+             step=MAX_STEP):
     """Runs one point in one ngspice process and measures every code. With supplies "merged" the pieces of vdd
     and vss of an extracted netlist are joined first (spice.merge_supplies)."""
     folder = Path(folder)
@@ -405,8 +406,8 @@ def simulate(dac, netlist, header, vdd, title, folder, codes=CODES, span=SPAN, s
         netlist = spice.merged_netlist(netlist, folder)
     elif supplies != "whole":
         raise ResetError(f"supplies {supplies} is neither whole nor merged")
-    output = spice.run(deck(dac, netlist, header, vdd, title, form, ports, codes, span=span, solver=solver), folder,
-                       "reset")
+    output = spice.run(deck(dac, netlist, header, vdd, title, form, ports, codes, span=span, solver=solver,
+                            step=step), folder, "reset")
     inputs = spice.values(output, "input ")
     samples = spice.values(output, "sample ")
     results = []
@@ -487,6 +488,7 @@ def main(argv=None):
     parser.add_argument("--supplies", choices=("whole", "merged"), default="whole",
                         help="merged: join the pieces of vdd and vss of an extracted netlist before simulating")
     parser.add_argument("--codes", help="end codes, d_8 to d_0, separated by commas (default all four)")
+    parser.add_argument("--step", type=float, default=MAX_STEP * 1e12, help="largest time step in ps")
     parser.add_argument("--solver", choices=("klu", "default"), default="default",
                         help="klu: KLU in place of ngspice's own sparse solver, for comparison runs")
     parser.add_argument("--signoff", action="store_true",
@@ -520,12 +522,14 @@ def main(argv=None):
         header = header or spice.header(corner, temp, vdd)
         if not args.span > 0:
             raise ResetError(f"--span {args.span:g} ns is not positive")
+        if not args.step > 0:
+            raise ResetError(f"--step {args.step:g} ps is not positive")
         codes = tuple(args.codes.split(",")) if args.codes else CODES
         if any(len(code) != 9 or set(code) - set("01") for code in codes):
             raise ResetError(f"--codes {args.codes} is not a list of nine-bit codes")
         print(report(simulate(Dac3Level(Dac3LevelParams()), netlist, header, vdd, title, folder, codes,
                               span=args.span * 1e-9, supplies=args.supplies,
-                              solver=spice.SOLVER if args.solver == "klu" else SOLVER)))
+                              solver=spice.SOLVER if args.solver == "klu" else SOLVER, step=args.step * 1e-12)))
     except (ResetError, bbm.BbmError, spice.SpiceError, OSError) as error:
         print(f"reset: {error}", file=sys.stderr)
         return 1
