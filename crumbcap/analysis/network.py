@@ -222,12 +222,14 @@ class Solve:
     transfer: np.ndarray  # floating x fixed nodes, dV(floating) / dV(node)
     fixed: list  # fixed node names, columns of transfer
     index: dict  # fixed node -> column
-    members: dict  # component root -> nodes
 
     def from_nodes(self, nodes, target):
+        """Summed transfer from fixed nodes onto the floating component whose root is target."""
         row = self.floating.index(target)
-        columns = [self.index[node] for node in nodes if node in self.index]
-        return float(self.transfer[row, columns].sum())
+        loose = [node for node in nodes if node not in self.index]
+        if loose:
+            raise NetworkError(f"{loose[0]} floats, so it is no input of the solve")
+        return float(self.transfer[row, [self.index[node] for node in nodes]].sum())
 
 
 def solve(groups, fixed_roots, stamps):
@@ -262,10 +264,7 @@ def solve(groups, fixed_roots, stamps):
         transfer = -np.linalg.solve(ff, fs)
     except np.linalg.LinAlgError as error:
         raise NetworkError(f"the floating nodes' capacitance matrix is singular: {error}") from None
-    members = {}
-    for node, root in component.items():
-        members.setdefault(root, []).append(node)
-    return Solve(floating, transfer, sorted(fixed), column, members)
+    return Solve(floating, transfer, sorted(fixed), column)
 
 
 def two_terminal(a, b, value):
