@@ -288,7 +288,7 @@ The fourth review read the plan for simulating the DAC's RC netlist, with the ti
      - ``extracted =`` is a key of the cell, so every bench and every fault's copy would get the project's netlist, which signoff refuses when it does not match the schematic. The bridge-short copy shorts X and Y in the layout alone, so its DNL row would error, and an error is no catch.
      - high
      - ``extracted`` stays unset. The transient benches merge the supply pieces of ``$SIGNOFF_NETLIST`` themselves, after comparison runs on the whole netlist.
-     - ``signoff/dac.toml`` sets no ``extracted``. ``spice.merge_supplies`` joins the pieces of vdd and vss and drops the 16,281 resistors between them, keeping every other element (``tests/test_merge.py``). The MSB step at ss reads the whole netlist's figures within 10 uV and 0.95 % on the merged one. Still open (``crumbcap:sim:supply_merge_reset``): the reset bench on the whole netlist, whose end codes ran more than 107 min each without finishing, while the merged netlist read 1261.6 ps and 0.2624 V at ff 3.63 V 0 degC; until it agrees, the reset bench keeps the whole netlist.
+     - ``signoff/dac.toml`` sets no ``extracted``. ``spice.merge_supplies`` joins the pieces of vdd and vss and drops the 16,281 resistors between them, keeping every other element (``tests/test_merge.py``). The MSB step at ss reads the whole netlist's figures within 10 uV and 0.95 % on the merged one. Still open (``crumbcap:sim:supply_merge_reset``): the reset bench on the whole netlist, whose end codes ran more than 150 min each without finishing, while the merged netlist read 1261.6 ps and 0.2624 V at ff 3.63 V 0 degC; until it agrees, the reset bench keeps the whole netlist.
      - open, MSB step compared
    * - S4
      - The solve assumes the trim connection

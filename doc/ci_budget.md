@@ -44,7 +44,7 @@ Times are on one core, measured on the session machine while other runs shared i
 | `linearity` rows `dnl`, `inl`, `subdac_step`, `trim_monotonic` | 18 | 23 to 32 s for the weights, pinned to one core at tt, ss and ff (walk, device run and solve), plus the SAR loop and trim search (not built) | about 4.5 min for the weights | 15 min with the next two lines | weights measured, loop projected |
 | `dnl_yield` | 40 samples at tt | 1.8 s a sample once the network is cached, 23 s for the first (measured) | under 1 min | | measured |
 | `dnl_fault_point`, `trim_monotonic_fault_point` with `msb_unit_removed`, `bridge_short_dnl`, `trim_bits_reversed` | 1 each | a re-extraction (62 s) and one point (about 25 s) | 3 faults, about 2.5 min | | projected from the extraction and the weight run |
-| `break_before_make` and `plate_excursion` (reset bench) | ff 0 and 85 degC, ss 85 degC, 4 end codes each | about 71 min an end code at ff 3.63 V 0 degC on the merged netlist with Sparse 1.3, so about 4.7 h a point; more than 107 min a code on the whole netlist (stopped) | about 7 h for three points | 10 min | measured; does not fit |
+| `break_before_make` and `plate_excursion` (reset bench) | ff 0 and 85 degC, ss 85 degC, 4 end codes each | about 71 min an end code at ff 3.63 V 0 degC on the merged netlist with Sparse 1.3, so about 4.7 h a point; more than 150 min a code on the whole netlist (unfinished) | about 7 h for three points | 10 min | measured; does not fit |
 | `no_break_before_make` | 2 | as one point of the reset bench, with a re-extraction | | | projected |
 | `bridge_short_lvs`, `ring_open` | | 17 s for both in `signoff run` (CI run at 79c82a2) | | in the DAC's 2 min | measured |
 | `inverted_comparator` | | a unit test of the SAR loop on fixture weights, seconds | | | projected |

@@ -59,7 +59,7 @@ The merge is taken for the MSB step and the benches like it, whose comparison he
 | reset run at ff 3.63 V 0 degC, one end code | time |
 |---|---|
 | merged, Sparse 1.3, 200 ps largest step | 71 to 72 min each, all four codes finished |
-| whole, Sparse 1.3, 200 ps | codes 101101110 and 111111111 stopped after 107 min of CPU each, unfinished |
+| whole, Sparse 1.3, 200 ps | codes 101101110 and 111111111 unfinished after 150 min of CPU each, when this note was written |
 | merged, Sparse 1.3, 1 ns | stopped after 53 min of CPU, unfinished |
 | merged, KLU, 200 ps | stopped after 33 min of CPU, unfinished |
 | whole, KLU, 200 ps | stopped after 61 min of CPU, unfinished |
