@@ -1,15 +1,21 @@
 import os
+import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from crumbcap.analysis import weights
+from crumbcap.dac import bridge, sizing
+from crumbcap.dac.array import BRIDGE_SIDE_UM
+
 ROOT = Path(__file__).parent.parent
 
 
-def crumbcap(*words, cwd=ROOT):
-    environment = {**os.environ, "PYTHONPATH": str(ROOT)}
+def crumbcap(*words, cwd=ROOT, **variables):
+    environment = {**os.environ, "PYTHONPATH": str(ROOT), **variables}
     return subprocess.run([sys.executable, "-m", "crumbcap", *words], cwd=cwd, env=environment, capture_output=True, text=True)
 
 
@@ -194,43 +200,103 @@ def test_bad_guardring_input_fails_with_exit_2(array_folder, tmp_path, case):
 
 
 # DAC
+# The least DAC that the command builds and weighs. Fewer main bits find no grid for the array, and one trim bit
+# has no code 3, at which the weight run switches each bit.
+SMALL = ("--main", "3", "--sub", "2", "--trim", "2")
+POINT = ("--corner", "ss", "--temp", "85", "--vdd", "2.97")
 
 
-def test_commands_of_the_table_in_order(tmp_path):
+def _commands(folder):
+    """The user's commands as the architecture's table gives them, in order on an empty build/, the DAC small."""
+    return {
+        "mimarray": crumbcap("prim", "mimarray", "--rows", "6", "--cols", "8", "--dummies", "1", "--centroid", "--out",
+                             "build/gds/unitarray.gds", cwd=folder),
+        "guardring": crumbcap("prim", "guardring", "--around", "build/gds/unitarray.gds", "--kind", "psub", cwd=folder),
+        "dac": crumbcap("dac", *SMALL, *POINT, cwd=folder),
+        "trim": crumbcap("trim", "build/extract/dac_tt.spice", cwd=folder),
+    }
+
+
+def _default_dac(folder):
+    """The default DAC's command at the table point with signoff hidden, which stops it at the extraction, then
+    the command's bridge study on the schematic it wrote, with the switch load fitted to its network weights."""
+    result = crumbcap("dac", *POINT, cwd=folder, PATH=str(folder / "nothing"))
+    point = folder / "build" / "dac" / "ss_85C_2.97V"
+    if not (point / "dac.spice").is_file():
+        return result, None
+    measured, _, _, _ = weights.network_weights(point / "header.spice", point / "dac.spice", "dac", point / "weights",
+                                                2.97)
+    corner = sizing.read_mim_corner("high")
+    sides = (sizing.UNIT_SIDE_UM, BRIDGE_SIDE_UM, sizing.TRIM_SIDE_UM)
+    base, nodes = bridge.switch_load(measured, corner, *sides)
+    row = bridge.corner_lines(corner.name, corner, sizing.read_matching(), *sides,
+                              bridge.Estimates(cpy_switches=base, trim_ground=nodes))
+    return result, row
+
+
+@pytest.fixture(scope="module")
+def dac_runs(tmp_path_factory):
+    """The slow runs of the DAC tests, two at a time: the user's commands on a small DAC, the default DAC's schematic
+    and bridge study at ss, 85 degC, 2.97 V, and make extract's step on a small DAC."""
+    folders = {name: tmp_path_factory.mktemp(name) for name in ("commands", "default", "extract")}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return {
+            "commands": pool.submit(_commands, folders["commands"]),
+            "default": pool.submit(_default_dac, folders["default"]),
+            "extract": pool.submit(crumbcap, "dac", *SMALL, "--extract-only", cwd=folders["extract"]),
+            "folders": folders,
+        }
+
+
+def test_commands_of_the_table_in_order(dac_runs):
     """The user's commands as the architecture's table gives them, on an empty build/: the unit array, its ring,
-    the DAC at ss, 85 degC, 2.97 V (sizing at cap high, the layout and its extraction, the bridge study and the
-    schematic's weights), and trim on the extracted netlist, which stops at the linearity step not built yet."""
-    out = tmp_path / "build" / "gds" / "unitarray.gds"
-    result = crumbcap("prim", "mimarray", "--rows", "6", "--cols", "8", "--dummies", "1", "--centroid", "--out",
-                      "build/gds/unitarray.gds", cwd=tmp_path)
-    assert result.returncode == 0, result.stderr
-    result = crumbcap("prim", "guardring", "--around", "build/gds/unitarray.gds", "--kind", "psub", cwd=tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert out.with_name("unitarray_psub.gds").stat().st_size > 0
+    the DAC at ss, 85 degC, 2.97 V on 3 main, 2 sub and 2 trim bits (sizing at cap high, the layout and its
+    extraction, the bridge study and the weights), and trim on the extracted netlist, which stops at the linearity
+    step not built yet."""
+    results, folder = dac_runs["commands"].result(), dac_runs["folders"]["commands"]
+    for name in ("mimarray", "guardring"):
+        assert results[name].returncode == 0, results[name].stderr
+    assert (folder / "build" / "gds" / "unitarray_psub.gds").stat().st_size > 0
 
-    result = crumbcap("dac", "--main", "5", "--sub", "4", "--trim", "3", "--corner", "ss", "--temp", "85", "--vdd", "2.97",
-                      cwd=tmp_path)
+    result = results["dac"]
     assert result.returncode == 0, result.stderr
     assert "at ss, 85 degC, 2.97 V (MIM high)" in result.stdout
     assert "Cu = 137.24 fF" in result.stdout
-    assert "LSB 5.801 mV differential" in result.stdout
     assert "1.0667 Cu with a unit Cf and 1.0669 Cu without" in result.stdout
-    assert "best code 4, crossing at 3.54" in result.stdout
+    assert re.search(r"^  best code \d, crossing at -?\d+\.\d\d,", result.stdout, re.M)
     assert "not built yet: the transient benches of the extracted DAC" in result.stdout
     assert "extracted best code" in result.stdout
-    netlist = tmp_path / "build" / "dac" / "ss_85C_2.97V" / "dac.spice"
+    netlist = folder / "build" / "dac" / "ss_85C_2.97V" / "dac.spice"
+    assert netlist.read_text().startswith("* Generated by python -m crumbcap dac")
+    assert "extracted: build/extract/dac_tt.spice" in result.stdout
+    text = (folder / "build" / "extract" / "dac_tt.spice").read_text()
+    assert ".subckt dac xp xn vrefp vrefn vcm vdd vss en_4" in text
+    assert text.count("sky130_fd_pr__cap_mim_m3_1") == 2 * (10 * 5) + 2 * 3  # both arrays with their rings, trim caps
+
+    _assert_usage_error(results["trim"])
+    assert "linearity step" in results["trim"].stderr and "not built yet" in results["trim"].stderr
+
+
+def test_dac_sizes_the_default_dac_at_the_table_point(dac_runs):
+    """The default DAC at ss, 85 degC, 2.97 V: the sizing at cap high, and the schematic, which is the committed
+    one. With signoff hidden the run stops at the extraction."""
+    (result, _), folder = dac_runs["default"].result(), dac_runs["folders"]["default"]
+    assert result.returncode == 1
+    assert "signoff is not on PATH" in result.stderr
+    assert "at ss, 85 degC, 2.97 V (MIM high)" in result.stdout
+    assert "Cu = 137.24 fF" in result.stdout
+    assert "LSB 5.801 mV differential" in result.stdout
+    netlist = folder / "build" / "dac" / "ss_85C_2.97V" / "dac.spice"
     assert netlist.read_text().startswith("* Generated by python -m crumbcap dac")
     body = netlist.read_text().splitlines()[1:]
     assert body == (ROOT / "cells" / "dac.spice").read_text().splitlines()[1:]
-    extracted = tmp_path / "build" / "extract" / "dac_tt.spice"
-    assert f"extracted: build/extract/dac_tt.spice" in result.stdout
-    text = extracted.read_text()
-    assert ".subckt dac xp xn vrefp vrefn vcm vdd vss en_8" in text
-    assert text.count("sky130_fd_pr__cap_mim_m3_1") == 2 * (10 * 8) + 2 * 7  # both arrays with their rings, trim caps
 
-    result = crumbcap("trim", "build/extract/dac_tt.spice", cwd=tmp_path)
-    _assert_usage_error(result)
-    assert "linearity step" in result.stderr and "not built yet" in result.stderr
+
+def test_bridge_study_of_the_default_dac_at_the_table_point(dac_runs):
+    """The bridge study as the dac command runs it, on the default DAC's schematic at ss, 85 degC, 2.97 V."""
+    result, row = dac_runs["default"].result()
+    assert row, result.stderr
+    assert f"best code {row['code']}, crossing at {row['crossing']:.2f}" == "best code 4, crossing at 3.54"
 
 
 def test_trim_names_the_dac_command_for_a_missing_netlist(tmp_path):
@@ -239,12 +305,12 @@ def test_trim_names_the_dac_command_for_a_missing_netlist(tmp_path):
     assert "not found" in result.stderr and "python -m crumbcap dac" in result.stderr
 
 
-def test_extract_only_stops_after_the_extraction(tmp_path):
+def test_extract_only_stops_after_the_extraction(dac_runs):
     """make extract's step on a small DAC: the layout and its extraction, without the weight run."""
-    result = crumbcap("dac", "--main", "3", "--sub", "2", "--trim", "2", "--extract-only", cwd=tmp_path)
+    result, folder = dac_runs["extract"].result(), dac_runs["folders"]["extract"]
     assert result.returncode == 0, result.stderr
     assert "weights at trim code" not in result.stdout
-    text = (tmp_path / "build" / "extract" / "dac_tt.spice").read_text()
+    text = (folder / "build" / "extract" / "dac_tt.spice").read_text()
     assert ".subckt dac xp xn vrefp vrefn vcm vdd vss en_4" in text
 
 

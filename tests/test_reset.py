@@ -15,10 +15,8 @@ DAC = Dac3Level(Dac3LevelParams())
 END = RISE + SPAN
 VDD = 3.63
 
-# smp rise to smp_ok at VDD/2, ss 2.97 V 85 degC: the single-phase reset at dc4e2a0 (tests/test_smp_ok.py there)
-# and the two phases without the X and Y holds at b54308f (this file there)
-SMP_OK_BEFORE = 3259e-12
-SMP_OK_TWO_PHASES = 4730e-12
+POINT = "ff_0C_3.63V"  # the bbm bench of signoff/dac.toml holds the extracted DAC at ff 85 degC and ss as well
+FLAT_CODE = "101101110"
 
 
 # EXCURSION MEASUREMENT
@@ -135,64 +133,132 @@ def test_missing_gate_vector_fails():
         reset.reset_gap(waves, cell, VDD, RISE, END)
 
 
-# SCHEMATIC AT THE THREE POINTS
+# SETTLED START
+def _conversion(moves=0.0, at=None, end=reset.CONVERT):
+    """X and Y of both sides settled at VCM from 2 ns, and one vector that moves by MOVES at time AT."""
+    time = np.linspace(0, end, 801)
+    waves = {"time": time}
+    for name in ("v(xp)", "v(xn)", "v(xdac.yp)", "v(xdac.yn)"):
+        waves[name] = np.where(time < 2e-9, 0.0, VDD / 2)
+    if at is not None:
+        waves["v(xdac.yn)"] = waves["v(xdac.yn)"] + np.where(time < at, 0.0, moves)
+    return waves
+
+
+@pytest.mark.parametrize("moves, passes", [(0.9e-3, True), (1.1e-3, False)])
+def test_conversion_run_settles_just_past_the_band(moves, passes):
+    waves = _conversion(moves, reset.CONVERT - reset.SETTLED_TAIL / 2)
+    if passes:
+        reset.settled(waves)
+    else:
+        with pytest.raises(ResetError, match="xdac.yn.*has not settled"):
+            reset.settled(waves)
+
+
+def test_step_before_the_settled_tail_passes():
+    reset.settled(_conversion(0.5, reset.CONVERT - 2 * reset.SETTLED_TAIL))
+
+
+def test_conversion_run_without_y_fails():
+    waves = _conversion()
+    del waves["v(xdac.yp)"]
+    with pytest.raises(ResetError, match="missing"):
+        reset.settled(waves)
+
+
+def test_runs_join_on_one_time_axis():
+    conversion = {"time": np.array([0.0, 4e-9, reset.CONVERT]), "v(a)": np.array([1.0, 2.0, 3.0])}
+    following = {"time": np.array([0.0, 1e-9, 2e-9]), "v(a)": np.array([3.0, 4.0, 5.0])}
+    waves = reset.joined(conversion, following)
+    assert waves["time"] == pytest.approx([0.0, 4e-9, reset.CONVERT, reset.CONVERT + 1e-9, reset.CONVERT + 2e-9])
+    assert list(waves["v(a)"]) == [1.0, 2.0, 3.0, 4.0, 5.0]
+
+
+def test_runs_that_do_not_meet_fail():
+    conversion = {"time": np.array([0.0, reset.CONVERT / 2]), "v(a)": np.array([1.0, 2.0])}
+    following = {"time": np.array([0.0, 1e-9]), "v(a)": np.array([2.0, 3.0])}
+    with pytest.raises(ResetError, match="ends at"):
+        reset.joined(conversion, following)
+    conversion["time"][-1] = reset.CONVERT
+    with pytest.raises(ResetError, match="different vectors"):
+        reset.joined(conversion, dict(following, **{"v(b)": np.array([0.0, 0.0])}))
+
+
+def test_settled_deck_holds_x_and_y_only_at_the_operating_point():
+    text = reset.deck(DAC, NETLIST, "* header", VDD, "test")
+    assert f"vrelease release 0 pwl(0 1 {reset.RELEASE:g} 0)" in text
+    assert "byp xdac.yp 0 i=0.01 * v(release) * (v(xdac.yp) - v(yp_start))" in text
+    assert "bxn xn 0 i=0.01 * v(release) * (v(xn) - v(vcm))" in text
+    assert text.count("tran 2p") == 2 * len(reset.CODES)
+    assert text.splitlines()[2] == reset.SOLVER
+
+
+def test_unknown_start_fails():
+    with pytest.raises(ResetError, match="neither settled nor conversion"):
+        reset.deck(DAC, NETLIST, "* header", VDD, "test", start="warm")
+
+
+# SCHEMATIC AT FF, 3.63 V, 0 DEGC
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """Every end-of-conversion code at each point, one ngspice process a point."""
+    """Every end-of-conversion code on the schematic, and one mixed code on the schematic flattened as extraction
+    writes it (xswp_8/s0_b as xswp_8_s0_b, devices renumbered), one ngspice process each, side by side."""
+    from test_sampling import flatten
+
     # The replicas are sized by the generator, so the committed netlist must be its output.
     committed = NETLIST.read_text().splitlines()[1:]
     if spice_text(DAC.module(), "").splitlines()[1:] != committed:
         pytest.fail(f"{NETLIST} differs from what Dac3Level writes; run python -m crumbcap cells")
+    flat = tmp_path_factory.mktemp("flat") / "dac_flat.spice"
+    flat.write_text(flatten(NETLIST.read_text(), "dac"))
+    jobs = {"schematic": (NETLIST, reset.CODES), "flat": (flat, (FLAT_CODE,))}
 
-    def run(point):
-        folder = tmp_path_factory.mktemp(point)
-        return reset.run(DAC, NETLIST, point, folder), folder
+    def run(name):
+        netlist, codes = jobs[name]
+        folder = tmp_path_factory.mktemp(name)
+        return reset.run(DAC, netlist, POINT, folder, codes), folder
 
-    with ThreadPoolExecutor(max_workers=len(reset.POINTS)) as pool:
-        return dict(zip(reset.POINTS, pool.map(run, reset.POINTS)))
-
-
-def _waves(runs, point, code):
-    return bbm.read(runs[point][1] / f"reset_{code}.data")
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        return dict(zip(jobs, pool.map(run, jobs)))
 
 
-@pytest.mark.parametrize("point", reset.POINTS)
-def test_plates_stay_near_the_rails_through_the_reset(runs, point):
-    results, _ = runs[point]
-    print(f"\n{point}\n{reset.report(results)}")
+def _waves(runs, code):
+    folder = runs["schematic"][1]
+    return reset.joined(bbm.read(folder / f"convert_{code}.data"), bbm.read(folder / f"reset_{code}.data"))
+
+
+def test_plates_stay_near_the_rails_through_the_reset(runs):
+    results, _ = runs["schematic"]
+    print(f"\n{POINT}\n{reset.report(results)}")
     worst = max(results, key=lambda result: result.reset_excursion)
     assert worst.reset_excursion <= EXCURSION_LIMIT, f"{worst.reset_plate} at code {worst.code}"
 
 
-@pytest.mark.parametrize("point", reset.POINTS)
-def test_plates_stay_near_the_rails_through_the_sample(runs, point):
+def test_plates_stay_near_the_rails_through_the_sample(runs):
     """The sample through the bench's switch, from the full scale opposite to the input before it."""
-    results, _ = runs[point]
+    results, _ = runs["schematic"]
     worst = max(results, key=lambda result: result.excursion)
     assert worst.excursion <= EXCURSION_LIMIT, f"{worst.plate} at code {worst.code}"
 
 
-@pytest.mark.parametrize("point", reset.POINTS)
-def test_every_cell_breaks_before_it_makes_through_the_reset(runs, point):
-    results, _ = runs[point]
+def test_every_cell_breaks_before_it_makes_through_the_reset(runs):
+    results, _ = runs["schematic"]
     gaps = [(gap, tag, result.code) for result in results for (tag, direction), gap in result.gaps.items()
             if direction == "reset"]
     gap, tag, code = min(gaps)
     assert gap >= GAP_LIMIT, f"{tag} at code {code}: {gap * 1e12:.0f} ps"
 
 
-@pytest.mark.parametrize("point", reset.POINTS)
-def test_every_cell_breaks_before_it_makes_in_both_directions(runs, point):
-    results, _ = runs[point]
+def test_every_cell_breaks_before_it_makes_in_both_directions(runs):
+    results, _ = runs["schematic"]
     least = min(results, key=lambda result: result.gap)
     assert least.gap >= GAP_LIMIT, (f"{least.gap_cell}, {least.gap_transition} at code {least.code}: "
                                     f"{least.gap * 1e12:.0f} ps")
 
 
-@pytest.mark.parametrize("point", reset.POINTS)
-def test_no_s0_starts_before_every_reference_switch_is_off(runs, point):
+def test_no_s0_starts_before_every_reference_switch_is_off(runs):
     """The second phase starts on one signal, so the gap between the phases holds across cells as well."""
-    results, _ = runs[point]
+    results, _ = runs["schematic"]
     for result in results:
         gap = result.phases["first_s0"] - result.phases["references_off"]
         assert gap >= GAP_LIMIT, f"code {result.code}: {gap * 1e12:.0f} ps"
@@ -201,11 +267,10 @@ def test_no_s0_starts_before_every_reference_switch_is_off(runs, point):
         assert result.phases["first_s0"] < result.phases["ok_b"] < result.phases["smp_ok"]
 
 
-@pytest.mark.parametrize("point", reset.POINTS)
-def test_smp_ok_rises_after_the_slowest_s0(runs, point):
-    _, _, vdd = reset.POINTS[point]
+def test_smp_ok_rises_after_the_slowest_s0(runs):
+    _, _, vdd = reset.POINTS[POINT]
     for code in reset.CODES:
-        waves = _waves(runs, point, code)
+        waves = _waves(runs, code)
         time = waves["time"]
         starts = []
         for cell in reset.cells(DAC):
@@ -216,45 +281,51 @@ def test_smp_ok_rises_after_the_slowest_s0(runs, point):
         assert ready > max(starts), f"code {code}: smp_ok {(max(starts) - ready) * 1e12:.0f} ps early"
 
 
-@pytest.mark.parametrize("point", reset.POINTS)
-def test_plates_sample_hold_and_return_to_vcm(runs, point):
-    """Every plate is on VCM while sampling, on its reference at the end of the conversion and back on VCM at
-    the end of the run, after the next sample. smp_ok waits for every s0 to conduct, not for the plates to settle:
-    at ff, 0 degC the 16 Cu plate is still about 0.5 V from VCM when it rises."""
-    _, _, vdd = reset.POINTS[point]
+def test_plates_sample_hold_and_return_to_vcm(runs):
+    """Every plate is on VCM while sampling, on its reference at the end of the conversion run and back on VCM
+    at the end of the reset run, after the next sample. smp_ok waits for every s0 to conduct, not for the plates to
+    settle: at ff, 0 degC the 16 Cu plate is still about 0.5 V from VCM when it rises."""
+    _, _, vdd = reset.POINTS[POINT]
+    sampling, converted = reset.FALL - 0.1e-9, reset.CONVERT - 0.1e-9
     for code in reset.CODES:
-        waves = _waves(runs, point, code)
+        waves = _waves(runs, code)
         decisions = dict(zip(range(DAC.bit_count - 1, -1, -1), code))
         for cell in reset.cells(DAC):
             plate = waves[cell.vectors()["bot"]]
             reference = vdd if (decisions[cell.bit] == "1") == (cell.side == "p") else 0.0
-            at = {when: float(np.interp(when, waves["time"], plate)) for when in (reset.FALL - 0.1e-9, RISE - 0.1e-9)}
-            assert abs(at[reset.FALL - 0.1e-9] - vdd / 2) < 1e-3, (code, cell.tag)
-            assert abs(at[RISE - 0.1e-9] - reference) < 5e-3, (code, cell.tag)
+            at = {when: float(np.interp(when, waves["time"], plate)) for when in (sampling, converted)}
+            assert abs(at[sampling] - vdd / 2) < 1e-3, (code, cell.tag)
+            assert abs(at[converted] - reference) < 5e-3, (code, cell.tag)
             assert abs(plate[-1] - vdd / 2) < 50e-3, (code, cell.tag)
 
 
-@pytest.mark.parametrize("point", reset.POINTS)
-def test_top_plates_take_the_opposite_full_scale(runs, point):
-    """X stays at the input before the conversion while smp is high, and moves most of the way to the opposite
-    rail after smp_ok."""
-    _, _, vdd = reset.POINTS[point]
+def test_reset_run_starts_where_the_conversion_ends(runs):
+    """The reset run's operating point holds X at VCM and Y at the conversion run's last value, and every plate on
+    the reference that the conversion put it on."""
+    _, _, vdd = reset.POINTS[POINT]
     for code in reset.CODES:
-        waves = _waves(runs, point, code)
+        folder = runs["schematic"][1]
+        conversion = bbm.read(folder / f"convert_{code}.data")
+        start = {name: values[0] for name, values in bbm.read(folder / f"reset_{code}.data").items()}
+        for side in ("p", "n"):
+            assert abs(start[f"v(x{side})"] - vdd / 2) < 1e-3, (code, side)
+            assert abs(start[f"v(xdac.y{side})"] - conversion[f"v(xdac.y{side})"][-1]) < 1e-4, (code, side)
+        for cell in reset.cells(DAC):
+            name = cell.vectors()["bot"]
+            assert abs(start[name] - conversion[name][-1]) < 5e-3, (code, cell.tag)
+
+
+def test_top_plates_take_the_opposite_full_scale(runs):
+    """X stays at the input while smp is high, and moves most of the way to the opposite rail after smp_ok."""
+    _, _, vdd = reset.POINTS[POINT]
+    for code in reset.CODES:
+        waves = _waves(runs, code)
         for side in ("p", "n"):
             top, source = waves[f"v(x{side})"], waves[f"v(in{side})"]
             assert abs(top[0] - source[0]) < 1e-3, (code, side)
             assert min(abs(source[-1]), abs(source[-1] - vdd)) < 1e-6, (code, side)
             assert abs(source[-1] - source[0]) > vdd / 2 - 0.1, (code, side)
             assert abs(top[-1] - source[-1]) < 0.1 * vdd / 2, (code, side)
-
-
-def test_smp_ok_delay_at_ss(runs):
-    results, _ = runs["ss_85C_2.97V"]
-    delay = max(result.phases["smp_ok"] for result in results)
-    print(f"\nss_85C_2.97V: smp to smp_ok {delay * 1e12:.0f} ps; {SMP_OK_BEFORE * 1e12:.0f} ps with the single-phase "
-          f"reset and {SMP_OK_TWO_PHASES * 1e12:.0f} ps with two phases and no X and Y holds")
-    assert 0 < delay < SPAN
 
 
 # PHASES AND SMP_OK
@@ -299,16 +370,10 @@ def test_missing_control_or_edge_fails():
         reset.smp_ok_delay(waves, VDD, RISE, END)
 
 
-def test_flattened_schematic_measures_alike(runs, tmp_path):
-    """The schematic flattened as extraction writes it (xswp_8/s0_b as xswp_8_s0_b, devices renumbered) gives
-    the figures of the hierarchical run through the flat names, for one mixed code at ff, 0 degC."""
-    from test_sampling import flatten
-
-    point, code = "ff_0C_3.63V", "101101110"
-    flat = tmp_path / "dac_flat.spice"
-    flat.write_text(flatten(NETLIST.read_text(), "dac"))
-    (result,) = reset.run(DAC, flat, point, tmp_path / "run", codes=(code,))
-    expected = next(result for result in runs[point][0] if result.code == code)
+def test_flattened_schematic_measures_alike(runs):
+    """The flat names of the extracted form give the figures of the hierarchical run, for one mixed code."""
+    (result,) = runs["flat"][0]
+    expected = next(result for result in runs["schematic"][0] if result.code == FLAT_CODE)
     assert abs(result.excursion - expected.excursion) < 5e-3
     assert abs(result.reset_excursion - expected.reset_excursion) < 5e-3
     for key, gap in expected.gaps.items():

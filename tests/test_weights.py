@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,12 +11,20 @@ import pytest
 from crumbcap.analysis import spice, weights
 from crumbcap.dac import bridge
 from crumbcap.dac.array import BRIDGE_SIDE_UM
+from crumbcap.dac.dac import Dac3Level, Dac3LevelParams
 from crumbcap.dac.sizing import TRIM_SIDE_UM, UNIT_SIDE_UM, read_mim_corner
+from crumbcap.netlist import spice_text
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 SCHEMATIC = ROOT / "cells" / "dac.spice"
 BITS, TRIM_BITS, SUB_BITS, CODE = 9, 3, 4, 3
+TEMP, VDD = 27.0, 3.3
+
+# The bridge is a whole unit here, so the small DAC's best code lies inside the trim range (4 at tt) rather than
+# at its end, as it would with the drawn DAC's 7.35 um.
+SMALL = Dac3LevelParams(main_bits=3, sub_bits=2, trim_bits=3, bridge_um=UNIT_SIDE_UM)
+SMALL_BITS = SMALL.main_bits + SMALL.sub_bits
 
 
 def _figures(text):
@@ -96,58 +105,104 @@ def _reversed_trim_bus(text):
     return "\n".join(lines) + "\n"
 
 
+def _command(folder, name, *argv, cwd=ROOT):
+    """Figures of one run of the weights command, in its own run folder."""
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "crumbcap.analysis.weights", "--folder", str(folder / name), *argv],
+                            cwd=cwd, capture_output=True, text=True, env=dict(environment, PYTHONPATH=str(ROOT)))
+    assert result.returncode == 0, f"{name}: {result.stderr}"
+    return _figures(result.stdout)
+
+
+def _samples(folder):
+    """The schematic's tt network read into a cache in the test's folder, then seed 1 twice through the command.
+    The command runs in that folder and finds the cache there, not in the project's build/."""
+    # The network is read here and not by the command's first sample, because the command pickles it as a class
+    # of __main__, which only another run of the command can load.
+    net = weights.cached_network(spice.header("tt", TEMP, VDD), SCHEMATIC, "dac", folder / "nominal", VDD, CODE,
+                                 cache=folder / weights.CACHE)
+    first = _command(folder, "sample", "--netlist", str(SCHEMATIC), "--seed", "1", cwd=folder)
+    again = _command(folder, "again", "--netlist", str(SCHEMATIC), "--seed", "1", cwd=folder)
+    return net, first, again
+
+
+def _small_network(folder, netlist, header):
+    measured, _, _, _ = weights.network_weights(header, netlist, "dac", folder / "network", VDD, CODE, SMALL.sub_bits)
+    return measured, weights.read_transfers(folder / "network" / weights.TRANSFERS)
+
+
+def _small_ac(folder, netlist, header):
+    measured = weights.measure(header, netlist, "dac", folder / "ac", VDD, CODE, SMALL.sub_bits)
+    output = (folder / "ac" / "weights.out").read_text()
+    return measured, weights.ac_transfers(output, SMALL_BITS, SMALL.trim_bits, CODE, SMALL.sub_bits)
+
+
 @pytest.fixture(scope="module")
-def schematic(tmp_path_factory):
-    """Three runs of the command on the committed schematic at tt, 27 C, 3.3 V, side by side: the network solve,
-    the AC transfer of the same states, and the network solve of a copy with the trim bus reversed (about 60 s
-    each on one core)."""
+def runs(tmp_path_factory):
+    """Every ngspice run of this file at tt, 27 C, 3.3 V, two at a time. On the committed schematic: the walk and
+    device run of its network into a cache, solved here, then a mismatch sample (seed 1) through the command twice
+    from that cache, and the command's network solve of a copy with the trim bus reversed. On a small DAC
+    generated here: the network solve and the AC transfer of the same states."""
     folder = tmp_path_factory.mktemp("weights")
     copy = folder / "reversed.spice"
     copy.write_text(_reversed_trim_bus(SCHEMATIC.read_text()))
-    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    runs = {"network": [], "ac": ["--method", "ac"], "reversed": ["--netlist", str(copy)],
-            "sample": ["--netlist", str(SCHEMATIC), "--seed", "1"]}
-    started = {}
-    for name, argv in runs.items():
-        # the sample runs in its own folder, so its network cache lands there and not in the project's build/
-        started[name] = subprocess.Popen(
-            [sys.executable, "-m", "crumbcap.analysis.weights", "--folder", str(folder / name), *argv],
-            cwd=folder if name == "sample" else ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-            env=dict(environment, PYTHONPATH=str(ROOT)))
-    figures = {}
-    for name, process in started.items():
-        out, err = process.communicate()
-        assert process.returncode == 0, f"{name}: {err}"
-        figures[name] = _figures(out)
-    again = subprocess.run([sys.executable, "-m", "crumbcap.analysis.weights", "--folder", str(folder / "again"),
-                            *runs["sample"]], cwd=folder, capture_output=True, text=True,
-                           env=dict(environment, PYTHONPATH=str(ROOT)))
-    assert again.returncode == 0, again.stderr
-    figures["again"] = _figures(again.stdout)
-    figures["cached"] = sorted(path.name for path in (folder / "build" / "weights" / "cache").glob("*.pickle"))
-    figures.update(figures["ac"])
-    figures["weights"] = weights.parse((folder / "ac" / "weights.out").read_text(), BITS, TRIM_BITS, CODE, SUB_BITS)
-    figures["transfers"] = {
-        "network": weights.read_transfers(folder / "network" / weights.TRANSFERS),
-        "ac": weights.ac_transfers((folder / "ac" / "weights.out").read_text(), BITS, TRIM_BITS, CODE),
+    small = folder / "small"
+    small.mkdir()
+    netlist, header = small / "dac.spice", small / "header.spice"
+    netlist.write_text(spice_text(Dac3Level(SMALL).module(), "tests/test_weights.py"))
+    header.write_text(spice.header("tt", TEMP, VDD))
+
+    # full DAC first, the small runs as cores free up
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        samples = pool.submit(_samples, folder)
+        reversed_ = pool.submit(_command, folder, "reversed", "--netlist", str(copy))
+        network = pool.submit(_small_network, small, netlist, header)
+        ac = pool.submit(_small_ac, small, netlist, header)
+    net, sample, again = samples.result()
+
+    nominal, _, details = weights.solve_network(net, CODE)
+    schematic = {
+        "network": _figures("\n".join(weights.network_report(nominal, details))),
+        "weights": nominal,
+        "reversed": reversed_.result(),
+        "sample": sample,
+        "again": again,
+        "cached": sorted(path.name for path in (folder / weights.CACHE).glob("*.pickle")),
     }
-    return figures
+    schematic.update(schematic["network"])
+    (small_network, small_transfers), (small_ac, ac_transfers) = network.result(), ac.result()
+    return {"schematic": schematic,
+            "small": {"network": small_network, "ac": small_ac,
+                      "transfers": {"network": small_transfers, "ac": ac_transfers}}}
 
 
-def test_network_solve_agrees_with_the_ac_transfer(schematic):
-    """Every transfer of the AC run (nine bits at code 3, the sub array against the main 1 Cu at the other seven
-    codes) agrees with the network solve of the same states within 2e-5 of the total."""
-    total = sum(schematic["weights"].p[CODE])
-    ok, difference, key = weights.agrees(schematic["transfers"]["network"], schematic["transfers"]["ac"], total)
+@pytest.fixture(scope="module")
+def schematic(runs):
+    return runs["schematic"]
+
+
+@pytest.fixture(scope="module")
+def small(runs):
+    return runs["small"]
+
+
+def test_network_solve_agrees_with_the_ac_transfer(small):
+    """On the small DAC, every transfer of the AC run (five bits at code 3, the sub array against the main 1 Cu at
+    the other seven codes) agrees with the network solve of the same states within 2e-5 of the total."""
+    total = sum(small["ac"].p[CODE])
+    ok, difference, key = weights.agrees(small["transfers"]["network"], small["transfers"]["ac"], total)
     assert ok, (difference, key)
 
 
-def test_network_solve_picks_the_code_of_the_ac_transfer(schematic):
-    """Both methods give the same best code and step errors within 0.02 LSB at every code."""
-    network, ac = schematic["network"], schematic["ac"]
-    assert network["trim_code"] == ac["trim_code"]
-    for code in range(2**TRIM_BITS):
-        assert network[f"subfs_err_c{code}_lsb"] == pytest.approx(ac[f"subfs_err_c{code}_lsb"], abs=0.02), code
+def test_network_solve_picks_the_code_of_the_ac_transfer(small):
+    """On the small DAC, both methods give the same best code and step errors within 0.02 LSB of the drawn DAC at
+    every code. The limit is the same share of the total as on the drawn DAC, 0.0012 of the small DAC's LSB."""
+    limit = 0.02 * (2**SMALL_BITS - 1) / (2**BITS - 1)
+    network, ac = weights.step_errors(small["network"]), weights.step_errors(small["ac"])
+    assert len(network) == len(ac) == 2**SMALL.trim_bits
+    assert weights.best_code(network) == weights.best_code(ac)
+    for code in range(2**SMALL.trim_bits):
+        assert network[code] == pytest.approx(ac[code], abs=limit), code
 
 
 def test_sample_redraws_the_mims_around_the_nominal_network(schematic):

@@ -18,35 +18,56 @@ TRIM = 3
 POINTS = {"ff_0C_3.63V": ("ff", 0, 3.63), "ff_85C_3.63V": ("ff", 85, 3.63), "ss_85C_2.97V": ("ss", 85, 2.97)}
 
 # SCHEDULE (s)
-# Each run starts in sampling, converts the whole code at once when smp falls, resets when smp rises and samples
-# again through the bench's own switch (crumbcap/analysis/sampling.py) once smp_ok rises. A first run from X at
-# VCM finds where the code leaves X, and the second samples the input that ends the conversion at VCM, as a SAR
-# conversion does, and then the full scale opposite to it. RX only sets X's DC level, with a time constant of
-# milliseconds.
+# Each end code takes two transients in one ngspice process. The conversion run starts in sampling with X at VCM
+# and converts the whole code at once when smp falls; it measures every cell's break from VCM to its reference and
+# reads where the code leaves X and Y. The reset run starts from the settled end of that conversion, an operating
+# point with every plate on its reference, X at VCM as a SAR conversion leaves it and Y where the conversion left
+# it, resets when smp rises and samples the full scale opposite to the code's input through the bench's own switch
+# (crumbcap/analysis/sampling.py) once smp_ok rises. Waveforms join the two runs on one time axis, the reset run
+# from the conversion run's end (CONVERT), so smp rises at RISE on it. RX only sets X's DC level, with a time
+# constant of milliseconds.
 EDGE = 100e-12
-FALL = 1e-9
-CHANGE = 11e-9  # the inputs step to the next sample while the sampling switch is open
-RISE = 21e-9
-SPAN = 50e-9  # smp rise to the end of the run; the extracted DAC's smp_ok comes later, so --span raises it
+FALL = 0.5e-9
+CONVERT = 20.5e-9  # the conversion run's length, as long after smp's fall as the first form's
+RISE = CONVERT + 0.5e-9
+SPAN = 50e-9  # smp rise to the end of the run on the schematic
+# smp rise to the end of the run on the extracted DAC, by process; smp_ok rose 32.2 ns after smp at ff 3.63 V
+# 0 degC on the supply-merged RC netlist and 65.9 ns at ss 2.97 V 85 degC on Magic's C-only extraction
+SPANS = {"ff": 60e-9, "tt": 80e-9, "ss": 100e-9}
 SETTLE = 5e-9  # least time from smp_ok to the end of the run; the sample's peak comes about 0.2 ns after smp_ok
 RX = 1e9
+SETTLED_TAIL = 1e-9  # X and Y stay this long within SETTLED_BAND of their last value in the conversion run
+SETTLED_BAND = 1e-3  # V
+# X and Y are held by a conductance from the reset run's operating point until RELEASE, as initial conditions
+# would hold them: X at VCM and Y at its level from the conversion run. Without it the leakage of the switches on
+# X set it 121 mV below VCM against RX. The conversion run holds both at VCM, where the X hold and the Y reset have
+# them.
+HOLD = 1e-2  # S
+RELEASE = 1e-12
+# The first form of the bench, kept for comparison runs (--start conversion): one run from sampling finds the input
+# that ends the conversion at VCM, and a second samples it, converts, resets and samples again in one transient.
+CONTINUOUS = {"fall": 1e-9, "change": 11e-9, "rise": 21e-9}
+STARTS = ("settled", "conversion")
 # Control nets of the reset and the edge of each that starts a phase, read at VDD/2. hold rises with late and
 # falls to release every s0 (the release), so its first falling edge after smp's rise is the one that counts.
 CONTROLS = {"late": ("v(xdac.late)", True), "release": ("v(xdac.hold)", False), "ok_b": ("v(xdac.ok_b)", False),
             "smp_ok": ("v(smp_ok)", True)}
 
 # TIME STEP
-# With ngspice's default trtol of 7 the steps stay at the largest step through the sample, and a plate's peak
-# moved by up to 53 mV between runs at 100 and 50 ps. With trtol = 1 and 200 ps, the printed figures at ff 3.63 V
-# 0 degC and ss 2.97 V 85 degC were within 2.5 mV and 18 ps of runs at 50 ps, and every cell's gap within 10 ps.
-MAX_STEP = 200e-12
-TRTOL = 1
+# The truncation error sets the steps, and the largest step only bounds the quiet stretches. On the supply-merged
+# RC netlist at ff 3.63 V 0 degC a 20 ps largest step read the plates' peak 2.5 to 4.1 mV above runs at 200 ps and
+# 1 ns with trtol = 1, and within 1 mV of a run at 1 ns with trtol = 0.5; trtol = 7 missed the peak by 38 to
+# 85 mV (doc/simulation.md).
+MAX_STEP = 1e-9
+TRTOL = 0.5
 
 # SOLVER
-# This deck names ngspice's own sparse solver, after any header that asks for KLU (signoff's does, from
-# signoff/dac.toml). Under KLU one end code of the schematic at ff 3.63 V 0 degC had reached 8.6 ns of its
-# first 21 ns after 8 minutes, where Sparse 1.3 ran the whole code in 125 s (doc/simulation.md).
-SOLVER = ".options sparse"
+# KLU, with 1 Tohm from every node to ground. On the supply-merged RC netlist the operating point of the sampling
+# state failed dynamic and true gmin stepping under KLU, and converged with the shunts in 12.7 s; Sparse 1.3 took
+# about 71 min an end code (doc/simulation.md). A shunt moves X (4 pF) by its own voltage over 4 s, and the
+# smallest node of the netlist by as much over milliseconds, against a run of 60 ns.
+SOLVER = ".options klu rshunt=1e12 noopiter"
+SPARSE = ".options sparse"
 
 # NET NAMES
 # Extraction flattens the DAC into one subckt. Its own nets keep their names (botp_8, hold), and a net inside a
@@ -198,13 +219,87 @@ def vectors(dac, naming=HIERARCHICAL):
     return names
 
 
+def _sources(dac, vdd, trim):
+    """Supplies, data and trim of the DAC; en_k stays high, so every bit converts when smp falls."""
+    lines = [f"vdd vdd 0 {vdd}", f"vrefp vrefp 0 {vdd}", "vrefn vrefn 0 0", f"vcm vcm 0 {vdd / 2}"]
+    for bit, _, _ in dac.bits():
+        lines += [f"ven{bit} en_{bit} 0 {vdd}", f"vd{bit} d_{bit} 0 0"]
+    for bit in range(dac.params.trim_bits):
+        lines.append(f"vtrim{bit} trim_{bit} 0 {vdd if trim >> bit & 1 else 0}")
+    return lines
+
+
 def deck(dac, netlist, header, vdd, title, naming=HIERARCHICAL, ports=None, codes=CODES, trim=TRIM, span=SPAN,
-         solver=SOLVER, step=MAX_STEP):
+         solver=SOLVER, step=MAX_STEP, trtol=TRTOL, start="settled"):
+    """The bench's deck: each code's conversion run, then its reset run from the settled end of the conversion
+    (start "settled"), or the first form of the bench (start "conversion", continuous_deck)."""
+    if start == "conversion":
+        return continuous_deck(dac, netlist, header, vdd, title, naming, ports, codes, trim, span, solver, step,
+                               trtol)
+    if start != "settled":
+        raise ResetError(f"start {start} is neither {' nor '.join(STARTS)}")
     bits = [bit for bit, _, _ in dac.bits()]
     ports = " ".join("0" if port == "vss" else port for port in ports or dac.ports())
-    end = RISE + span
     vcm = vdd / 2
-    smp = f"pwl(0 {vdd} {FALL:g} {vdd} {FALL + EDGE:g} 0 {RISE:g} 0 {RISE + EDGE:g} {vdd})"
+    rise = RISE - CONVERT  # smp's rise in the reset run's own time
+    lines = [f"reset and sampling of {dac.params.name} from the settled end of a conversion, {title}", header,
+             solver, f".include {Path(netlist).resolve()}", REPLICAS, sampling.subckts()]
+    lines += _sources(dac, vdd, trim)
+
+    # smp is the conversion run's form (sampling, then converting from FALL) while vform_c is 1, and the reset
+    # run's (converted, then resetting from its RISE) while vform_r is 1
+    lines += [f"vsmp_c smp_c 0 pwl(0 {vdd} {FALL:g} {vdd} {FALL + EDGE:g} 0)",
+              f"vsmp_r smp_r 0 pwl(0 0 {rise:g} 0 {rise + EDGE:g} {vdd})",
+              "vform_c form_c 0 1", "vform_r form_r 0 0",
+              "bsmp smp 0 v=v(smp_c) * v(form_c) + v(smp_r) * v(form_r)"]
+
+    # inputs: VCM in the conversion run and the next sample in the reset run, where the sampling switch is open
+    # until smp_ok and X is held at VCM in the operating point
+    lines.append(f"vrelease release 0 pwl(0 1 {RELEASE:g} 0)")
+    for side in ("p", "n"):
+        lines += [f"vin{side} in{side} 0 {vcm}", f"rx{side} x{side} in{side} {RX:g}",
+                  f"xsample{side} in{side} x{side} sample_on sample_on_b vdd 0 {sampling.NAME}",
+                  f"bx{side} x{side} 0 i={HOLD:g} * v(release) * (v(x{side}) - v(vcm))",
+                  f"vy{side} y{side}_start 0 {vcm}",
+                  f"by{side} xdac.y{side} 0 i={HOLD:g} * v(release) * (v(xdac.y{side}) - v(y{side}_start))"]
+    lines += sampling.gate_sources(vdd)
+    lines.append(f"xdac {ports} {dac.params.name}")
+    lines += replica_lines(dac)
+
+    names = vectors(dac, naming)
+    lines += [".control", "save " + " ".join(names), "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              f"option trtol={trtol}"]
+    for code in codes:
+        lines += [f"alter vd{bit} dc = {vdd if level == '1' else 0}" for bit, level in zip(bits, code)]
+        lines += ["alter vform_c dc = 1", "alter vform_r dc = 0"]
+        lines += [f"alter vin{side} dc = {vcm}" for side in ("p", "n")]
+        lines += [f"alter vy{side} dc = {vcm}" for side in ("p", "n")]
+        lines += [f"tran 2p {CONVERT:g} 0 {step:g}", f"wrdata convert_{code}.data " + " ".join(names),
+                  "let last = length(v(xp)) - 1",
+                  f"let input_p = {vdd:g} - v(xp)[last]", f"let input_n = {vdd:g} - v(xn)[last]",
+                  "let y_p = v(xdac.yp)[last]", "let y_n = v(xdac.yn)[last]",
+                  f'echo "input code{code}_p = $&input_p"', f'echo "input code{code}_n = $&input_n"',
+                  f'echo "y_end code{code}_p = $&y_p"', f'echo "y_end code{code}_n = $&y_n"',
+                  "if input_p > input_n", "let sample_p = 0", f"let sample_n = {vdd:g}", "else",
+                  f"let sample_p = {vdd:g}", "let sample_n = 0", "end",
+                  f'echo "sample code{code}_p = $&sample_p"', f'echo "sample code{code}_n = $&sample_n"',
+                  "alter vform_c dc = 0", "alter vform_r dc = 1",
+                  "alter vinp dc = $&sample_p", "alter vinn dc = $&sample_n",
+                  "alter vyp dc = $&y_p", "alter vyn dc = $&y_n", "destroy all"]
+        lines += [f"tran 2p {rise + span:g} 0 {step:g}", f"wrdata reset_{code}.data " + " ".join(names),
+                  "destroy all"]
+    lines += ["rusage everything", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def continuous_deck(dac, netlist, header, vdd, title, naming=HIERARCHICAL, ports=None, codes=CODES, trim=TRIM, span=SPAN,
+                    solver=SOLVER, step=MAX_STEP, trtol=TRTOL):
+    bits = [bit for bit, _, _ in dac.bits()]
+    ports = " ".join("0" if port == "vss" else port for port in ports or dac.ports())
+    fall, change, rise = CONTINUOUS["fall"], CONTINUOUS["change"], CONTINUOUS["rise"]
+    end = rise + span
+    vcm = vdd / 2
+    smp = f"pwl(0 {vdd} {fall:g} {vdd} {fall + EDGE:g} 0 {rise:g} 0 {rise + EDGE:g} {vdd})"
     lines = [f"reset and sampling of {dac.params.name} from the end of a conversion, {title}", header, solver,
              f".include {Path(netlist).resolve()}", REPLICAS, sampling.subckts()]
 
@@ -217,7 +312,7 @@ def deck(dac, netlist, header, vdd, title, naming=HIERARCHICAL, ports=None, code
         lines.append(f"vtrim{bit} trim_{bit} 0 {vdd if trim >> bit & 1 else 0}")
 
     # inputs, each stepping from the sample before the conversion to the next one
-    lines.append(f"vchange change 0 pwl(0 0 {CHANGE:g} 0 {CHANGE + EDGE:g} 1)")
+    lines.append(f"vchange change 0 pwl(0 0 {change:g} 0 {change + EDGE:g} 1)")
     for side in ("p", "n"):
         lines += [f"vin{side}_old in{side}_old 0 {vcm}", f"vin{side}_new in{side}_new 0 {vcm}",
                   f"bin{side} in{side} 0 v=v(in{side}_old) + (v(in{side}_new) - v(in{side}_old)) * v(change)",
@@ -230,18 +325,18 @@ def deck(dac, netlist, header, vdd, title, naming=HIERARCHICAL, ports=None, code
     # per code: the run that finds the input, then the run that is measured
     names = vectors(dac, naming)
     lines += [".control", "save " + " ".join(names), "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              f"option trtol={TRTOL}"]
+              f"option trtol={trtol}"]
     for code in codes:
         lines += [f"alter vd{bit} dc = {vdd if level == '1' else 0}" for bit, level in zip(bits, code)]
         lines += [f"alter vin{side}_{age} dc = {vcm}" for side in ("p", "n") for age in ("old", "new")]
-        lines += [f"tran 2p {RISE:g} 0 {step:g}", "let last = length(v(xp)) - 1",
+        lines += [f"tran 2p {rise:g} 0 {step:g}", "let last = length(v(xp)) - 1",
                   f"let input_p = {vdd:g} - v(xp)[last]", f"let input_n = {vdd:g} - v(xn)[last]",
                   f'echo "input code{code}_p = $&input_p"', f'echo "input code{code}_n = $&input_n"',
                   "if input_p > input_n", "let sample_p = 0", f"let sample_n = {vdd:g}", "else",
                   f"let sample_p = {vdd:g}", "let sample_n = 0", "end",
                   f'echo "sample code{code}_p = $&sample_p"', f'echo "sample code{code}_n = $&sample_n"',
                   "alter vinp_old dc = $&input_p", "alter vinn_old dc = $&input_n",
-                  "alter vinp_new dc = $&sample_p", "alter vinn_new dc = $&sample_n", "destroy all"]
+                  "alter vinp dc = $&sample_p", "alter vinn dc = $&sample_n", "destroy all"]
         lines += [f"tran 2p {end:g} 0 {step:g}", f"wrdata reset_{code}.data " + " ".join(names), "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -372,23 +467,25 @@ class CodeResult:
     phases: dict  # s from smp's rise, smp_ok among them
 
 
-def measure_code(waves, dac, vdd, code, naming=HIERARCHICAL, span=SPAN):
-    end = RISE + span
+def measure_code(waves, dac, vdd, code, naming=HIERARCHICAL, span=SPAN, fall=FALL, rise=RISE):
+    """Every figure of one end code: the conversion from fall to rise, the reset and the sample from rise to the
+    end of the span."""
+    end = rise + span
     every = cells(dac)
-    found = phases(waves, every, vdd, RISE, end, naming)
-    ready = RISE + found["smp_ok"]
+    found = phases(waves, every, vdd, rise, end, naming)
+    ready = rise + found["smp_ok"]
     if end - ready < SETTLE:
         raise ResetError(f"code {code}: smp_ok rises {found['smp_ok'] * 1e9:.2f} ns after smp, which leaves "
                          f"{(end - ready) * 1e9:.2f} ns of the run for the sample, less than {SETTLE * 1e9:g} ns")
     plates = [cell.vectors(naming)["bot"] for cell in every]
-    beyond, plate = excursion(waves, plates, vdd, RISE, end)
-    reset_beyond, reset_plate = excursion(waves, plates, vdd, RISE, ready)
+    beyond, plate = excursion(waves, plates, vdd, rise, end)
+    reset_beyond, reset_plate = excursion(waves, plates, vdd, rise, ready)
     sample_beyond, _ = excursion(waves, plates, vdd, ready, end)
     gaps, transitions = {}, {}
     for cell in every:
         reference = reference_of(cell, code)
-        gaps[cell.tag, "conversion"] = conversion_gap(waves, cell, vdd, FALL, RISE, naming)
-        gaps[cell.tag, "reset"] = reset_gap(waves, cell, vdd, RISE, end, naming)
+        gaps[cell.tag, "conversion"] = conversion_gap(waves, cell, vdd, fall, rise, naming)
+        gaps[cell.tag, "reset"] = reset_gap(waves, cell, vdd, rise, end, naming)
         transitions[cell.tag, "conversion"] = f"vcm to {reference}"
         transitions[cell.tag, "reset"] = f"{reference} to vcm"
     least = min(gaps, key=gaps.get)
@@ -396,18 +493,49 @@ def measure_code(waves, dac, vdd, code, naming=HIERARCHICAL, span=SPAN):
                       transitions[least], gaps, found)
 
 
+def settled(conversion):
+    """Fails unless X and Y of the conversion run stay within SETTLED_BAND of their last values for the last
+    SETTLED_TAIL of the run, where the reset run takes its start. A plate's last millivolts on its reference move Y
+    by a sixteenth of that or less."""
+    time = conversion["time"]
+    names = ["v(xp)", "v(xn)", "v(xdac.yp)", "v(xdac.yn)"]
+    tail = time >= time[-1] - SETTLED_TAIL
+    for name in names:
+        if name not in conversion:
+            raise ResetError(f"vector {name} is missing from the conversion run")
+        moved = float(np.max(np.abs(conversion[name][tail] - conversion[name][-1])))
+        if moved > SETTLED_BAND:
+            raise ResetError(f"{name} moves {moved * 1e3:.1f} mV in the last {SETTLED_TAIL * 1e9:g} ns of the "
+                             f"conversion run, which has not settled by {time[-1] * 1e9:g} ns")
+
+
+def joined(conversion, reset):
+    """One set of waveforms from a conversion run and the reset run that starts from its end: the reset run's
+    time is moved on by CONVERT and its first point, the operating point that stands for the conversion's end,
+    is dropped."""
+    if set(conversion) != set(reset):
+        raise ResetError("the conversion and reset runs wrote different vectors")
+    if abs(conversion["time"][-1] - CONVERT) > 1e-6 * CONVERT:
+        raise ResetError(f"the conversion run ends at {conversion['time'][-1] * 1e9:.3f} ns, not at "
+                         f"{CONVERT * 1e9:g} ns")
+    return {name: np.concatenate((conversion[name], reset[name][1:] + (CONVERT if name == "time" else 0)))
+            for name in conversion}
+
+
 def simulate(dac, netlist, header, vdd, title, folder, codes=CODES, span=SPAN, supplies="whole", solver=SOLVER,
-             step=MAX_STEP):
+             step=MAX_STEP, trtol=TRTOL, start="settled"):
     """Runs one point in one ngspice process and measures every code. With supplies "merged" the pieces of vdd
     and vss of an extracted netlist are joined first (spice.merge_supplies)."""
     folder = Path(folder)
+    if start not in STARTS:
+        raise ResetError(f"start {start} is neither {' nor '.join(STARTS)}")
     form, ports = netlist_naming(netlist, dac)
     if supplies == "merged":
         netlist = spice.merged_netlist(netlist, folder)
     elif supplies != "whole":
         raise ResetError(f"supplies {supplies} is neither whole nor merged")
     output = spice.run(deck(dac, netlist, header, vdd, title, form, ports, codes, span=span, solver=solver,
-                            step=step), folder, "reset")
+                            step=step, trtol=trtol, start=start), folder, "reset")
     inputs = spice.values(output, "input ")
     samples = spice.values(output, "sample ")
     results = []
@@ -415,7 +543,14 @@ def simulate(dac, netlist, header, vdd, title, folder, codes=CODES, span=SPAN, s
         for side in ("p", "n"):
             if f"code{code}_{side}" not in inputs or f"code{code}_{side}" not in samples:
                 raise ResetError(f"the run printed no input or no sample for code {code}")
-        results.append(measure_code(bbm.read(folder / f"reset_{code}.data"), dac, vdd, code, form, span))
+        waves = bbm.read(folder / f"reset_{code}.data")
+        if start == "settled":
+            conversion = bbm.read(folder / f"convert_{code}.data")
+            settled(conversion)
+            waves = joined(conversion, waves)
+            results.append(measure_code(waves, dac, vdd, code, form, span))
+        else:
+            results.append(measure_code(waves, dac, vdd, code, form, span, CONTINUOUS["fall"], CONTINUOUS["rise"]))
     return results
 
 
@@ -475,6 +610,13 @@ def signoff_point(environment):
     return environment["SIGNOFF_NETLIST"], text, vdd, title, Path(environment["SIGNOFF_DIR"])
 
 
+def extracted_span(process):
+    """The run's span after smp rises on an extracted netlist at a process corner."""
+    if process not in SPANS:
+        raise ResetError(f"process {process} has no span; give --span")
+    return SPANS[process]
+
+
 def main(argv=None):
     from crumbcap.dac.dac import Dac3Level, Dac3LevelParams
 
@@ -484,13 +626,18 @@ def main(argv=None):
     parser.add_argument("--netlist", help="default cells/dac.spice")
     parser.add_argument("--point", choices=POINTS, help="default ff_0C_3.63V")
     parser.add_argument("--out", help="run folder, default build/reset/POINT")
-    parser.add_argument("--span", type=float, default=SPAN * 1e9, help="ns from smp's rise to the end of each run")
+    parser.add_argument("--span", type=float,
+                        help=f"ns from smp's rise to the end of each run, default {SPAN * 1e9:g} on the schematic and "
+                             f"by process under --signoff ({', '.join(f'{key} {value * 1e9:g}' for key, value in SPANS.items())})")
     parser.add_argument("--supplies", choices=("whole", "merged"), default="whole",
                         help="merged: join the pieces of vdd and vss of an extracted netlist before simulating")
     parser.add_argument("--codes", help="end codes, d_8 to d_0, separated by commas (default all four)")
     parser.add_argument("--step", type=float, default=MAX_STEP * 1e12, help="largest time step in ps")
-    parser.add_argument("--solver", choices=("klu", "default"), default="default",
-                        help="klu: KLU in place of ngspice's own sparse solver, for comparison runs")
+    parser.add_argument("--trtol", type=float, default=TRTOL, help="ngspice's trtol")
+    parser.add_argument("--solver", choices=("klu", "sparse"), default="klu",
+                        help="sparse: Sparse 1.3 in place of KLU with its shunts, for comparison runs")
+    parser.add_argument("--start", choices=STARTS, default="settled",
+                        help="conversion: the first form of the bench, which converts again before each reset")
     parser.add_argument("--signoff", action="store_true",
                         help="measure $SIGNOFF_NETLIST at signoff's point, with its header, in $SIGNOFF_DIR")
     args = parser.parse_args(argv)
@@ -507,6 +654,7 @@ def main(argv=None):
         except ResetError as error:
             print(f"reset: {error}", file=sys.stderr)
             return 2
+        process = os.environ.get("SIGNOFF_PROCESS") or os.environ["SIGNOFF_CORNER"]
     else:
         # Under signoff the handed netlist must be measured, never the schematic in its place.
         if os.environ.get("SIGNOFF_NETLIST"):
@@ -517,19 +665,28 @@ def main(argv=None):
         netlist = args.netlist or "cells/dac.spice"
         header, title = None, f"{corner} {temp} degC {vdd} V"
         folder = Path(args.out or f"build/reset/{point}")
+        process = corner
 
     try:
         header = header or spice.header(corner, temp, vdd)
-        if not args.span > 0:
+        if args.span is None:
+            form = netlist_naming(netlist, Dac3Level(Dac3LevelParams()))[0]
+            span = SPAN if form == HIERARCHICAL else extracted_span(process)
+        elif args.span > 0:
+            span = args.span * 1e-9
+        else:
             raise ResetError(f"--span {args.span:g} ns is not positive")
         if not args.step > 0:
             raise ResetError(f"--step {args.step:g} ps is not positive")
+        if not args.trtol > 0:
+            raise ResetError(f"--trtol {args.trtol:g} is not positive")
         codes = tuple(args.codes.split(",")) if args.codes else CODES
         if any(len(code) != 9 or set(code) - set("01") for code in codes):
             raise ResetError(f"--codes {args.codes} is not a list of nine-bit codes")
         print(report(simulate(Dac3Level(Dac3LevelParams()), netlist, header, vdd, title, folder, codes,
-                              span=args.span * 1e-9, supplies=args.supplies,
-                              solver=spice.SOLVER if args.solver == "klu" else SOLVER, step=args.step * 1e-12)))
+                              span=span, supplies=args.supplies,
+                              solver=SOLVER if args.solver == "klu" else SPARSE, step=args.step * 1e-12,
+                              trtol=args.trtol, start=args.start)))
     except (ResetError, bbm.BbmError, spice.SpiceError, OSError) as error:
         print(f"reset: {error}", file=sys.stderr)
         return 1
