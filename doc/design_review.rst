@@ -274,8 +274,8 @@ The fourth review read the plan for simulating the DAC's RC netlist, with the ti
      - A 20 ns MSB step cost 179 s of transient on the supply-merged RC netlist with a 20 ps print step, so ``majorcarry`` at 18 points came to about 63 core-minutes and the reset bench to about 66 min a point, past signoff's 30 minutes for a run.
      - high
      - Every bench sets its print and maximum steps and its ``minutes`` by measurement, and ``doc/ci_budget.md`` holds each row's cost at every point before the bench lands. A row that does not fit stays pending with its measured time.
-     - ``doc/ci_budget.md`` (Cost of each row of the DAC) gives each row and fault measured or projected from the runs of ``doc/simulation.md``. ``crumbcap/analysis/msbstep.py`` measured the MSB step at ss on both netlist forms (308 s and 190 s of analysis at 20 ps). Still open: the step settings of each transient bench as it lands (``dac:spec:break_before_make``, ``crumbcap:bench:majorcarry``, ``crumbcap:bench:settling``).
-     - open, costs recorded
+     - ``doc/ci_budget.md`` (Cost of each row of the DAC) gives each row and fault measured or projected from the runs of ``doc/simulation.md``. ``crumbcap/analysis/msbstep.py`` measured the MSB step at ss on both netlist forms (308 s and 190 s of analysis at 20 ps). The reset bench landed as ``bbm`` in ``signoff/dac.toml`` with its steps set by measurement: trtol 0.5 and a 1 ns largest step read the excursion within 0.9 mV and the gap within 0.4 ps of a 20 ps step at ff 3.63 V 0 degC, and each end code resets from the settled end of its conversion. Its rows and fault take about 28 min of CI against 10 (``crumbcap:ci:bbm_share``). Still open: ``crumbcap:bench:majorcarry`` and ``crumbcap:bench:settling``.
+     - open, reset bench over its share
    * - S2
      - Samples redo the operating point
      - One weight point on signoff's netlist took about 67 s, so 18 points and 40 samples, 58 runs, took about 32 min on 2 cores against 8, and 40 of them redid the operating point only to redraw 174 MIMs.
@@ -288,8 +288,8 @@ The fourth review read the plan for simulating the DAC's RC netlist, with the ti
      - ``extracted =`` is a key of the cell, so every bench and every fault's copy would get the project's netlist, which signoff refuses when it does not match the schematic. The bridge-short copy shorts X and Y in the layout alone, so its DNL row would error, and an error is no catch.
      - high
      - ``extracted`` stays unset. The transient benches merge the supply pieces of ``$SIGNOFF_NETLIST`` themselves, after comparison runs on the whole netlist.
-     - ``signoff/dac.toml`` sets no ``extracted``. ``spice.merge_supplies`` joins the pieces of vdd and vss and drops the 16,281 resistors between them, keeping every other element (``tests/test_merge.py``). The MSB step at ss reads the whole netlist's figures within 10 uV and 0.95 % on the merged one. Still open (``crumbcap:sim:supply_merge_reset``): the reset bench on the whole netlist, whose end codes ran more than 150 min each without finishing, while the merged netlist read 1261.6 ps and 0.2624 V at ff 3.63 V 0 degC; until it agrees, the reset bench keeps the whole netlist.
-     - open, MSB step compared
+     - ``signoff/dac.toml`` sets no ``extracted``. ``spice.merge_supplies`` joins the pieces of vdd and vss and drops the 16,281 resistors between them, keeping every other element (``tests/test_merge.py``). The MSB step at ss reads the whole netlist's figures within 10 uV and 0.95 % on the merged one. The reset bench on the whole netlist reads the gap 31.1 ps longer and the excursion 2.9 mV higher than on the merged one at ff 3.63 V 0 degC, so the gap is outside the merge's 20 ps, on the safe side. The bench runs merged in ``signoff/dac.toml`` and the comparison stays open (``crumbcap:sim:supply_merge_reset``).
+     - open, reset gap outside its bound
    * - S4
      - The solve assumes the trim connection
      - One operating point fixes the trim switches in one code's state, so a solver would assume which trim node joins Y at the other codes. With the trim bus reversed in both views, the chip ties the 4 Ct node at code 1 while the solver ties the 1 Ct node, ``trim_monotonic`` still reads 1, and ``trim`` would print a code that selects other capacitors.

@@ -2,21 +2,58 @@ import os
 import re
 import subprocess
 import sys
+import warnings
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from crumbcap import cli
 from crumbcap.analysis import weights
 from crumbcap.dac import bridge, sizing
 from crumbcap.dac.array import BRIDGE_SIDE_UM
 
 ROOT = Path(__file__).parent.parent
 
+# warnings that a fresh interpreter hides; it prints the others on stderr
+QUIET_WARNINGS = (DeprecationWarning, PendingDeprecationWarning, ImportWarning, ResourceWarning)
+
 
 def crumbcap(*words, cwd=ROOT, **variables):
     environment = {**os.environ, "PYTHONPATH": str(ROOT), **variables}
     return subprocess.run([sys.executable, "-m", "crumbcap", *words], cwd=cwd, env=environment, capture_output=True, text=True)
+
+
+@pytest.fixture
+def run(monkeypatch, capfd):
+    """The command's entry point in this process, with the same folder, environment and result as crumbcap()."""
+
+    def run(*words, cwd=ROOT, **variables):
+        capfd.readouterr()
+        with monkeypatch.context() as patch, warnings.catch_warnings(record=True) as caught:
+            patch.chdir(cwd)
+            for name, value in variables.items():
+                patch.setenv(name, value)
+            warnings.resetwarnings()
+            warnings.simplefilter("default")
+            for category in QUIET_WARNINGS:
+                warnings.filterwarnings("ignore", category=category)
+            try:
+                code = cli.main(list(words))
+            except SystemExit as stop:
+                code = stop.code
+        stdout, stderr = capfd.readouterr()
+
+        # Warnings go to stderr as the process would print them, because pytest would otherwise collect them
+        # and a usage error could pass with more than its one line.
+        stderr += "".join(warnings.formatwarning(item.message, item.category, item.filename, item.lineno)
+                          for item in caught)
+        if isinstance(code, str):
+            stderr += code + "\n"
+            code = 1
+        return subprocess.CompletedProcess(["crumbcap", *words], 0 if code is None else code, stdout, stderr)
+
+    return run
 
 
 def test_mimarray_as_typed(tmp_path):
@@ -32,9 +69,9 @@ def test_mimarray_as_typed(tmp_path):
     assert "F bridge (7.35 um from x to y)" in result.stdout
 
 
-def test_netlist_beside_gds_equals_committed_schematic(tmp_path):
+def test_netlist_beside_gds_equals_committed_schematic(run, tmp_path):
     out = tmp_path / "unitarray.gds"
-    assert crumbcap("prim", "mimarray", "--centroid", "--out", str(out)).returncode == 0
+    assert run("prim", "mimarray", "--centroid", "--out", str(out)).returncode == 0
     body = out.with_suffix(".spice").read_text().splitlines()[1:]
     committed = (ROOT / "cells" / "unitarray.spice").read_text().splitlines()[1:]
     assert body == committed
@@ -69,40 +106,40 @@ def _assert_usage_error(result):
         ["--unit", "0.5"],
     ],
 )
-def test_bad_grid_fails_with_exit_2(tmp_path, words):
+def test_bad_grid_fails_with_exit_2(run, tmp_path, words):
     gds, spice = _existing(tmp_path)
-    result = crumbcap("prim", "mimarray", *words, "--centroid", "--out", str(gds))
+    result = run("prim", "mimarray", *words, "--centroid", "--out", str(gds))
     _assert_usage_error(result)
     assert gds.read_bytes() == b"earlier gds"
     assert spice.read_text() == "* earlier netlist\n"
 
 
-def test_unwritable_folder_fails_with_exit_2(tmp_path):
+def test_unwritable_folder_fails_with_exit_2(run, tmp_path):
     blocker = tmp_path / "file"
     blocker.write_text("a file, not a folder")
-    result = crumbcap("prim", "mimarray", "--out", str(blocker / "unitarray.gds"))
+    result = run("prim", "mimarray", "--out", str(blocker / "unitarray.gds"))
     _assert_usage_error(result)
     assert blocker.read_text() == "a file, not a folder"
 
 
-def test_unwritable_netlist_leaves_the_gds_alone(tmp_path):
+def test_unwritable_netlist_leaves_the_gds_alone(run, tmp_path):
     gds = tmp_path / "unitarray.gds"
     gds.write_bytes(b"earlier gds")
     (tmp_path / "unitarray.spice").mkdir()
-    result = crumbcap("prim", "mimarray", "--out", str(gds))
+    result = run("prim", "mimarray", "--out", str(gds))
     _assert_usage_error(result)
     assert gds.read_bytes() == b"earlier gds"
     assert sorted(path.name for path in tmp_path.iterdir()) == ["unitarray.gds", "unitarray.spice"]
 
 
 @pytest.mark.parametrize("name", ["unitarray.oas", "9array.gds"])
-def test_bad_output_name_fails_with_exit_2(tmp_path, name):
-    _assert_usage_error(crumbcap("prim", "mimarray", "--out", str(tmp_path / name)))
+def test_bad_output_name_fails_with_exit_2(run, tmp_path, name):
+    _assert_usage_error(run("prim", "mimarray", "--out", str(tmp_path / name)))
     assert list(tmp_path.iterdir()) == []
 
 
-def test_unknown_command_fails_with_exit_2():
-    _assert_usage_error(crumbcap("prim", "nonesuch"))
+def test_unknown_command_fails_with_exit_2(run):
+    _assert_usage_error(run("prim", "nonesuch"))
 
 
 # PRIM GUARDRING
@@ -111,7 +148,9 @@ def test_unknown_command_fails_with_exit_2():
 @pytest.fixture(scope="module")
 def array_folder(tmp_path_factory):
     folder = tmp_path_factory.mktemp("array") / "build" / "gds"
-    assert crumbcap("prim", "mimarray", "--centroid", "--out", str(folder / "unitarray.gds")).returncode == 0
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        assert cli.main(["prim", "mimarray", "--centroid", "--out", str(folder / "unitarray.gds")]) == 0
     return folder
 
 
@@ -133,9 +172,9 @@ def test_guardring_as_typed(array_folder, tmp_path):
     assert "joined: the contents' vss on met1" in result.stdout
 
 
-def test_guardring_area_by_hand(array_folder, tmp_path):
+def test_guardring_area_by_hand(run, array_folder, tmp_path):
     out = tmp_path / "ringed.gds"
-    result = crumbcap("prim", "guardring", "--around", str(array_folder / "unitarray.gds"), "--kind", "psub", "--out", str(out))
+    result = run("prim", "guardring", "--around", str(array_folder / "unitarray.gds"), "--kind", "psub", "--out", str(out))
     assert result.returncode == 0, result.stderr
     # the array is 92.18 x 81.89 um; 1 um of space, the 0.41 um tap and psdm 0.125 um beyond it on every side
     margin = 1.0 + 0.41 + 0.125
@@ -144,9 +183,9 @@ def test_guardring_area_by_hand(array_folder, tmp_path):
     assert "area: 95.25 x 84.96 um = 8092.4 um2" in result.stdout
 
 
-def test_guardring_nwell_adds_a_vdd_port(array_folder, tmp_path):
+def test_guardring_nwell_adds_a_vdd_port(run, array_folder, tmp_path):
     out = tmp_path / "welled.gds"
-    result = crumbcap("prim", "guardring", "--around", str(array_folder / "unitarray.gds"), "--kind", "nwell", "--out", str(out))
+    result = run("prim", "guardring", "--around", str(array_folder / "unitarray.gds"), "--kind", "nwell", "--out", str(out))
     assert result.returncode == 0, result.stderr
     assert "new port: vdd" in result.stdout
     assert "+ x y m16 m8 m4 m2 m1 s8 s4 s2 s1 vss vdd \n" in out.with_suffix(".spice").read_text()
@@ -171,7 +210,7 @@ def _bad_gds(folder, kind):
 
 
 @pytest.mark.parametrize("case", ["missing", "not_gds", "no_top", "two_tops", "no_netlist", "kind", "folder", "same_file", "space"])
-def test_bad_guardring_input_fails_with_exit_2(array_folder, tmp_path, case):
+def test_bad_guardring_input_fails_with_exit_2(run, array_folder, tmp_path, case):
     around = tmp_path / "unitarray.gds"
     words = ["--kind", "psub"]
     if case == "missing":
@@ -194,7 +233,7 @@ def test_bad_guardring_input_fails_with_exit_2(array_folder, tmp_path, case):
         elif case == "space":
             words += ["--space", "0.425"]  # the least for psub is 0.43 um
     before = _snapshot(tmp_path)
-    result = crumbcap("prim", "guardring", "--around", str(around), *words)
+    result = run("prim", "guardring", "--around", str(around), *words)
     _assert_usage_error(result)
     assert _snapshot(tmp_path) == before
 
@@ -299,8 +338,8 @@ def test_bridge_study_of_the_default_dac_at_the_table_point(dac_runs):
     assert f"best code {row['code']}, crossing at {row['crossing']:.2f}" == "best code 4, crossing at 3.54"
 
 
-def test_trim_names_the_dac_command_for_a_missing_netlist(tmp_path):
-    result = crumbcap("trim", "build/extract/dac_tt.spice", cwd=tmp_path)
+def test_trim_names_the_dac_command_for_a_missing_netlist(run, tmp_path):
+    result = run("trim", "build/extract/dac_tt.spice", cwd=tmp_path)
     _assert_usage_error(result)
     assert "not found" in result.stderr and "python -m crumbcap dac" in result.stderr
 
@@ -326,18 +365,16 @@ def test_extract_only_stops_after_the_extraction(dac_runs):
     (["--main", "4", "--sub", "5"], "smaller band"),
     (["--trim", "5"], "4 at most"),
 ])
-def test_bad_dac_input_fails_with_exit_2(tmp_path, words, message):
-    result = crumbcap("dac", *words, cwd=tmp_path)
+def test_bad_dac_input_fails_with_exit_2(run, tmp_path, words, message):
+    result = run("dac", *words, cwd=tmp_path)
     _assert_usage_error(result)
     assert message in result.stderr
     assert not (tmp_path / "build").exists()
 
 
 @pytest.mark.parametrize("words", [["--vdd", "2.97", "--temp", "0"], ["--vdd", "3.63", "--temp", "85"]])
-def test_dac_limits_of_the_table_are_inside(tmp_path, words):
+def test_dac_limits_of_the_table_are_inside(run, tmp_path, words):
     """The table's own ends are accepted. signoff is hidden, so the run stops at the extraction and fails there."""
-    environment = {**os.environ, "PYTHONPATH": str(ROOT), "PATH": str(tmp_path / "nothing")}
-    result = subprocess.run([sys.executable, "-m", "crumbcap", "dac", *words], cwd=tmp_path, capture_output=True, text=True,
-                            env=environment)
+    result = run("dac", *words, cwd=tmp_path, PATH=str(tmp_path / "nothing"))
     assert result.returncode == 1
     assert "signoff is not on PATH" in result.stderr

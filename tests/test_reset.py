@@ -15,7 +15,10 @@ DAC = Dac3Level(Dac3LevelParams())
 END = RISE + SPAN
 VDD = 3.63
 
-POINT = "ff_0C_3.63V"  # the bbm bench of signoff/dac.toml holds the extracted DAC at ff 85 degC and ss as well
+# One mixed end code at one point, which puts every bit on each reference on one side or the other; the bbm bench
+# of signoff/dac.toml runs all four codes on the extracted DAC at ff 0 and 85 degC and at ss
+POINT = "ff_0C_3.63V"
+CODES = ("101101110",)
 FLAT_CODE = "101101110"
 
 
@@ -201,7 +204,7 @@ def test_unknown_start_fails():
 # SCHEMATIC AT FF, 3.63 V, 0 DEGC
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """Every end-of-conversion code on the schematic, and one mixed code on the schematic flattened as extraction
+    """One mixed end-of-conversion code on the schematic, and the same code on the schematic flattened as extraction
     writes it (xswp_8/s0_b as xswp_8_s0_b, devices renumbered), one ngspice process each, side by side."""
     from test_sampling import flatten
 
@@ -211,7 +214,7 @@ def runs(tmp_path_factory):
         pytest.fail(f"{NETLIST} differs from what Dac3Level writes; run python -m crumbcap cells")
     flat = tmp_path_factory.mktemp("flat") / "dac_flat.spice"
     flat.write_text(flatten(NETLIST.read_text(), "dac"))
-    jobs = {"schematic": (NETLIST, reset.CODES), "flat": (flat, (FLAT_CODE,))}
+    jobs = {"schematic": (NETLIST, CODES), "flat": (flat, (FLAT_CODE,))}
 
     def run(name):
         netlist, codes = jobs[name]
@@ -269,7 +272,7 @@ def test_no_s0_starts_before_every_reference_switch_is_off(runs):
 
 def test_smp_ok_rises_after_the_slowest_s0(runs):
     _, _, vdd = reset.POINTS[POINT]
-    for code in reset.CODES:
+    for code in CODES:
         waves = _waves(runs, code)
         time = waves["time"]
         starts = []
@@ -287,7 +290,7 @@ def test_plates_sample_hold_and_return_to_vcm(runs):
     settle: at ff, 0 degC the 16 Cu plate is still about 0.5 V from VCM when it rises."""
     _, _, vdd = reset.POINTS[POINT]
     sampling, converted = reset.FALL - 0.1e-9, reset.CONVERT - 0.1e-9
-    for code in reset.CODES:
+    for code in CODES:
         waves = _waves(runs, code)
         decisions = dict(zip(range(DAC.bit_count - 1, -1, -1), code))
         for cell in reset.cells(DAC):
@@ -303,7 +306,7 @@ def test_reset_run_starts_where_the_conversion_ends(runs):
     """The reset run's operating point holds X at VCM and Y at the conversion run's last value, and every plate on
     the reference that the conversion put it on."""
     _, _, vdd = reset.POINTS[POINT]
-    for code in reset.CODES:
+    for code in CODES:
         folder = runs["schematic"][1]
         conversion = bbm.read(folder / f"convert_{code}.data")
         start = {name: values[0] for name, values in bbm.read(folder / f"reset_{code}.data").items()}
@@ -318,7 +321,7 @@ def test_reset_run_starts_where_the_conversion_ends(runs):
 def test_top_plates_take_the_opposite_full_scale(runs):
     """X stays at the input while smp is high, and moves most of the way to the opposite rail after smp_ok."""
     _, _, vdd = reset.POINTS[POINT]
-    for code in reset.CODES:
+    for code in CODES:
         waves = _waves(runs, code)
         for side in ("p", "n"):
             top, source = waves[f"v(x{side})"], waves[f"v(in{side})"]

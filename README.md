@@ -35,7 +35,7 @@ Both create `.venv` on first use, with the pinned versions of `pyproject.toml` (
 | `python -m crumbcap.dac.bridge` | the bridge study at the three MIM corners: Cb* from the node equations of X and Y, the step error at each trim code, the best code and its spread over 4 sigma of mismatch, and the series-bridge alternative (`doc/bridge_study.md`); exits 1 when a best code leaves 1 to 6 |
 | `python -m crumbcap.analysis.weights [--netlist build/extract/dac_tt.spice] [--corner ss --temp 85 --vdd 2.97]` | each bit's weight on both sides of a DAC netlist (default `cells/dac.spice`) at every trim code, from its capacitor network: a dc walk through the states in one ngspice run reads which switches conduct, and numpy solves X and Y (`doc/simulation.md`). Prints the weights, the step error at every trim code, the best code and the X-Y MIM coupling at each code. `--method ac` runs the AC transfer of the same states instead, `--method both` runs the two and prints their agreement, `--seed N` is a mismatch sample (the MIMs of the tt network drawn in numpy), `--solver default` drops KLU for comparison runs. Under a signoff command bench it measures `$SIGNOFF_NETLIST`, and a sample when `$SIGNOFF_SEED` is set |
 | `python -m crumbcap.analysis.msbstep --netlist build/extract/dac_tt.spice --out build/msbstep [--supplies merged] [--solver default]` | one MSB step of the DAC at a point (default ss, 85 degC, 2.97 V): X of both sides 18 ns after the edge, the time to 0.5 LSB and the time of the step's middle, with ngspice's own timing; the comparison runs of `doc/simulation.md` |
-| `python -m crumbcap.analysis.reset --point ss_85C_2.97V [--netlist build/extract/dac_tt.spice]` | the DAC from four end-of-conversion codes at one of ff_0C_3.63V, ff_85C_3.63V and ss_85C_2.97V: conversion, reset and a full-scale sample at `smp_ok` through the bench's own switch; prints the furthest any bottom plate goes outside VSS to VDD, the least break-before-make gap of any cell in both directions, the time of each phase and `smp_ok` (`doc/dac.md`). It reads the schematic or an extracted netlist (`--supplies merged` joins the pieces of vdd and vss first, `--codes` runs fewer end codes, `--solver klu` takes KLU and `--step` sets the largest time step, for comparison runs), and `--signoff` measures `$SIGNOFF_NETLIST` as a command bench; exits 1 when the run or its waveforms fail |
+| `python -m crumbcap.analysis.reset --point ss_85C_2.97V [--netlist build/extract/dac_tt.spice --supplies merged]` | the DAC from four end-of-conversion codes at one of ff_0C_3.63V, ff_85C_3.63V and ss_85C_2.97V. Each code converts from sampling, then resets from the settled end of its conversion and samples the opposite full scale at `smp_ok` through the bench's own switch. Prints the furthest any bottom plate goes outside VSS to VDD, the least break-before-make gap of any cell in both directions, the time of each phase and `smp_ok` (`doc/dac.md`). It reads the schematic or an extracted netlist (`--supplies merged` joins the pieces of vdd and vss first). `--codes`, `--step`, `--trtol`, `--span`, `--solver sparse` and `--start conversion` (the first form, which converts again before each reset) are for comparison runs. `--signoff` measures `$SIGNOFF_NETLIST` as the `bbm` bench of `signoff/dac.toml`. Exits 1 when the run or its waveforms fail |
 | `python -m crumbcap.analysis.sampling --point ff_0C_3.63V` | the bench's sampling switch against the parallel main s0 switches at VCM (0.7 of their resistance) |
 | `python -m crumbcap cells --out build/cells` | the schematics that sign-off reads; `make cells` copies them to `cells/` |
 | `python -m crumbcap.analysis.mimdraw` | the sigma of a unit MIM over 200 mismatch samples three ways: the kit's formula, the numpy draw that the weight samples use, and ngspice's own draw |

@@ -70,7 +70,19 @@ The holds cost time and load. `smp_ok` now comes 37.0 ns after `smp` at ss, most
 
 ### On the extracted DAC
 
-The same bench reads the extracted DAC, whose nets inside a cell are flat (`xswp_8_s0_b` for `s0_b` of `xswp_8`). Signoff's RC netlist of the layout (about 8,300 nodes, 24,400 resistors and 34,500 capacitors) holds resistors of 1e7 to 4e12 ohm on vdd and vss, and ngspice 45 took 11.7 minutes (10.4 minutes of CPU) for its operating point alone, where the same deck on the schematic took 64 s and on the C-only extraction below 79 s, model loading included. Under KLU the operating point fell back to dynamic gmin stepping, and we stopped it after 3 minutes. One point of the bench (ff, 3.63 V, 0 degC) had finished no code when we stopped it after 84 minutes. The break_before_make row and the excursion row therefore do not run in CI yet, and both stand in `signoff/pending`.
+The same bench reads the extracted DAC, whose nets inside a cell are flat (`xswp_8_s0_b` for `s0_b` of `xswp_8`). In `signoff/dac.toml` it is the command bench `bbm` on signoff's RC netlist of each point, with the pieces of vdd and vss merged (`doc/simulation.md` gives the solver, the step and the start from the settled conversion). `signoff run signoff/dac.toml` at 189ebb7 read:
+
+| point | plate_excursion_v | least gap | smp_ok | analysis |
+|---|---|---|---|---|
+| ff, 3.63 V, 0 degC | 0.2645 V (p-side 1 Cu main, code 101101110) | 1263.8 ps (p8, VCM to VREFP, code 101100001) | 32.24 ns | 637 s |
+| ff, 3.63 V, 85 degC | 0.2571 V (p-side 1 Cu main, code 101101110) | 1475.4 ps (p8, VCM to VREFP) | 42.39 ns | 597 s |
+| ss, 2.97 V, 85 degC | 0.2596 V (p-side 1 Cu main, code 101101110) | 2441.0 ps (p8, VCM to VREFP, code 111111111) | 66.71 ns | 590 s |
+
+The analysis times are ngspice's, for one process a point with four others sharing the 8 cores. Every point meets the 0.3 V and 200 ps limits. The mixed codes take the plates furthest (234 and 265 mV at ff 0 degC against 61 and 65 mV for the uniform codes), and the sample after `smp_ok` keeps every plate at least 0.3 V inside the rails. At each point the least gap is a conversion transition of the MSB cell, and the reset's transitions leave more.
+
+Against Magic's C-only extraction below, the wiring's resistance adds 23.7 ps to the least gap and 14.0 mV to the excursion at ff 3.63 V 0 degC. Both are far inside the 300 ps and 50 mV past which the control wires' delay could not explain a difference. The merged netlist reads the gap 31 ps shorter and the excursion 2.9 mV lower than the whole netlist there (1296.5 ps and 0.2675 V whole, `doc/simulation.md`).
+
+The fault `no_break_before_make` (the sw3 driver without its delay stages) is not caught on the DAC: its copy reads a least gap of 636.7 ps at ff 3.63 V 85 degC. Without the delay stages the cross-coupled pair still waits for the s0 buffer, and the DAC's wiring adds the rest. On `sw3` alone with a lumped plate the same patch fails `bbm_gap` in `signoff/prims.toml`.
 
 We ran the bench on Magic's extraction of the same layout with capacitance alone (`signoff extract` with `parasitics = "c"`, 9,203 capacitors and no resistors), from the layout at 2a26a13 with the bench at d0d5f04:
 

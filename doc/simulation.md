@@ -49,24 +49,57 @@ The DAC draws no DC current, so the supply mesh only loads the matrix. A merged 
 | MSB step at ss 2.97 V 85 degC: X of the p side at 19 ns | 2.166659 V | 2.166669 V | 10 uV | 1 mV |
 | the same: time to 0.5 LSB | 11689.0 ps | 11578.3 ps | -0.95 % | 2 % |
 | the same: time of the step's middle | 5946.3 ps | 5837.4 ps | -1.8 % | |
-| reset bench at ff 3.63 V 0 degC, Sparse 1.3: least gap over the four end codes | not finished | 1261.6 ps (code 101100001) | open | 20 ps |
-| the same: plate excursion | not finished | 0.2624 V (p-side bit 4 plate, code 101101110) | open | 10 mV |
+| reset bench at ff 3.63 V 0 degC: least gap over the four end codes | 1296.5 ps (code 101100001) | 1265.4 ps (code 101100001) | -31.1 ps | 20 ps |
+| the same: plate excursion | 0.2675 V (p-side 1 Cu main plate, code 101101110) | 0.2646 V (the same plate and code) | -2.9 mV | 10 mV |
 
 The merged netlist is faster by the supply wiring's resistance in the drivers, which the merge removes: the step's middle comes 109 ps earlier. The time to 0.5 LSB, which the settling row reads, moves by less than 1 %.
 
-The merge is taken for the MSB step and the benches like it, whose comparison held. For the reset bench the comparison is still open, so `python -m crumbcap.analysis.reset` keeps the whole netlist unless `--supplies merged` is given. Each end code ran in its own process (`--codes`), with the machine shared:
+The reset runs are the bench as it is at 189ebb7 (trtol 0.5, 1 ns largest step) on `build/extract/dac_tt.spice`, `python -m crumbcap.analysis.reset --netlist build/extract/dac_tt.spice [--supplies merged]`. The whole netlist took its two end codes a process in 570 s of analysis each, the merged one all four in 861 s, with the machine shared. Every code's least gap is a conversion transition of the p-side MSB cell (or the n-side bit 3 cell at code 000000000), and the whole netlist reads each 31 to 35 ps longer.
 
-| reset run at ff 3.63 V 0 degC, one end code | time |
-|---|---|
-| merged, Sparse 1.3, 200 ps largest step | 71 to 72 min each, all four codes finished |
-| whole, Sparse 1.3, 200 ps | codes 101101110 and 111111111 unfinished after 150 min of CPU each, when this note was written |
-| merged, Sparse 1.3, 1 ns | stopped after 53 min of CPU, unfinished |
-| merged, KLU, 200 ps | stopped after 33 min of CPU, unfinished |
-| whole, KLU, 200 ps | stopped after 61 min of CPU, unfinished |
-| schematic, KLU, 200 ps | 8.6 ns of the first 21 ns after 8 min, stopped |
-| schematic, Sparse 1.3, 200 ps | 125 s |
+The gap is therefore outside the plan's 20 ps, and on the safe side: the merge shortens the drivers' supply path, so the merged netlist reads the smaller gap. The excursion is within its bound. The reset bench runs on the merged netlist in `signoff/dac.toml`, because the whole netlist takes twice as long an iteration (82 ms against 43 ms of KLU factoring, `rusage`) and a point would take about 20 min. The open comparison stands in `signoff/pending` (`crumbcap:sim:supply_merge_reset`).
 
-Under KLU the reset deck is far slower than under Sparse 1.3 on the schematic, so it names `.options sparse` after the header, which overrides the `klu` that signoff's header carries. The merged netlist's figures stand beside those of Magic's C-only extraction (1240.1 ps and 0.2505 V in `doc/dac.md`): the resistance moves the gap by 22 ps and the excursion by 12 mV.
+## The reset bench
+
+The bench (`crumbcap/analysis/reset.py`) runs each end code as two transients in one ngspice process. The conversion run starts in sampling with X at VCM and converts the whole code when `smp` falls, which gives every cell's break from VCM to its reference and where the code leaves Y. The reset run starts from an operating point of the converted state: every plate on its reference, X held at VCM as a SAR conversion leaves it, and Y held at the conversion run's last value, both released 1 ps into the run. It resets when `smp` rises and samples the opposite full scale once `smp_ok` rises. The first form of the bench (`--start conversion`) converted twice for each code, once to find the input that ends the conversion at VCM and once more before the reset.
+
+At ff 3.63 V 0 degC on the supply-merged netlist, KLU, 200 ps largest step and trtol 1, the two forms read:
+
+| end code | first form | settled start |
+|---|---|---|
+| 111111111 | 64.5 mV, 1265.0 ps | 64.8 mV, 1265.7 ps |
+| 000000000 | 60.4 mV, 1291.1 ps | 60.2 mV, 1293.1 ps |
+| 101100001 | 232.4 mV, 1261.8 ps | 231.6 mV, 1264.2 ps |
+| 101101110 | 262.5 mV, 1262.9 ps | 261.4 mV, 1263.5 ps |
+
+Each entry is the plate excursion and the least gap of that code. The settled start is within 1.1 mV and 2.4 ps of the first form at every code. Its deck then still stepped the inputs 0.2 ns into the reset run, which the bench has since dropped (the input is set before the run, with the sampling switch open).
+
+The first trial of the settled start left X at the leakage of its switches against RX, 121 mV below VCM, and read the uniform codes' excursion as 116 mV. The reset run's operating point now holds X as well as Y.
+
+### Solver
+
+Under KLU the operating point of the sampling state failed dynamic and true gmin stepping and went on to source stepping, also with gmin at 1e-10. With 1 Tohm from every node to ground (`rshunt`) it converged in 203 iterations, and with `noopiter`, which goes straight to gmin stepping, in about 85. A shunt discharges X through 4 pF over seconds, against a run of 80 ns. On the first 6 ns of one conversion run, the same deck and time points:
+
+| solver | analysis | factoring | iterations |
+|---|---|---|---|
+| Sparse 1.3 | 1112 s | 936 s, 1.31 s an iteration | 716 |
+| KLU with shunts | 46.7 s | 28.1 s, 40 ms an iteration | 703 |
+
+The reset deck now names `.options klu rshunt=1e12 noopiter` after the header. The first form under KLU and the shunts read within 0.5 mV and 0.5 ps of its runs under Sparse 1.3 at every code (64.5 against 65.0 mV and 1265.0 against 1264.9 ps at code 111111111, for example).
+
+### Time step
+
+The truncation error sets the steps, so the largest step only bounds the quiet stretches, such as the timer's 22.7 ns after `smp` rises. Against the bench at a 20 ps largest step and trtol 0.5, at ff 3.63 V 0 degC on the merged netlist, four end codes:
+
+| setting | plate_excursion_v | gap_ps | iterations, four codes |
+|---|---|---|---|
+| 20 ps, trtol 0.5 | 0.2655 V | 1265.8 ps | 52,344 (one process a code) |
+| 1 ns, trtol 0.5 (as built) | 0.2646 V (-0.9 mV) | 1265.4 ps (-0.4 ps) | 11,369 |
+| 200 ps, trtol 1 | 0.2614 V (-4.1 mV) | 1263.5 ps (-2.3 ps) | 10,752 |
+| 1 ns, trtol 1 | 0.2630 V (-2.5 mV) | 1263.5 ps (-2.3 ps) | 9,036 |
+| 1 ns, trtol 2 | 0.2618 V (-3.7 mV) | 1262.0 ps (-3.8 ps) | 7,274 |
+The 20 ps run and the built setting are the bench at 189ebb7; the others are the same deck before it dropped the input step. Only trtol 0.5 reads the excursion within 2 mV of the 20 ps step. The peak lies on the p-side 1 Cu main plate (bit 4) 0.35 ns after the first s0 starts to conduct, and a coarser truncation error places it 40 to 80 ps late and up to 4 mV low. In a trial on an earlier deck (X not yet held, an 8 ns conversion run) ngspice's default trtol of 7 read the excursion 36 to 82 mV below trtol 1.
+
+A run takes about 2,800 iterations an end code (85 a operating point, the rest in about 230 accepted points of the conversion run and 315 of the reset run, with a quarter as many rejected), and an iteration costs about 45 ms, most of it KLU factoring. A larger print step, a release of 100 ps, a chgtol of 1e-13 (which lost the peak) and method gear (35 % more points) did not help. Taking the conversion run at trtol 1 saves 9 % and moves the gap by 4 ps, so both runs keep 0.5.
 
 ## Weights from the capacitor network
 
