@@ -196,6 +196,14 @@ def test_settled_deck_holds_x_and_y_only_at_the_operating_point():
     assert text.splitlines()[2] == reset.SOLVER
 
 
+def test_first_form_finds_the_input_and_samples_it():
+    text = reset.deck(DAC, NETLIST, "* header", VDD, "test", start="conversion")
+    assert text.count("tran 2p") == 2 * len(reset.CODES)
+    assert text.count("alter vinp_old dc = $&input_p") == len(reset.CODES)
+    assert text.count("alter vinn_new dc = $&sample_n") == len(reset.CODES)
+    assert "vinp_new inp_new 0" in text
+
+
 def test_unknown_start_fails():
     with pytest.raises(ResetError, match="neither settled nor conversion"):
         reset.deck(DAC, NETLIST, "* header", VDD, "test", start="warm")

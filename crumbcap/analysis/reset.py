@@ -31,8 +31,8 @@ FALL = 0.5e-9
 CONVERT = 20.5e-9  # the conversion run's length, as long after smp's fall as the first form's
 RISE = CONVERT + 0.5e-9
 SPAN = 50e-9  # smp rise to the end of the run on the schematic
-# smp rise to the end of the run on the extracted DAC, by process; smp_ok rose 32.2 ns after smp at ff 3.63 V
-# 0 degC on the supply-merged RC netlist and 65.9 ns at ss 2.97 V 85 degC on Magic's C-only extraction
+# smp rise to the end of the run on the extracted DAC, by process; on signoff's supply-merged RC netlists smp_ok
+# rose 32.2 and 42.4 ns after smp at ff 3.63 V 0 and 85 degC and 66.7 ns at ss 2.97 V 85 degC
 SPANS = {"ff": 60e-9, "tt": 80e-9, "ss": 100e-9}
 SETTLE = 5e-9  # least time from smp_ok to the end of the run; the sample's peak comes about 0.2 ns after smp_ok
 RX = 1e9
@@ -56,8 +56,8 @@ CONTROLS = {"late": ("v(xdac.late)", True), "release": ("v(xdac.hold)", False), 
 # TIME STEP
 # The truncation error sets the steps, and the largest step only bounds the quiet stretches. On the supply-merged
 # RC netlist at ff 3.63 V 0 degC a 20 ps largest step read the plates' peak 2.5 to 4.1 mV above runs at 200 ps and
-# 1 ns with trtol = 1, and within 1 mV of a run at 1 ns with trtol = 0.5; trtol = 7 missed the peak by 38 to
-# 85 mV (doc/simulation.md).
+# 1 ns with trtol = 1, and within 1 mV of a run at 1 ns with trtol = 0.5. On an earlier deck trtol = 7 read the
+# peak 36 to 82 mV below trtol = 1 (doc/simulation.md).
 MAX_STEP = 1e-9
 TRTOL = 0.5
 
@@ -304,12 +304,8 @@ def continuous_deck(dac, netlist, header, vdd, title, naming=HIERARCHICAL, ports
              f".include {Path(netlist).resolve()}", REPLICAS, sampling.subckts()]
 
     # supplies and controls
-    lines += [f"vdd vdd 0 {vdd}", f"vrefp vrefp 0 {vdd}", "vrefn vrefn 0 0", f"vcm vcm 0 {vcm}"]
+    lines += _sources(dac, vdd, trim)
     lines.append(f"vsmp smp 0 dc {vdd} {smp}")
-    for bit in bits:
-        lines += [f"ven{bit} en_{bit} 0 {vdd}", f"vd{bit} d_{bit} 0 0"]
-    for bit in range(dac.params.trim_bits):
-        lines.append(f"vtrim{bit} trim_{bit} 0 {vdd if trim >> bit & 1 else 0}")
 
     # inputs, each stepping from the sample before the conversion to the next one
     lines.append(f"vchange change 0 pwl(0 0 {change:g} 0 {change + EDGE:g} 1)")
@@ -336,7 +332,7 @@ def continuous_deck(dac, netlist, header, vdd, title, naming=HIERARCHICAL, ports
                   f"let sample_p = {vdd:g}", "let sample_n = 0", "end",
                   f'echo "sample code{code}_p = $&sample_p"', f'echo "sample code{code}_n = $&sample_n"',
                   "alter vinp_old dc = $&input_p", "alter vinn_old dc = $&input_n",
-                  "alter vinp dc = $&sample_p", "alter vinn dc = $&sample_n", "destroy all"]
+                  "alter vinp_new dc = $&sample_p", "alter vinn_new dc = $&sample_n", "destroy all"]
         lines += [f"tran 2p {end:g} 0 {step:g}", f"wrdata reset_{code}.data " + " ".join(names), "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
