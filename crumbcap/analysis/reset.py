@@ -229,6 +229,13 @@ def _sources(dac, vdd, trim):
     return lines
 
 
+def _dac_and_control(dac, ports, names, vdd, trtol):
+    """The sampling gate's drive, the DAC, the replicas and the head of the control script."""
+    lines = sampling.gate_sources(vdd) + [f"xdac {ports} {dac.params.name}"] + replica_lines(dac)
+    return lines + [".control", "save " + " ".join(names), "set wr_singlescale", "set wr_vecnames",
+                    "option numdgt=10", f"option trtol={trtol}"]
+
+
 def deck(dac, netlist, header, vdd, title, naming=HIERARCHICAL, ports=None, codes=CODES, trim=TRIM, span=SPAN,
          solver=SOLVER, step=MAX_STEP, trtol=TRTOL, start="settled"):
     """The bench's deck: each code's conversion run, then its reset run from the settled end of the conversion
@@ -262,13 +269,8 @@ def deck(dac, netlist, header, vdd, title, naming=HIERARCHICAL, ports=None, code
                   f"bx{side} x{side} 0 i={HOLD:g} * v(release) * (v(x{side}) - v(vcm))",
                   f"vy{side} y{side}_start 0 {vcm}",
                   f"by{side} xdac.y{side} 0 i={HOLD:g} * v(release) * (v(xdac.y{side}) - v(y{side}_start))"]
-    lines += sampling.gate_sources(vdd)
-    lines.append(f"xdac {ports} {dac.params.name}")
-    lines += replica_lines(dac)
-
     names = vectors(dac, naming)
-    lines += [".control", "save " + " ".join(names), "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              f"option trtol={trtol}"]
+    lines += _dac_and_control(dac, ports, names, vdd, trtol)
     for code in codes:
         lines += [f"alter vd{bit} dc = {vdd if level == '1' else 0}" for bit, level in zip(bits, code)]
         lines += ["alter vform_c dc = 1", "alter vform_r dc = 0"]
@@ -314,14 +316,9 @@ def continuous_deck(dac, netlist, header, vdd, title, naming=HIERARCHICAL, ports
                   f"bin{side} in{side} 0 v=v(in{side}_old) + (v(in{side}_new) - v(in{side}_old)) * v(change)",
                   f"rx{side} x{side} in{side} {RX:g}",
                   f"xsample{side} in{side} x{side} sample_on sample_on_b vdd 0 {sampling.NAME}"]
-    lines += sampling.gate_sources(vdd)
-    lines.append(f"xdac {ports} {dac.params.name}")
-    lines += replica_lines(dac)
-
     # per code: the run that finds the input, then the run that is measured
     names = vectors(dac, naming)
-    lines += [".control", "save " + " ".join(names), "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              f"option trtol={trtol}"]
+    lines += _dac_and_control(dac, ports, names, vdd, trtol)
     for code in codes:
         lines += [f"alter vd{bit} dc = {vdd if level == '1' else 0}" for bit, level in zip(bits, code)]
         lines += [f"alter vin{side}_{age} dc = {vcm}" for side in ("p", "n") for age in ("old", "new")]
