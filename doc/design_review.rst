@@ -274,7 +274,7 @@ The fourth review read the plan for simulating the DAC's RC netlist, with the ti
      - A 20 ns MSB step cost 179 s of transient on the supply-merged RC netlist with a 20 ps print step, so ``majorcarry`` at 18 points came to about 63 core-minutes and the reset bench to about 66 min a point, past signoff's 30 minutes for a run.
      - high
      - Every bench sets its print and maximum steps and its ``minutes`` by measurement, and ``doc/ci_budget.md`` holds each row's cost at every point before the bench lands. A row that does not fit stays pending with its measured time.
-     - ``doc/ci_budget.md`` (Cost of each row of the DAC) gives each row and fault measured or projected from the runs of ``doc/simulation.md``. ``crumbcap/analysis/msbstep.py`` measured the MSB step at ss on both netlist forms (308 s and 190 s of analysis at 20 ps). The reset bench landed as ``bbm`` in ``signoff/dac.toml`` with its steps set by measurement: trtol 0.5 and a 1 ns largest step read the excursion within 0.9 mV and the gap within 0.4 ps of a 20 ps step at ff 3.63 V 0 degC, and each end code resets from the settled end of its conversion. Its rows and fault take about 28 min of CI against 10 (``crumbcap:ci:bbm_share``). Still open: ``crumbcap:bench:majorcarry`` and ``crumbcap:bench:settling``.
+     - ``doc/ci_budget.md`` (Cost of each row of the DAC) gives each row and fault measured or projected from the runs of ``doc/simulation.md``. ``crumbcap/analysis/msbstep.py`` measured the MSB step at ss on both netlist forms (308 s and 190 s of analysis at 20 ps). The reset bench landed as ``bbm`` in ``signoff/dac.toml`` with its steps set by measurement: trtol 0.5 and a 1 ns largest step read the excursion within 0.9 mV and the gap within 0.4 ps of a 20 ps step at ff 3.63 V 0 degC, and each end code resets from the settled end of its conversion. Its rows and fault took 36 min of CI against 10 in the run at 685bb77 (``crumbcap:ci:bbm_share``). Still open: ``crumbcap:bench:majorcarry`` and ``crumbcap:bench:settling``.
      - open, reset bench over its share
    * - S2
      - Samples redo the operating point

@@ -4,7 +4,20 @@ CI must end within 60 minutes on a 2-core machine. We keep 15 % slack, so the me
 
 ## Measured
 
-CIRUN
+Run: `.ci/run` on a clean clone of main at 685bb77, under `taskset -c 0,1`, with an empty HOME and no `.venv`, on 2026-12-26, with the rest of the machine idle but for a few short runs. The tools were already on the machine, so nothing was installed through apt. The step times are those that `.ci/run` printed, and the check times those that `signoff run` reported in the same run.
+
+| item | budget | measured | notes |
+|---|---|---|---|
+| tools (apt where missing) | 2 min with the venv | 0 s | every tool present |
+| venv (pip, pinned versions) | | 23 s | hdl21, sky130-hdl21, klayout, numpy, pytest |
+| `make test` | 4 min | 241 s | 682 tests and seven listed misses, 238 s in pytest |
+| prims: views, `make rings`, `make centroids`, `signoff run signoff/prims.toml` | 4 min | about 2.5 min | drc 7 s, lvs 7 s, pex 9 s, spec 63 s, faults 42 s |
+| dac: drc, lvs and extraction | 2 min | 42 s | drc 11 s, lvs 7 s, pex 24 s |
+| dac: `break_before_make`, `plate_excursion`, `plate_excursion_ss` (bench `bbm`) | 10 min with the fault | 1227 s | ff 3.63 V 0 and 85 degC side by side, then ss 2.97 V 85 degC alone |
+| dac: faults | | 925 s | `no_break_before_make` at ff 0 and 85 degC one after the other (not caught, listed), `bridge_short_lvs` and `ring_open` |
+| whole run | 52 min | 2526 s (42 min) | tools 0 s, venv 23 s, test 241 s, signoff 2262 s |
+
+The run ends inside its 60 minutes but not inside the 35 that the reset bench's issue asked. The `bbm` rows and their fault take 36 min against a share of 10 (`crumbcap:ci:bbm_share`). The run before this change, at d78a2ca under `taskset -c 0,1`, took 894 s (venv 33 s, test 694 s, signoff 166 s).
 
 ## The tests
 
@@ -22,26 +35,23 @@ CIRUN
 
 The plan's small DAC for the command test (2 main, 2 sub, 1 trim bit) has no layout, so the command test runs 3, 2 and 2 bits (`crumbcap:case:layout_sizes`).
 
-`pytest --durations=15` of the whole suite, under `taskset -c 2,3` while `signoff run signoff/dac.toml` ran on two other cores, on the tree of this change with the reset fixture at two end codes: 682 passed and 7 xfailed in 264 s.
+`pytest --durations=15` of the whole suite at 926946c, under `taskset -c 0,1` with the rest of the machine idle: 683 passed and 7 xfailed in 250 s, against 238 s in the CI run at 685bb77. The suite sits at its share, with about 10 s between runs.
 
 | test | time |
 |---|---|
-| `tests/test_reset.py` fixture (setup) | 66.1 s |
-| `tests/test_weights.py` fixture (setup) | 48.8 s |
-| `tests/test_cli.py` fixture `dac_runs` (setup) | 42.7 s |
-| `tests/test_bbm.py::test_off_switches_read_off_in_settled_states_of_extracted_cells` | 13.4 s, and 3.3 s of setup |
-| `tests/test_bbm.py::test_schematic_gap_matches_device_currents` | 10.6 s |
+| `tests/test_reset.py` fixture (setup) | 51.6 s |
+| `tests/test_cli.py` fixture `dac_runs` (setup) | 51.3 s |
+| `tests/test_weights.py` fixture (setup) | 39.6 s |
+| `tests/test_bbm.py::test_off_switches_read_off_in_settled_states_of_extracted_cells` | 14.5 s, and 3.4 s of setup |
+| `tests/test_bbm.py::test_schematic_gap_matches_device_currents` | 12.6 s |
 | `tests/test_pair_mirror.py::test_pair_sigma_against_pelgrom` | 8.6 s |
-| `tests/test_arrayratio.py::test_extracted_array_matches_its_netlist_read_by_hand` (setup) | 5.9 s |
-| `tests/test_overlap.py::test_unit_overlap_against_magic` (setup) | 4.4 s |
-| `tests/test_pair_mirror.py::test_longer_source_on_one_half_reads_a_larger_offset` | 2.9 s |
-| `tests/test_sw3.py::test_ron_bench_matches_device_gds` | 2.9 s |
-| `tests/test_pair_mirror.py::test_mirror_sigma_against_pelgrom` | 2.9 s |
-| `tests/test_layout.py::test_a_changed_switch_width_shows_in_both_views` | 2.7 s |
-| `tests/test_sw3.py::test_driver_truth_table[n]` and `[p]` | 2.5 s each |
-| `tests/test_pair_mirror.py::test_extracted_pair_offset_against_schematic[tt]` (setup) | 2.2 s |
-
-The reset fixture then ran two end codes; it now runs one.
+| `tests/test_arrayratio.py::test_extracted_array_matches_its_netlist_read_by_hand` (setup) | 6.0 s |
+| `tests/test_overlap.py::test_unit_overlap_against_magic` (setup) | 4.1 s |
+| `tests/test_pair_mirror.py::test_longer_source_on_one_half_reads_a_larger_offset` | 3.1 s |
+| `tests/test_pair_mirror.py::test_mirror_sigma_against_pelgrom` | 2.8 s |
+| `tests/test_sw3.py::test_ron_bench_matches_device_gds` | 2.6 s |
+| `tests/test_sw3.py::test_driver_truth_table[n]` and `[p]` | 2.3 s each |
+| `tests/test_pair_mirror.py::test_extracted_mirror_ratio_against_schematic[tt]` (setup) | 2.1 s |
 
 ## The extracted DAC
 
@@ -53,8 +63,8 @@ Times are on one core of the session machine while other runs shared its 8 cores
 
 | item | points | one point, one core | on 2 cores | share | status |
 |---|---|---|---|---|---|
-| `break_before_make`, `plate_excursion`, `plate_excursion_ss` (bench `bbm`) | ff 3.63 V 0 and 85 degC, ss 2.97 V 85 degC | 590 to 640 s of analysis (10,500 to 11,400 iterations) and about 45 s of reading the kit and the netlist | spec 1278 s in a run that also ran the ff corner's own point (4 points); with 3 points, two rounds of about 11 min | 10 min with the next line | measured; over its share |
-| `no_break_before_make` | ff 3.63 V 0 and 85 degC | a rebuild, a re-extraction and two points of the bench, about 7 min each | 900 s for the faults stage with `bridge_short_lvs` and `ring_open` | | measured; not caught (listed) |
+| `break_before_make`, `plate_excursion`, `plate_excursion_ss` (bench `bbm`) | ff 3.63 V 0 and 85 degC, ss 2.97 V 85 degC | 590 to 640 s of analysis (10,500 to 11,400 iterations) and about 45 s of reading the kit and the netlist | 1227 s in the CI run at 685bb77, two rounds | 10 min with the next line | measured; over its share |
+| `no_break_before_make` | ff 3.63 V 0 and 85 degC | a rebuild, a re-extraction and two points of the bench, one after the other | 925 s for the faults stage with `bridge_short_lvs` and `ring_open` (CI run at 685bb77) | | measured; not caught (listed) |
 | `linearity` rows `dnl`, `inl`, `subdac_step`, `trim_monotonic` | 18 | 23 to 32 s for the weights, pinned to one core at tt, ss and ff (walk, device run and solve), plus the SAR loop and trim search (not built) | about 4.5 min for the weights | 15 min with the next two lines | weights measured, loop projected |
 | `dnl_yield` | 40 samples at tt | 1.8 s a sample once the network is cached, 23 s for the first (measured) | under 1 min | | measured |
 | `dnl_fault_point`, `trim_monotonic_fault_point` with `msb_unit_removed`, `bridge_short_dnl`, `trim_bits_reversed` | 1 each | a re-extraction (25 to 62 s) and one point (about 25 s) | 3 faults, about 2.5 min | | projected from the extraction and the weight run |
@@ -67,7 +77,7 @@ Times are on one core of the session machine while other runs shared its 8 cores
 
 ### What gives
 
-- The reset bench takes about 28 min of CI with its fault against the plan's 10 min. Its truncation error, not its largest step, sets its cost: at trtol 1 it runs 20 % fewer iterations and misses the 20 ps step's excursion by 2.5 mV against the 2 mV allowed (`doc/simulation.md`). An iteration costs about 45 ms, most of it KLU factoring the 8,300-node matrix. The fault alone takes about 14 min and is not caught. The rows stay in CI, which then takes the time given above, and the overrun stands in `signoff/pending` (`crumbcap:ci:bbm_share`).
+- The reset bench takes 36 min of CI with its fault against the plan's 10 min (20.5 min for the rows, 15.4 min for the faults stage). Its truncation error, not its largest step, sets its cost: at trtol 1 it runs 20 % fewer iterations and misses the 20 ps step's excursion by 2.5 mV against the 2 mV allowed (`doc/simulation.md`). An iteration costs about 45 ms, most of it KLU factoring the 8,300-node matrix. The fault alone takes about 14 min and is not caught. The rows stay in CI, which then takes the time given above, and the overrun stands in `signoff/pending` (`crumbcap:ci:bbm_share`).
 - `majorcarry` cannot run 18 transients of the extracted DAC in 11 min. A carry's state is a settled voltage, so it needs no truncation accuracy at its end. The plan for it is one run a point whose states are driven in one transient and held each only as long as the slowest carry takes to settle (11.7 ns at ss for the MSB step), at trtol 1 or looser where a comparison with trtol 0.5 at one point allows it, and the behavioural DNL cross-check at one carry. If it still does not fit, the row stays pending with its measured time.
 - `settling` is one MSB step, about the cost of one conversion run, and fits its share.
 - The linearity rows run on the network weights, one ngspice walk and one small device run a point, and fit their 15 min.

@@ -70,19 +70,19 @@ The holds cost time and load. `smp_ok` now comes 37.0 ns after `smp` at ss, most
 
 ### On the extracted DAC
 
-The same bench reads the extracted DAC, whose nets inside a cell are flat (`xswp_8_s0_b` for `s0_b` of `xswp_8`). In `signoff/dac.toml` it is the command bench `bbm` on signoff's RC netlist of each point, with the pieces of vdd and vss merged (`doc/simulation.md` gives the solver, the step and the start from the settled conversion). `signoff run signoff/dac.toml` at 189ebb7 read:
+The same bench reads the extracted DAC, whose nets inside a cell are flat (`xswp_8_s0_b` for `s0_b` of `xswp_8`). In `signoff/dac.toml` it is the command bench `bbm` on signoff's RC netlist of each point, with the pieces of vdd and vss merged (`doc/simulation.md` gives the solver, the step and the start from the settled conversion). The CI run of `.ci/run` at 685bb77 (`doc/ci_budget.md`) read:
 
 | point | plate_excursion_v | least gap | smp_ok | analysis |
 |---|---|---|---|---|
-| ff, 3.63 V, 0 degC | 0.2645 V (p-side 1 Cu main, code 101101110) | 1263.8 ps (p8, VCM to VREFP, code 101100001) | 32.24 ns | 637 s |
-| ff, 3.63 V, 85 degC | 0.2571 V (p-side 1 Cu main, code 101101110) | 1475.4 ps (p8, VCM to VREFP) | 42.39 ns | 597 s |
-| ss, 2.97 V, 85 degC | 0.2596 V (p-side 1 Cu main, code 101101110) | 2441.0 ps (p8, VCM to VREFP, code 111111111) | 66.71 ns | 590 s |
+| ff, 3.63 V, 0 degC | 0.2644 V (p-side 1 Cu main, code 101101110) | 1263.8 ps (p8, VCM to VREFP, code 111111111) | 32.24 ns | 645 s |
+| ff, 3.63 V, 85 degC | 0.2572 V (p-side 1 Cu main, code 101101110) | 1475.2 ps (p8, VCM to VREFP, code 101100001) | 42.39 ns | 616 s |
+| ss, 2.97 V, 85 degC | 0.2585 V (p-side 1 Cu main, code 101101110) | 2441.0 ps (p8, VCM to VREFP, code 101101110) | 66.70 ns | 570 s |
 
-The analysis times are ngspice's, for one process a point with four others sharing the 8 cores. Every point meets the 0.3 V and 200 ps limits. The mixed codes take the plates furthest (234 and 265 mV at ff 0 degC against 61 and 65 mV for the uniform codes), and the sample after `smp_ok` keeps every plate at least 0.3 V inside the rails. At each point the least gap is a conversion transition of the MSB cell, and the reset's transitions leave more.
+The analysis times are ngspice's, two points side by side on 2 cores at ff and one alone at ss. The p8 cell's gap is the same to 0.1 ps at three of the four codes, so which of them the table names depends on digits below its own. Every point meets the 0.3 V and 200 ps limits. The mixed codes take the plates furthest (234 and 265 mV at ff 0 degC against 61 and 65 mV for the uniform codes, in the run at 189ebb7), and the sample after `smp_ok` keeps every plate at least 0.3 V inside the rails. At each point the least gap is a conversion transition of the MSB cell, and the reset's transitions leave more.
 
-Against Magic's C-only extraction below, the wiring's resistance adds 23.7 ps to the least gap and 14.0 mV to the excursion at ff 3.63 V 0 degC. Both are far inside the 300 ps and 50 mV past which the control wires' delay could not explain a difference. The merged netlist reads the gap 31 ps shorter and the excursion 2.9 mV lower than the whole netlist there (1296.5 ps and 0.2675 V whole, `doc/simulation.md`).
+Against Magic's C-only extraction below, the wiring's resistance adds 23.7 ps to the least gap and 13.9 mV to the excursion at ff 3.63 V 0 degC. Both are far inside the 300 ps and 50 mV past which the control wires' delay could not explain a difference. The merged netlist reads the gap 31 ps shorter and the excursion 2.9 mV lower than the whole netlist there (1296.5 ps and 0.2675 V whole, `doc/simulation.md`).
 
-The fault `no_break_before_make` (the sw3 driver without its delay stages) is not caught on the DAC: its copy reads a least gap of 636.7 ps at ff 3.63 V 85 degC. Without the delay stages the cross-coupled pair still waits for the s0 buffer, and the DAC's wiring adds the rest. On `sw3` alone with a lumped plate the same patch fails `bbm_gap` in `signoff/prims.toml`.
+The fault `no_break_before_make` (the sw3 driver without its delay stages) is not caught on the DAC: its copy reads a least gap of 581.2 ps at ff 3.63 V 0 degC and 636.8 ps at 85 degC in the CI run at 685bb77. Without the delay stages the cross-coupled pair still waits for the s0 buffer, and the DAC's wiring adds the rest. On `sw3` alone with a lumped plate the same patch fails `bbm_gap` in `signoff/prims.toml`.
 
 We ran the bench on Magic's extraction of the same layout with capacitance alone (`signoff extract` with `parasitics = "c"`, 9,203 capacitors and no resistors), from the layout at 2a26a13 with the bench at d0d5f04:
 
