@@ -17,6 +17,8 @@ Run: `.ci/run` on a clean clone of main at 685bb77, under `taskset -c 0,1`, with
 | dac: faults | | 925 s | `no_break_before_make` at ff 0 and 85 degC one after the other (not caught, listed), `bridge_short_lvs` and `ring_open` |
 | whole run | 52 min | 2526 s (42 min) | tools 0 s, venv 23 s, test 241 s, signoff 2262 s |
 
+A second run at 5159a70, the same tree but for two mends of the reset deck that leave its text unchanged and a new deck test, ended rc 0 in 2627 s: venv 26 s, test 276 s (683 tests, 274 s in pytest), signoff 2325 s with the DAC's spec at 1245 s and its faults at 945 s. The test step therefore sits at its share in one run and 36 s over it in the other.
+
 The run ends inside its 60 minutes but not inside the 35 that the reset bench's issue asked. The `bbm` rows and their fault take 36 min against a share of 10 (`crumbcap:ci:bbm_share`). The run before this change, at d78a2ca under `taskset -c 0,1`, took 894 s (venv 33 s, test 694 s, signoff 166 s).
 
 ## The tests

@@ -77,7 +77,7 @@ The first trial of the settled start left X at the leakage of its switches again
 
 ### Solver
 
-Under KLU the operating point of the sampling state failed dynamic and true gmin stepping and went on to source stepping, also with gmin at 1e-10. With 1 Tohm from every node to ground (`rshunt`) it converged in 203 iterations, and with `noopiter`, which goes straight to gmin stepping, in about 85. A shunt discharges X through 4 pF over seconds, against a run of 80 ns. On the first 6 ns of one conversion run, the same deck and time points:
+Under KLU the operating point of the sampling state failed dynamic and true gmin stepping and went on to source stepping, also with gmin at 1e-10. With 1 Tohm from every node to ground (`rshunt`) it converged in 203 iterations, and with `noopiter`, which goes straight to gmin stepping, in about 85. A shunt discharges X through 4 pF over seconds, against runs of 21 to 121 ns. On the first 6 ns of one conversion run, the same deck and time points:
 
 | solver | analysis | factoring | iterations |
 |---|---|---|---|
@@ -97,9 +97,10 @@ The truncation error sets the steps, so the largest step only bounds the quiet s
 | 200 ps, trtol 1 | 0.2614 V (-4.1 mV) | 1263.5 ps (-2.3 ps) | 10,752 |
 | 1 ns, trtol 1 | 0.2630 V (-2.5 mV) | 1263.5 ps (-2.3 ps) | 9,036 |
 | 1 ns, trtol 2 | 0.2618 V (-3.7 mV) | 1262.0 ps (-3.8 ps) | 7,274 |
+
 The 20 ps run and the built setting are the bench at 189ebb7; the others are the same deck before it dropped the input step. Only trtol 0.5 reads the excursion within 2 mV of the 20 ps step. The peak lies on the p-side 1 Cu main plate (bit 4) 0.35 ns after the first s0 starts to conduct, and a coarser truncation error places it 40 to 80 ps late and up to 4 mV low. In a trial on an earlier deck (X not yet held, an 8 ns conversion run) ngspice's default trtol of 7 read the excursion 36 to 82 mV below trtol 1.
 
-A run takes about 2,800 iterations an end code (85 a operating point, the rest in about 230 accepted points of the conversion run and 315 of the reset run, with a quarter as many rejected), and an iteration costs about 45 ms, most of it KLU factoring. A larger print step, a release of 100 ps, a chgtol of 1e-13 (which lost the peak) and method gear (35 % more points) did not help. Taking the conversion run at trtol 1 saves 9 % and moves the gap by 4 ps, so both runs keep 0.5.
+A run takes about 2,800 iterations an end code (85 a operating point, the rest in about 230 accepted points of the conversion run and 315 of the reset run, with a quarter as many rejected), and an iteration costs about 45 ms, most of it KLU factoring. A larger print step, a release of 100 ps, a chgtol of 1e-13 (which lost the peak) and method gear (about 40 % more accepted points) did not help. Taking the conversion run at trtol 1 saves 9 % and moves the gap by 4 ps, so both runs keep 0.5.
 
 ## Weights from the capacitor network
 
