@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 # the pins live in pyproject.toml
 PINS = $(shell $(PYTHON_SYSTEM) -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; print(' '.join(p['dependencies'] + p['optional-dependencies']['test']))")
 
-.PHONY: all views cells pictures test rings centroids extract signoff clean
+.PHONY: all views cells pictures test rings centroids extract mc signoff clean
 
 all: views
 
@@ -48,6 +48,14 @@ centroids: views
 # the extraction step of the dac command alone: the layout and signoff extract into build/extract/dac_tt.spice
 extract: $(PYTHON)
 	$(PYTHON) -m crumbcap dac --extract-only
+
+# The DAC's linearity over N mismatch samples at tt, 3.3 V, 27 degC, into build/mc/summary.md; NETLIST may name
+# another DAC netlist, such as cells/dac.spice
+N ?=
+NETLIST ?= build/extract/dac_tt.spice
+JOBS ?= $(shell nproc)
+mc: $(PYTHON)
+	$(PYTHON) -m crumbcap.analysis.mc --samples "$(N)" --netlist "$(NETLIST)" --jobs "$(JOBS)"
 
 signoff: views rings centroids
 	signoff run signoff/prims.toml

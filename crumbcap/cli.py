@@ -234,10 +234,7 @@ def dac(args):
     from crumbcap.dac.dac import Dac3Level, Dac3LevelParams
     from crumbcap.netlist import spice_text
 
-    if not SUPPLY_RANGE[0] - 1e-9 <= args.vdd <= SUPPLY_RANGE[1] + 1e-9:
-        raise UsageError(f"--vdd {args.vdd:g} is outside the table's {SUPPLY_RANGE[0]} to {SUPPLY_RANGE[1]} V")
-    if not TEMP_RANGE[0] <= args.temp <= TEMP_RANGE[1]:
-        raise UsageError(f"--temp {args.temp:g} is outside the table's {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} degC")
+    check_point(args)
     try:
         dac = Dac3Level(Dac3LevelParams(main_bits=args.main, sub_bits=args.sub, trim_bits=args.trim))
         corner = sizing.read_mim_corner(spice.CORNERS[args.corner][1])
@@ -415,12 +412,71 @@ parasitics = "rc"
 # TRIM
 
 
+def check_point(args):
+    if not SUPPLY_RANGE[0] - 1e-9 <= args.vdd <= SUPPLY_RANGE[1] + 1e-9:
+        raise UsageError(f"--vdd {args.vdd:g} is outside the table's {SUPPLY_RANGE[0]} to {SUPPLY_RANGE[1]} V")
+    if not TEMP_RANGE[0] <= args.temp <= TEMP_RANGE[1]:
+        raise UsageError(f"--temp {args.temp:g} is outside the table's {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} degC")
+
+
 def trim(args):
+    import time
+
+    from crumbcap.analysis import linearity, network, sar, spice, weights
+    from crumbcap.dac.sizing import KitError
+
     path = Path(args.netlist)
     if not path.is_file():
         raise UsageError(f"trim: {path} not found; python -m crumbcap dac builds the layout and extracts it "
                          f"to {EXTRACTED}")
-    raise UsageError("trim: the linearity step (SAR loop and trim search) is not built yet")
+    check_point(args)
+    try:
+        flat = network.flatten(path, args.cell)
+        bits, trim_bits = weights.controls(flat.ports, args.cell)
+        header = spice.header(args.corner, args.temp, args.vdd)
+    except (spice.SpiceError, KitError, OSError, UnicodeDecodeError) as error:
+        raise UsageError(f"trim: {str(error).splitlines()[0]}") from error
+    point = f"{args.corner}_{args.temp:g}C_{args.vdd:g}V"
+    folder = Path("build/trim") / f"{path.stem}_{point}"
+    code = min(3, 2**trim_bits - 1)  # each bit switched alone here; the network solves every code
+
+    started = time.monotonic()
+    try:
+        net = weights.cached_network(header, path, args.cell, folder, args.vdd, code)
+        measured, _, details = weights.solve_network(net, code)
+        sub_bits = details["sub_bits"]
+        result = linearity.measure(measured, sub_bits)
+    except (spice.SpiceError, KitError, sar.SarError, linearity.LinearityError, OSError, ValueError) as error:
+        print(f"trim: {str(error).splitlines()[0]}", file=sys.stderr)
+        return 1
+    seconds = time.monotonic() - started
+
+    figures = result.figures()
+    print(f"trim: {path}, cell {args.cell}, {bits + 1}-bit conversion ({sub_bits} of its bits on Y), {trim_bits} trim bits, "
+          f"at {args.corner}, {args.temp:g} degC, {args.vdd:g} V")
+    print(f"  weights from the capacitor network in {seconds:.1f} s (a dc walk and a device run in ngspice, kept in "
+          f"{weights.CACHE} once read, and a solve in numpy)")
+    print(f"  SAR loop by code density, {sar.POINTS} ramp points a code, ideal comparator")
+    print("  trim code          " + "".join(f"{code:>8}" for code in sorted(result.table)))
+    for label, name, sign in (("step error (LSB)", "subfs_err_lsb", "+"), ("worst |DNL| (LSB)", "dnl_lsb", ""),
+                              ("worst |INL| (LSB)", "inl_lsb", "")):
+        print(f"  {label:<19}" + "".join(f"{getattr(result.table[code], name):>{sign}8.3f}" for code in sorted(result.table)))
+    print(f"chosen trim code {result.trim_code} (least worst |DNL| among the codes that meet |DNL| <= "
+          f"{result.dnl_limit:g} and |step error| <= {result.step_limit:g} LSB, else among all)")
+    for code, name in ((0, "untrimmed"), (result.trim_code, "trimmed")):
+        found = result.table[code]
+        print(f"  {name:<10} code {code}: DNL {found.dnl_lsb:.4f} LSB, INL {found.inl_lsb:.4f} LSB, "
+              f"step error {found.subfs_err_lsb:+.4f} LSB")
+    print("\n".join(linearity.report(result)[:len(figures)]))
+    if args.plot:
+        title = f"{path} at {args.corner}, {args.temp:g} degC, {args.vdd:g} V: DNL and INL by code"
+        try:
+            written = linearity.plot(result, Path("build/trim") / f"{path.stem}_{point}.png", title)
+        except OSError as error:
+            print(f"trim: cannot write the plot: {error}", file=sys.stderr)
+            return 1
+        print(f"plot: {written}")
+    return 0
 
 
 # ----------------------------------------------------------------------------
@@ -506,7 +562,13 @@ def parser():
     block.set_defaults(run=dac)
 
     search = commands.add_parser("trim", help="weights, trim search and linearity of a DAC netlist")
-    search.add_argument("netlist", help=f"a DAC netlist, such as {EXTRACTED}")
+    search.add_argument("netlist", help=f"a DAC netlist, such as {EXTRACTED} or cells/dac.spice")
+    search.add_argument("--corner", choices=["tt", "ss", "ff"], default="tt")
+    search.add_argument("--temp", type=float, default=27.0, help="degC")
+    search.add_argument("--vdd", type=float, default=3.3, help="V, with VREFP = VDD")
+    search.add_argument("--cell", default="dac")
+    search.add_argument("--plot", action="store_true", help="DNL and INL by code at the chosen and the untrimmed "
+                                                          "code, as a PNG under build/trim")
     search.set_defaults(run=trim)
 
     schematic = commands.add_parser("cells", help="write the schematics and layouts that sign-off reads")

@@ -290,8 +290,8 @@ def dac_runs(tmp_path_factory):
 def test_commands_of_the_table_in_order(dac_runs):
     """The user's commands as the architecture's table gives them, on an empty build/: the unit array, its ring,
     the DAC at ss, 85 degC, 2.97 V on 3 main, 2 sub and 2 trim bits (sizing at cap high, the layout and its
-    extraction, the bridge study and the weights), and trim on the extracted netlist, which stops at the linearity
-    step not built yet."""
+    extraction, the bridge study and the weights), and trim on the extracted netlist at tt, which reads the split
+    of 2 sub bits from the netlist and searches its four codes."""
     results, folder = dac_runs["commands"].result(), dac_runs["folders"]["commands"]
     for name in ("mimarray", "guardring"):
         assert results[name].returncode == 0, results[name].stderr
@@ -312,8 +312,12 @@ def test_commands_of_the_table_in_order(dac_runs):
     assert ".subckt dac xp xn vrefp vrefn vcm vdd vss en_4" in text
     assert text.count("sky130_fd_pr__cap_mim_m3_1") == 2 * (10 * 5) + 2 * 3  # both arrays with their rings, trim caps
 
-    _assert_usage_error(results["trim"])
-    assert "linearity step" in results["trim"].stderr and "not built yet" in results["trim"].stderr
+    result = results["trim"]
+    assert result.returncode == 0, result.stderr
+    assert "trim: build/extract/dac_tt.spice, cell dac, 6-bit conversion (2 of its bits on Y), 2 trim bits" in result.stdout
+    assert re.search(r"^  trim code +0 +1 +2 +3$", result.stdout, re.M)
+    assert re.search(r"^trim_code = [0-3]$", result.stdout, re.M)
+    assert re.search(r"^trim_monotonic = [01]$", result.stdout, re.M)
 
 
 def test_dac_sizes_the_default_dac_at_the_table_point(dac_runs):
@@ -342,6 +346,24 @@ def test_trim_names_the_dac_command_for_a_missing_netlist(run, tmp_path):
     result = run("trim", "build/extract/dac_tt.spice", cwd=tmp_path)
     _assert_usage_error(result)
     assert "not found" in result.stderr and "python -m crumbcap dac" in result.stderr
+
+
+@pytest.mark.parametrize("netlist, words, message", [
+    ("cases/network_no_xp.spice", [], "has no port xp"),
+    ("cases/dac_no_trim.spice", [], "has no port trim_*"),
+    ("cases/kit_garbled/models_global.spice", [], "has no .subckt dac"),
+    ("cases/samples_dac.spice", ["--cell", "nokit"], "has no .subckt nokit"),
+    ("../cells/dac.spice", ["--vdd", "3.64"], "outside the table"),
+    ("../cells/dac.spice", ["--temp", "-1"], "outside the table"),
+    ("../cells/dac.spice", ["--corner", "sf"], "invalid choice"),
+])
+def test_bad_trim_input_fails_with_exit_2(run, tmp_path, netlist, words, message):
+    """A netlist that is not the DAC, one that is garbled and a point outside the corner table: one line, exit 2,
+    and nothing written."""
+    result = run("trim", str(ROOT / "tests" / netlist), *words, cwd=tmp_path)
+    _assert_usage_error(result)
+    assert message in result.stderr
+    assert not (tmp_path / "build").exists()
 
 
 def test_extract_only_stops_after_the_extraction(dac_runs):

@@ -22,7 +22,7 @@ class FakeWalk:
         self.calls = []
         self.pause = pause
 
-    def __call__(self, header, netlist, cell, folder, vdd, code=3):
+    def __call__(self, header, netlist, cell, folder, vdd, code=3, sub_bits=4):
         self.calls.append({"header": Path(header).read_text(), "netlist": Path(netlist).read_text(), "cell": cell})
         time.sleep(self.pause)
         return {"walk": len(self.calls), "cell": cell, "vdd": vdd, "mims": [64e-15, 64e-15]}
@@ -68,7 +68,9 @@ def test_network_read_once_per_netlist_and_header(walk, netlist, tmp_path):
         file.write("* one more line\n")
     assert _cached(netlist, folder, cache)["walk"] == 3
     assert walk.calls[2]["netlist"].endswith("* one more line\n")
+
     assert len(list(cache.glob("*.pickle"))) == 3
+    assert weights.cached_network(HEADER_TEXT, netlist, "dac", folder, 3.3, 3, cache=cache, sub_bits=2)["walk"] == 4
 
 
 @pytest.mark.parametrize("garble", [

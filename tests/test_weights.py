@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from crumbcap.analysis import spice, weights
+from crumbcap import cli
+from crumbcap.analysis import linearity, mc, spice, weights
 from crumbcap.dac import bridge
 from crumbcap.dac.array import BRIDGE_SIDE_UM
 from crumbcap.dac.dac import Dac3Level, Dac3LevelParams
@@ -115,20 +116,22 @@ def _command(folder, name, *argv, cwd=ROOT):
 
 
 def _samples(folder):
-    """The schematic's tt network read into a cache in the test's folder, then seed 1 twice through the command.
-    The command runs in that folder and finds the cache there, not in the project's build/."""
-    # The network is read here and not by the command's first sample, because the command pickles it as a class
-    # of __main__, which only another run of the command can load.
-    net = weights.cached_network(spice.header("tt", TEMP, VDD), SCHEMATIC, "dac", folder / "nominal", VDD, CODE,
-                                 cache=folder / weights.CACHE)
+    """Seed 1 twice through the command, the first of which reads the schematic's tt network into a cache in the
+    test's folder, and the network read back from that cache here. The command runs in that folder and finds the
+    cache there, not in the project's build/. Reading it here fails if the command pickled its classes as
+    __main__'s."""
     first = _command(folder, "sample", "--netlist", str(SCHEMATIC), "--seed", "1", cwd=folder)
     again = _command(folder, "again", "--netlist", str(SCHEMATIC), "--seed", "1", cwd=folder)
+    net = weights.cached_network(spice.header("tt", TEMP, VDD), SCHEMATIC, "dac", folder / "nominal", VDD, CODE,
+                                 cache=folder / weights.CACHE)
+    assert not (folder / "nominal").exists(), "the network was read again, not taken from the command's cache"
     return net, first, again
 
 
 def _small_network(folder, netlist, header):
-    measured, _, _, _ = weights.network_weights(header, netlist, "dac", folder / "network", VDD, CODE, SMALL.sub_bits)
-    return measured, weights.read_transfers(folder / "network" / weights.TRANSFERS)
+    measured, _, details, _ = weights.network_weights(header, netlist, "dac", folder / "network", VDD, CODE,
+                                                      SMALL.sub_bits)
+    return measured, weights.read_transfers(folder / "network" / weights.TRANSFERS), details["sub_bits"]
 
 
 def _small_ac(folder, netlist, header):
@@ -168,11 +171,13 @@ def runs(tmp_path_factory):
         "sample": sample,
         "again": again,
         "cached": sorted(path.name for path in (folder / weights.CACHE).glob("*.pickle")),
+        "folder": folder,
+        "sub_bits": details["sub_bits"],
     }
     schematic.update(schematic["network"])
-    (small_network, small_transfers), (small_ac, ac_transfers) = network.result(), ac.result()
+    (small_network, small_transfers, small_sub_bits), (small_ac, ac_transfers) = network.result(), ac.result()
     return {"schematic": schematic,
-            "small": {"network": small_network, "ac": small_ac,
+            "small": {"network": small_network, "ac": small_ac, "sub_bits": small_sub_bits,
                       "transfers": {"network": small_transfers, "ac": ac_transfers}}}
 
 
@@ -231,6 +236,60 @@ def test_walk_finds_the_four_unit_trim_node_on_a_reversed_bus(schematic):
     assert moved == pytest.approx(3 * schematic["network"]["trim_step_lsb"], rel=0.1)
     assert schematic["reversed"]["subfs_err_c7_lsb"] == pytest.approx(schematic["network"]["subfs_err_c7_lsb"],
                                                                       abs=1e-3)
+
+
+def test_network_reads_the_sub_split_from_the_netlist(schematic, small):
+    """The bits whose plates share a MIM with Y: four on the drawn DAC, two on the small one."""
+    assert schematic["sub_bits"] == 4 and small["sub_bits"] == SMALL.sub_bits
+
+
+def _doc_best_code():
+    """The best code at tt that doc/bridge_study.md gives for the schematic's weights."""
+    text = (ROOT / "doc" / "bridge_study.md").read_text().split("## Schematic weights", 1)[1]
+    match = re.search(r"^\| \| tt, 27 degC, 3\.3 V \|.*?^\| best code \| (\d) \|", text, re.M | re.S)
+    assert match, "doc/bridge_study.md has no best code row under its schematic weights"
+    return int(match.group(1))
+
+
+def test_trim_on_the_schematic_picks_the_bridge_study_code(schematic, monkeypatch, capsys):
+    """python -m crumbcap trim cells/dac.spice at tt, from the fixture's cached network, picks the code that the
+    bridge study reports for the schematic, prints every figure at it and writes its plot."""
+    monkeypatch.chdir(schematic["folder"])
+    assert cli.main(["trim", str(SCHEMATIC), "--plot"]) == 0
+    output = capsys.readouterr().out
+    figures = _figures(output)
+    assert figures["trim_code"] == _doc_best_code() == 4
+    assert figures["dnl_pass"] == 1 and figures["trim_monotonic"] == 1
+    assert figures["subfs_err_lsb"] == pytest.approx(schematic["subfs_err_c4_lsb"], abs=0.01)
+    assert figures["dnl_untrimmed_lsb"] > 1
+    assert re.search(r"^  untrimmed  code 0: DNL \d\.\d{4} LSB, INL \d\.\d{4} LSB", output, re.M)
+    assert re.search(r"^  trimmed    code 4: DNL 0\.\d{4} LSB", output, re.M)
+    plot = schematic["folder"] / "build" / "trim" / "dac_tt_27C_3.3V.png"
+    assert f"plot: {plot.relative_to(schematic['folder'])}" in output
+    assert plot.read_bytes()[:4] == b"\x89PNG"
+
+
+def test_mc_runs_samples_on_the_cached_network(schematic, monkeypatch, capsys):
+    """make mc's command on the schematic with three samples from the fixture's cached network, two workers: each
+    sample's figures equal the loop on the same draw in this process, and the summary counts them."""
+    monkeypatch.chdir(schematic["folder"])
+    assert mc.main(["--samples", "3", "--netlist", str(SCHEMATIC), "--jobs", "2"]) == 0
+    summary = (schematic["folder"] / mc.SUMMARY).read_text()
+    assert summary.startswith("Written by python -m crumbcap.analysis.mc")
+    assert "| samples | 3, seeds 100001 to 100003 |" in summary
+    assert re.search(r"^\| yield, dnl_lsb at most 0\.5 LSB \| 3 of 3 \(100\.0 %\) \|", summary, re.M)
+    counts = re.findall(r"^\| (\d) \| (\d+) \|", summary, re.M)
+    assert len(counts) == 8 and sum(int(count) for _, count in counts) == 3
+    rows = (schematic["folder"] / mc.SUMMARY).with_name("samples.csv").read_text().splitlines()
+    assert rows[0].split(",") == ["seed", *mc.FIGURES] and len(rows) == 4
+    net = weights.cached_network(spice.header("tt", TEMP, VDD), SCHEMATIC, "dac", schematic["folder"] / "again",
+                                 VDD, CODE, cache=schematic["folder"] / weights.CACHE)
+    drawn, _, details = weights.drawn_weights(net, 100002, CODE)
+    expected = linearity.measure(drawn, details["sub_bits"]).figures()
+    seed, *values = rows[2].split(",")
+    assert int(seed) == 100002
+    for name, value in zip(mc.FIGURES, values):
+        assert float(value) == pytest.approx(expected[name], rel=1e-5, abs=1e-9), name
 
 
 @pytest.mark.xfail(reason="the X hold lowers every weight by about 0.66 % and the Y load the sub bits by more; "

@@ -536,6 +536,7 @@ def solve_network(net, code=3, sub_bits=SUB_BITS, mims=None):
                 transfers[label, reference, top] = onto(trim, members, top)
 
     # the MIM coupling from X to Y at each trim code
+    y_roots = {}
     for trim in range(codes):
         groups = net.groups[by_label[f"rest{trim}"]]
         for top, side in (("xp", "p"), ("xn", "n")):
@@ -550,8 +551,27 @@ def solve_network(net, code=3, sub_bits=SUB_BITS, mims=None):
             if floating:
                 y_root = max(floating, key=lambda root: shared[root])
                 details["x_y"][trim, side] = shared[y_root]
+                if trim == code:
+                    y_roots[side] = y_root
+    details["sub_bits"] = _sub_split(net.flat.mims, net.groups[rest], plates, y_roots, bits)
     weights = Weights(p=tuple(p), n=tuple(n), code=code, sub_bits=sub_bits)
     return weights, transfers, details
+
+
+def _sub_split(mims, groups, plates, y_roots, bits):
+    """The number of sub bits as the netlist draws them: the bits whose plates share a MIM with Y, which must be
+    the lowest bits and the same on both sides."""
+    found = {}
+    for side in ("p", "n"):
+        if side not in y_roots:
+            raise spice.SpiceError(f"no floating net shares a MIM with x{side}, so the DAC has no Y")
+        found[side] = [k for k in range(bits)
+                       if any(groups.find(node) == y_roots[side] for device in mims if set(device.nodes) & plates[side, k]
+                              for node in device.nodes)]
+    if found["p"] != found["n"] or found["p"] != list(range(len(found["p"]))) or not 0 < len(found["p"]) < bits:
+        raise spice.SpiceError(f"the bits on Y are {found['p']} on the p side and {found['n']} on the n side, "
+                               f"not the lowest bits of both")
+    return len(found["p"])
 
 
 def network_weights(header, netlist, cell, folder, vdd, code=3, sub_bits=SUB_BITS, solver=spice.SOLVER):
@@ -565,9 +585,10 @@ TRANSFERS = "transfers.txt"
 CACHE = Path("build/weights/cache")
 
 
-def cached_network(header_text, netlist, cell, folder, vdd, code=3, cache=CACHE):
-    """The network of one netlist at one header, read once and kept under CACHE, keyed by the netlist's and the
-    header's hash. Runs side by side wait for the first on a lock, so mismatch samples read it once."""
+def cached_network(header_text, netlist, cell, folder, vdd, code=3, cache=None, sub_bits=SUB_BITS):
+    """The network of one netlist at one header, read once and kept under the cache folder (CACHE, relative to
+    the working folder, unless given), keyed by the netlist's and the header's hash. Runs side by side wait for
+    the first on a lock, so mismatch samples read it once."""
     import fcntl
     import hashlib
     import pickle
@@ -575,11 +596,11 @@ def cached_network(header_text, netlist, cell, folder, vdd, code=3, cache=CACHE)
     key = hashlib.sha256()
     # the solve's own source is in the key, so a changed reader never takes an old network
     code_files = (Path(__file__), Path(network.__file__))
-    for part in (Path(netlist).read_bytes(), header_text.encode(), f"{cell} {vdd!r} {code}".encode(),
+    for part in (Path(netlist).read_bytes(), header_text.encode(), f"{cell} {vdd!r} {code} {sub_bits}".encode(),
                  *(path.read_bytes() for path in code_files)):
         key.update(part)
     digest = key.hexdigest()[:24]
-    cache = Path(cache)
+    cache = Path(CACHE if cache is None else cache)
     cache.mkdir(parents=True, exist_ok=True)
     path = cache / f"{digest}.pickle"
     with open(cache / f"{digest}.lock", "w") as lock:
@@ -593,7 +614,7 @@ def cached_network(header_text, netlist, cell, folder, vdd, code=3, cache=CACHE)
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
         header.write_text(header_text)
-        net = read_network(header, netlist, cell, folder, vdd, code)
+        net = read_network(header, netlist, cell, folder, vdd, code, sub_bits)
         temporary = path.with_suffix(".part")
         temporary.write_bytes(pickle.dumps(net))
         temporary.replace(path)
@@ -822,4 +843,8 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run through the imported module, so that the network cache pickles crumbcap.analysis.weights's classes,
+    # which every other reader can load, and not __main__'s.
+    from crumbcap.analysis import weights
+
+    sys.exit(weights.main())

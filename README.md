@@ -31,7 +31,8 @@ Both create `.venv` on first use, with the pinned versions of `pyproject.toml` (
 | `python -m crumbcap.checks.rings build/gds/guardring_psub.gds [more.gds]` | every guard ring of the layouts, closed or open and why, then `rings_found`, `ring_closed` and `ring_gap_um`; `make rings` runs it on the library's ring cells, the pair, the mirror and the DAC, and fails unless every ring is closed |
 | `python -m crumbcap dac --main 5 --sub 4 --trim 3 --corner ss --temp 85 --vdd 2.97` | `Dac3Level` from one parameter set at one point of the table (tt, ss or ff, 2.97 to 3.63 V, 0 to 85 degC): the sizing, the layout and its extraction by `signoff extract` into `build/extract/dac_tt.spice`, the bridge study, and the weights of the schematic and of the extracted DAC side by side, with the netlist and runs under `build/dac/ss_85C_2.97V/`. `--extract-only` stops after the extraction. The transient benches of the extracted DAC are not built yet |
 | `make extract` | the layout and extraction step of `dac` alone, for the default DAC |
-| `python -m crumbcap trim build/extract/dac_tt.spice` | on a missing file, exits 2 and names the `dac` command that makes it; otherwise exits 2 because the linearity step (SAR loop and trim search) is not built yet |
+| `make mc N=200 [NETLIST=cells/dac.spice] [JOBS=4]` | the linearity of the extracted DAC (or NETLIST) at tt, 27 degC, 3.3 V over N mismatch samples, seeds 100001 and up: the MIMs drawn in numpy on the tt network, each sample searching its own trim code. Writes the yield against 0.5 LSB, the worst DNL and INL and the histogram of chosen codes to `build/mc/summary.md`, and every sample's figures to `build/mc/samples.csv`. N missing, 0 or not a number exits 2 |
+| `python -m crumbcap trim build/extract/dac_tt.spice [--corner ss --temp 85 --vdd 2.97] [--plot]` | the weights of a DAC netlist (extracted, or `cells/dac.spice`) from its capacitor network, then the SAR loop by code density at every trim code: prints the step error, worst DNL and worst INL by code, the chosen code (least worst DNL, preferring codes that meet both the DNL and the step limits), DNL and INL untrimmed and trimmed, and the linearity figures at the chosen code (`doc/linearity.md`). `--plot` draws DNL and INL by code into `build/trim/`. A missing file exits 2 and names the `dac` command that makes it; a netlist that is not the DAC and a point outside the table exit 2 |
 | `python -m crumbcap.dac.bridge` | the bridge study at the three MIM corners: Cb* from the node equations of X and Y, the step error at each trim code, the best code and its spread over 4 sigma of mismatch, and the series-bridge alternative (`doc/bridge_study.md`); exits 1 when a best code leaves 1 to 6 |
 | `python -m crumbcap.analysis.weights [--netlist build/extract/dac_tt.spice] [--corner ss --temp 85 --vdd 2.97]` | each bit's weight on both sides of a DAC netlist (default `cells/dac.spice`) at every trim code, from its capacitor network: a dc walk through the states in one ngspice run reads which switches conduct, and numpy solves X and Y (`doc/simulation.md`). Prints the weights, the step error at every trim code, the best code and the X-Y MIM coupling at each code. `--method ac` runs the AC transfer of the same states instead, `--method both` runs the two and prints their agreement, `--seed N` is a mismatch sample (the MIMs of the tt network drawn in numpy), `--solver default` drops KLU for comparison runs. Under a signoff command bench it measures `$SIGNOFF_NETLIST`, and a sample when `$SIGNOFF_SEED` is set |
 | `python -m crumbcap.analysis.msbstep --netlist build/extract/dac_tt.spice --out build/msbstep [--supplies merged] [--solver default]` | one MSB step of the DAC at a point (default ss, 85 degC, 2.97 V): X of both sides 18 ns after the edge, the time to 0.5 LSB and the time of the step's middle, with ngspice's own timing; the comparison runs of `doc/simulation.md` |
