@@ -285,14 +285,16 @@ def dac(args):
         return code
 
     try:
-        measured, _, _, _ = weights.network_weights(header, netlist, p.name, folder / "weights", args.vdd)
+        alone = min(3, 2**p.trim_bits - 1)  # each bit switched alone at this code; the network solves every code
+        measured, _, _, _ = weights.network_weights(header, netlist, p.name, folder / "weights", args.vdd, alone,
+                                                    p.sub_bits)
         base, nodes = bridge.switch_load(measured, corner, p.unit_um, p.bridge_um, p.trim_um, p.main_bits, p.sub_bits)
     except (OSError, spice.SpiceError, bridge.BridgeError, ValueError) as error:
         print(f"crumbcap dac: the schematic's weight run failed: {str(error).splitlines()[0]}", file=sys.stderr)
         return 1
     try:
         extracted, _, details, _ = weights.network_weights(header, EXTRACTED, p.name, folder / "extracted",
-                                                           args.vdd)
+                                                           args.vdd, alone, p.sub_bits)
     except (OSError, spice.SpiceError, ValueError) as error:
         print(f"crumbcap dac: the extracted DAC's weight run failed: {str(error).splitlines()[0]}", file=sys.stderr)
         return 1
@@ -438,12 +440,12 @@ def trim(args):
         raise UsageError(f"trim: {str(error).splitlines()[0]}") from error
     point = f"{args.corner}_{args.temp:g}C_{args.vdd:g}V"
     folder = Path("build/trim") / f"{path.stem}_{point}"
-    code = min(3, 2**trim_bits - 1)  # each bit switched alone here; the network solves every code
+    alone = min(3, 2**trim_bits - 1)  # each bit switched alone at this code; the network solves every code
 
     started = time.monotonic()
     try:
-        net = weights.cached_network(header, path, args.cell, folder, args.vdd, code)
-        measured, _, details = weights.solve_network(net, code)
+        net = weights.cached_network(header, path, args.cell, folder, args.vdd, alone)
+        measured, _, details = weights.solve_network(net, alone)
         sub_bits = details["sub_bits"]
         result = linearity.measure(measured, sub_bits)
     except (spice.SpiceError, KitError, sar.SarError, linearity.LinearityError, OSError, ValueError) as error:

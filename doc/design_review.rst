@@ -1,7 +1,7 @@
 Design review
 =============
 
-This note lists the findings of the review of the plan (R1 to R9), the findings of the unit array's first extraction, filed as issue 10 (R10 to R13), the findings on Magic's reading of the MIM and on the next steps (R14 to R18), the cases of a second review of the plan, filed as issue 8 (C1 to C3), the findings of a third (N1 to N4) and of a fourth on simulating the extracted DAC (S1 to S4). For each one we give the fix we adopted and what covers it. So far the MIM unit, the common-centroid unit array, the trim capacitor, the sizing script, the thick-oxide device generator ``Mos``, the three-level switch ``sw3`` and its break-before-make bench, the guard ring with its ring check, the bridge study with its weight measurement, and the DAC ``Dac3Level`` at schematic level are built. Most rows therefore name the pending row that will hold their test until it exists.
+This note lists the findings of the review of the plan (R1 to R9), the findings of the unit array's first extraction, filed as issue 10 (R10 to R13), the findings on Magic's reading of the MIM and on the next steps (R14 to R18), the cases of a second review of the plan, filed as issue 8 (C1 to C3), the findings of a third (N1 to N4) and of a fourth on simulating the extracted DAC (S1 to S4). For each one we give the fix we adopted and what covers it. So far the MIM unit, the common-centroid unit array, the trim capacitor, the sizing script, the thick-oxide device generator ``Mos``, the three-level switch ``sw3`` and its break-before-make bench, the guard ring with its ring check, the bridge study with its weight measurement, the DAC ``Dac3Level`` at schematic level, and the SAR loop with its trim search are built. Most rows therefore name the pending row that will hold their test until it exists.
 
 Findings of the plan review
 ---------------------------
@@ -57,8 +57,8 @@ Findings of the plan review
      - Transition levels computed from DAC levels never see the comparator's sense. A loop that returns only codes 0 and 1023 gives LSB = 0 and a NaN DNL, which is a crash and does not count as a catch in signoff.
      - high
      - Transition levels come through the SAR loop itself, by code density over a ramp of 256 points a code. An inverted or flat transfer gives a finite failing figure (a missing code has DNL = -1), and a NaN weight fails the run with a message. The fault runs as a unit test of the loop on fixture weights, with no extraction.
-     - Not built yet (``crumbcap:bench:sar_code_density``, ``crumbcap:fault:inverted_comparator``). SAR loop tests for inverted, flat and NaN weights, and the ``inverted_comparator`` fault.
-     - open, fix planned
+     - ``crumbcap/analysis/sar.py`` finds the code widths by code density through the loop itself (``doc/linearity.md``). ``tests/test_sar.py`` holds the code density to the DAC levels worked by hand within 0.01 LSB, gives an inverted comparator and a flat transfer ``dnl_lsb`` = 1 with a finite INL, and fails NaN, infinite, negative and garbled weights with a message. The fault ``inverted_comparator`` in ``signoff/dac.toml`` flips the comparison and runs the loop's test on the schematic's weights, which prints ``dnl_lsb = 1.0000`` and fails; it was caught in 8 s in a trial run.
+     - covered
    * - R7
      - Sampling start
      - At ff, 3.63 V a sampling switch that closes on the rising edge of ``smp`` moves X by up to 1.8 V while every bottom plate floats for the gap of at least 200 ps. A p-side plate is driven towards 5.4 V (clamped near 4.3 V by the s1 diode) and n-side plates below -0.6 V.
@@ -71,7 +71,7 @@ Findings of the plan review
      - ``trim build/extract/dac_tt.spice`` fails on an empty ``build/``, because only ``make extract`` writes that file and the user never types it.
      - medium
      - The ``dac`` command builds the layout and runs ``signoff extract``, copying the result to ``build/extract/dac_tt.spice``. ``trim`` on a missing file exits 2 and names the command that makes it.
-     - ``tests/test_cli.py`` runs the architecture's commands in order in an empty folder: ``prim mimarray``, ``prim guardring``, ``dac`` at ss, 85 degC, 2.97 V, which writes ``build/extract/dac_tt.spice``, and ``trim`` on that file, which stops with exit 2 because the linearity step is not built (``crumbcap:command:trim``). ``trim`` on a missing file names the ``dac`` command, and ``dac --extract-only`` (``make extract``) stops after the extraction.
+     - ``tests/test_cli.py`` runs the architecture's commands in order in an empty folder: ``prim mimarray``, ``prim guardring``, ``dac`` at ss, 85 degC, 2.97 V, which writes ``build/extract/dac_tt.spice``, and ``trim`` on that file, which reads the small DAC's weights and searches its trim codes. ``trim`` on a missing file names the ``dac`` command, and ``dac --extract-only`` (``make extract``) stops after the extraction. ``make mc`` on a missing netlist names the ``dac`` command too.
      - covered
    * - R9
      - CI wall clock
@@ -181,7 +181,7 @@ R14 comes from a probe of Magic's extraction with single MIM cells beside contro
 Cases of issue 8
 ----------------
 
-C1 has been run on the DAC's schematic, and its rule changed with the two-phase reset. C2 and C3 have not been simulated, because the sampling case of the bbm bench and the linearity bench do not exist yet.
+C1 has been run on the DAC's schematic, and its rule changed with the two-phase reset. C2's sampling case runs in the bbm bench, and its entry in the port table is open. C3 is built into the trim search and tested with its own numbers; the linearity bench that runs the search at the 18 points is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -204,9 +204,9 @@ C1 has been run on the DAC's schematic, and its rule changed with the two-phase 
      - ``crumbcap:case:sampling_switch_strength``
    * - C3
      - ``dnl_lsb`` is taken at the trim code with the least worst \|DNL\|, but ``subfs_err_lsb`` at the code nearest the ideal step, and one trim step moves both by about 0.31 LSB. Code 4 gives a step error of +0.09 LSB and an MSB DNL of -0.51, code 3 gives +0.40 and -0.20. The bench would report dnl 0.40 from code 3 and subdac_step 0.09 from code 4, so both rows pass although no single code meets both.
-     - not built yet
-     - ``subfs_err_lsb`` is reported at the same ``trim_code`` as ``dnl_lsb``, ``inl_lsb`` and ``majorcarry``, and the trim search prefers codes that meet both limits.
-     - ``crumbcap:case:subdac_step_same_trim``
+     - built into the trim search and tested
+     - ``subfs_err_lsb`` is reported at the same ``trim_code`` as ``dnl_lsb``, ``inl_lsb`` and ``majorcarry``, and the trim search prefers codes that meet both limits. ``crumbcap/analysis/linearity.py`` does this; ``tests/test_linearity.py`` keeps code 3 (0.40, 0.40) over code 4 (0.51, 0.09), where neither meets both, takes a code 5 that meets both (0.45, 0.20) over code 3, and moves the choice at 0.2499 and 0.2501 LSB of step error and at 0.4999 and 0.5001 LSB of DNL.
+     - none; ``majorcarry`` is not built
 
 Findings of the third plan review
 ---------------------------------
@@ -250,8 +250,8 @@ The third review read the plan for the two-phase reset, the matched pair and mir
      - With an inverted comparator every input converts to code 0 or 1023, so codes 1 to 1022 have width 0, one LSB as their mean width is 0, and DNL is 0/0. The planted fault would crash, which is no catch.
      - medium
      - Where no ramp point falls in codes 1 to 1022, 256 ramp points count as one LSB, so those codes read DNL = -1.
-     - Not built yet (``crumbcap:bench:sar_code_density``, ``crumbcap:fault:inverted_comparator``). Tests in which an inverted comparator and a flat transfer each give a finite failing ``dnl_lsb``.
-     - open, fix planned
+     - ``sar.from_widths`` takes 256 points as one LSB where no point falls in codes 1 to 1022, and leaves the INL uncorrected then, so a dead transfer reads 1022 LSB of INL and not zero. ``tests/test_sar.py`` gives an inverted comparator (the comparison patched in the test) and a flat transfer each ``dnl_lsb`` = 1, and a transfer with a single inner point a finite LSB of its own.
+     - covered
 
 Findings on simulating the extracted DAC
 ----------------------------------------

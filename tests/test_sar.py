@@ -69,10 +69,30 @@ def test_heavy_msb_dnl_at_the_carry_matches_the_levels_by_hand():
 
 
 def test_code_density_matches_the_levels_at_every_code():
-    """On the fixture weights, DNL by code density against DNL from the DAC levels, every code within 0.01 LSB."""
+    """On the fixture weights, DNL and INL by code density against the same from the DAC levels, every code within
+    0.01 LSB. The INL from the levels is each upper transition's distance from the line through the first and last,
+    in LSB."""
     found = sar.transfer(FIXTURE_P, FIXTURE_N)
     expected = _dnl_from_levels(FIXTURE_P, FIXTURE_N)
     assert np.max(np.abs(found.dnl - expected)) < 0.01
+    levels = _levels(FIXTURE_P, FIXTURE_N)
+    lsb = (levels[-1] - levels[0]) / (len(levels) - 1)
+    inl = (levels[1:] - levels[0]) / lsb - np.arange(1, len(levels))
+    assert np.max(np.abs(found.inl - inl)) < 0.01
+    assert found.inl_lsb > 0.05  # the fixture's n-side m16 is heavy, so the check is not on zeros
+
+
+def test_gain_and_offset_by_hand():
+    """Gain: one LSB is the weights' differential sum over 511 against the ideal VREF / 512. Offset: a transfer
+    whose code 0 holds 88 points more than code 1023 sits 44 points, 0.171875 LSB, towards positive input."""
+    found = sar.transfer(FIXTURE_P, FIXTURE_N)
+    total = sum((a + b) / 2 for a, b in zip(FIXTURE_P, FIXTURE_N))
+    assert found.gain == pytest.approx(total * 512 / 511, abs=2e-5)
+    assert found.offset == pytest.approx(0.0, abs=1 / 256)
+    widths = np.full(1024, 256.0)
+    widths[0], widths[-1] = 300.0, 212.0
+    assert sar.from_widths(widths).offset == pytest.approx(0.171875)
+    assert sar.from_widths(widths[::-1]).offset == pytest.approx(-0.171875)
 
 
 def test_step_error_matches_the_weights():

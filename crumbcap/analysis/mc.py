@@ -135,19 +135,19 @@ def main(argv=None):
         return 2
 
     started = time.monotonic()
-    code = min(3, 2**trim_bits - 1)
+    alone = min(3, 2**trim_bits - 1)  # each bit switched alone at this code; the network solves every code
     folder = Path("build/mc") / f"{netlist.stem}_network"
     seeds = range(args.first_seed, args.first_seed + count)
     try:
-        _network = weights.cached_network(header, netlist, args.cell, folder, VDD, code)
+        _network = weights.cached_network(header, netlist, args.cell, folder, VDD, alone)
         dnl_limit, _ = linearity.limits()
         jobs = min(args.jobs, count)
         if jobs == 1:
-            found = [run_sample(seed, code) for seed in seeds]
+            found = [run_sample(seed, alone) for seed in seeds]
         else:
             context = multiprocessing.get_context("fork")
             with ProcessPoolExecutor(max_workers=jobs, mp_context=context) as pool:
-                found = list(pool.map(run_sample, seeds, [code] * count))
+                found = list(pool.map(run_sample, seeds, [alone] * count))
     except (spice.SpiceError, KitError, sar.SarError, linearity.LinearityError, OSError, ValueError) as error:
         print(f"mc: {str(error).splitlines()[0]}", file=sys.stderr)
         return 1
