@@ -57,7 +57,7 @@ Findings of the plan review
      - Transition levels computed from DAC levels never see the comparator's sense. A loop that returns only codes 0 and 1023 gives LSB = 0 and a NaN DNL, which is a crash and does not count as a catch in signoff.
      - high
      - Transition levels come through the SAR loop itself, by code density over a ramp of 256 points a code. An inverted or flat transfer gives a finite failing figure (a missing code has DNL = -1), and a NaN weight fails the run with a message. The fault runs as a unit test of the loop on fixture weights, with no extraction.
-     - ``crumbcap/analysis/sar.py`` finds the code widths by code density through the loop itself (``doc/linearity.md``). ``tests/test_sar.py`` holds the code density to the DAC levels worked by hand within 0.01 LSB, gives an inverted comparator and a flat transfer ``dnl_lsb`` = 1 with a finite INL, and fails NaN, infinite, negative and garbled weights with a message. The fault ``inverted_comparator`` in ``signoff/dac.toml`` flips the comparison and runs the loop's test on the schematic's weights, which prints ``dnl_lsb = 1.0000`` and fails; it was caught in 8 s in a trial run.
+     - ``crumbcap/analysis/sar.py`` finds the code widths by code density through the loop itself (``doc/linearity.md``). ``tests/test_sar.py`` holds the code density to a hand calculation of the DAC levels within 0.01 LSB, gives an inverted comparator and a flat transfer ``dnl_lsb`` = 1 with a finite INL, and fails NaN, infinite, negative and garbled weights with a message. The fault ``inverted_comparator`` in ``signoff/dac.toml`` flips the comparison and runs the loop's test on the schematic's weights, which prints ``dnl_lsb = 1.0000`` and fails; it was caught in 8 s in a trial run.
      - covered
    * - R7
      - Sampling start

@@ -57,7 +57,7 @@ def test_ideal_codes_rise_with_the_input():
 
 
 def test_heavy_msb_dnl_at_the_carry_matches_the_levels_by_hand():
-    """m16 0.1 % heavy on both sides. By hand, codes 511 and 512 are each W8 - (W7 + ... + W0) wide, and one LSB is
+    """m16 0.1 % heavy on both sides. Worked from the weights, codes 511 and 512 are each W8 - (W7 + ... + W0) wide, and one LSB is
     the sum of the weights over 511, since the first and last transitions lie at minus and plus that sum."""
     heavy = IDEAL[:8] + [IDEAL[8] * 1.001]
     lsb = sum(heavy) / 511

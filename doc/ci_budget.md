@@ -35,6 +35,8 @@ The run ends inside its 60 minutes but not inside the 35 that the reset bench's 
 | `tests/test_cli.py::test_extract_only_stops_after_the_extraction` | 18 s | a job of the same fixture | |
 | 38 other tests of `tests/test_cli.py` | a `python -m crumbcap` process each, about 1.2 s | `crumbcap.cli.main` in the test's process, 0.01 to 0.07 s; the `as_typed` tests and the fixture's jobs stay processes | |
 
+The SAR loop brought four test files or parts of them, all but two lines on fixture weights with no simulation: `tests/test_sar.py` (29 tests, 0.4 s), `tests/test_linearity.py` (35 tests, 2.7 s, of which 0.9 s draws a plot), `tests/test_mc.py` (17 tests, about 4 s, most of it three `make mc` runs as typed), and in `tests/test_weights.py` the trim command and three `make mc` samples on the fixture's cached network (2 s). The two runs on netlists ride on fixtures that existed: `trim` joins the commands in order on the small DAC in `tests/test_cli.py`, and the fixture of `tests/test_weights.py` now has the weights command write the network cache that the test then reads back. The whole suite at 097bd16 took 265 s under `taskset -c 2,3` while other runs shared the machine, against 250 s at 926946c.
+
 The plan's small DAC for the command test (2 main, 2 sub, 1 trim bit) has no layout, so the command test runs 3, 2 and 2 bits (`crumbcap:case:layout_sizes`).
 
 `pytest --durations=15` of the whole suite at 926946c, under `taskset -c 0,1` with the rest of the machine idle: 683 passed and 7 xfailed in 250 s, against 238 s in the CI run at 685bb77. The suite sits at its share, with about 10 s between runs.
@@ -67,11 +69,11 @@ Times are on one core of the session machine while other runs shared its 8 cores
 |---|---|---|---|---|---|
 | `break_before_make`, `plate_excursion`, `plate_excursion_ss` (bench `bbm`) | ff 3.63 V 0 and 85 degC, ss 2.97 V 85 degC | 590 to 640 s of analysis (10,500 to 11,400 iterations) and about 45 s of reading the kit and the netlist | 1227 s in the CI run at 685bb77, two rounds | 10 min with the next line | measured; over its share |
 | `no_break_before_make` | ff 3.63 V 0 and 85 degC | a rebuild, a re-extraction and two points of the bench, one after the other | 925 s for the faults stage with `bridge_short_lvs` and `ring_open` (CI run at 685bb77) | | measured; not caught (listed) |
-| `linearity` rows `dnl`, `inl`, `subdac_step`, `trim_monotonic` | 18 | 23 to 32 s for the weights, pinned to one core at tt, ss and ff (walk, device run and solve), plus the SAR loop and trim search (not built) | about 4.5 min for the weights | 15 min with the next two lines | weights measured, loop projected |
-| `dnl_yield` | 40 samples at tt | 1.8 s a sample once the network is cached, 23 s for the first (measured) | under 1 min | | measured |
+| `linearity` rows `dnl`, `inl`, `subdac_step`, `trim_monotonic` | 18 | 23 to 32 s for the weights, pinned to one core at tt, ss and ff (walk, device run and solve), and 0.2 s for the SAR loop at the eight trim codes; `python -m crumbcap trim` on the extracted DAC at tt took 26 s in all at 097bd16 | about 4.5 min | 15 min with the next two lines | measured at tt; the bench is not built |
+| `dnl_yield` | 40 samples at tt | about 0.65 s a sample on one core once the network is cached (`make mc N=200 JOBS=2` took 67 s at 097bd16), and 24 s to read the network | under 1 min | | measured in `make mc`; each of signoff's samples is a process of its own, so add its start |
 | `dnl_fault_point`, `trim_monotonic_fault_point` with `msb_unit_removed`, `bridge_short_dnl`, `trim_bits_reversed` | 1 each | a re-extraction (25 to 62 s) and one point (about 25 s) | 3 faults, about 2.5 min | | projected from the extraction and the weight run |
 | `bridge_short_lvs`, `ring_open` | | 17 s for both in `signoff run` (CI run at 79c82a2) | | in the DAC's 2 min | measured |
-| `inverted_comparator` | | a unit test of the SAR loop on fixture weights, seconds | | | projected |
+| `inverted_comparator` | | the SAR loop's test on fixture weights in the patched copy: 8 s in a trial `signoff run --only faults` with this fault alone | | in the DAC's faults | measured; caught |
 | `majorcarry` | 18 | 18 carry states of both sides, each about as costly as a conversion run of the reset bench (about 230 accepted points and 1,100 iterations at trtol 0.5, 50 s) and 45 s of reading, so about 16 min | about 2.4 h | 11 min | projected from the reset bench; does not fit |
 | `settling` | 1 | one MSB step, as the conversion run of one end code, about 2 min with the reading | 2 min | 4 min with `enob` and the fault | projected from the reset bench |
 | `vcm_switch_narrow` | 1 | a rebuild, a re-extraction and one settling run, about 3.5 min | | | projected |
@@ -88,6 +90,6 @@ Times are on one core of the session machine while other runs shared its 8 cores
 
 | item | budget |
 |---|---|
-| `linearity` SAR loop and trim search at 18 points and 40 samples | in the 15 min above |
+| `linearity` as a command bench under signoff at 18 points and 40 samples | in the 15 min above |
 | `majorcarry` (18 runs) | 11 min |
 | `settling`, `enob` and the VCM-switch fault | 4 min |

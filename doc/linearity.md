@@ -26,7 +26,7 @@ The ramp spans -VREF to +VREF differential with 256 points a code, each at the m
 | `gain` | LSB over 256 points, the DAC's gain against the ideal 2 VREF / 1024 |
 | `offset` | the middle of the first and last transitions against the ideal middle, in ideal LSB |
 
-With the MSB carry's codes 511 and 512 both W8 - (W7 + ... + W0) wide, and one LSB equal to the sum of the weights over 511, the code density gives the same DNL as the DAC levels worked by hand. The tests hold that within 0.01 LSB at the carry of a 0.1 % heavy m16 (0.2572 against 0.2554 LSB), and at every code on the schematic's weights at its chosen trim code. The step error agrees with `bridge.step_error` on the same weights within 0.01 LSB.
+With the MSB carry's codes 511 and 512 both W8 - (W7 + ... + W0) wide, and one LSB equal to the sum of the weights over 511, the code density gives the same DNL as a hand calculation from the DAC levels. The tests hold that within 0.01 LSB at the carry of a 0.1 % heavy m16 (0.2572 against 0.2554 LSB), and at every code on the schematic's weights at its chosen trim code. The step error agrees with `bridge.step_error` on the same weights within 0.01 LSB.
 
 ## Trim search
 
@@ -49,18 +49,18 @@ The split between main and sub bits is read from the netlist: the sub bits are t
 
 ## Runs
 
-`python -m crumbcap trim NETLIST --plot` at tt, 27 degC, 3.3 V, at f1b9014, each the first run on its netlist with the network cache empty:
+`python -m crumbcap trim NETLIST --plot` at tt, 27 degC, 3.3 V, at 097bd16, each the first run on its netlist with the network cache empty and pinned to one core:
 
 | netlist | chosen code | dnl_lsb | inl_lsb | subfs_err_lsb | dnl_untrimmed_lsb | gain | wall time, one core |
 |---|---|---|---|---|---|---|---|
-| `cells/dac.spice` | 4 | 0.1029 | 0.1928 | -0.0990 | 1.1145 | 0.992837 | 22 s |
-| `build/extract/dac_tt.spice` | 5 | 0.0556 | 0.0844 | -0.0221 | 1.3321 | 0.976119 | 25 s |
+| `cells/dac.spice` | 4 | 0.1029 | 0.1928 | -0.0990 | 1.1145 | 0.992837 | 21 s |
+| `build/extract/dac_tt.spice` | 5 | 0.0556 | 0.0844 | -0.0221 | 1.3321 | 0.976119 | 26 s |
 
 The schematic's code is the one `doc/bridge_study.md` gives for its weights, and a test holds it there. On both netlists the step error falls with the trim code by 0.21 to 0.34 LSB a code. On the schematic the worst DNL at the chosen code is the step itself, at every carry of the main bits, since its main bits hold their binary ratios to 0.01 %. On the extracted DAC the step error at code 5 is smaller than the MSB carry's, -0.056 LSB at codes 511 and 512, where m16 reads 255.973 LSB against 256. The extracted DAC takes one code more than the schematic, because its wiring adds to Y's load and so to the bridge it needs. Its gain is lower because the wiring also loads X.
 
 With `--plot` the command draws DNL and INL against code at the chosen code, with code 0 behind them, into `build/trim/`; the plot is not committed. On the extracted DAC at code 0 it shows the step's +1.31 to +1.33 LSB at the 31 carries of the main bits, on the two codes of each, and the INL as a sawtooth of about 2.5 LSB. At code 5 the spikes shrink to -0.02 to -0.06 LSB and the INL stays within 0.09 LSB.
 
-`make mc N=200 JOBS=2` on the extracted DAC at f1b9014, under `taskset -c 2,3`, took 68 s, of which about 23 s read the tt network and the rest drew and converted 200 samples:
+`make mc N=200 JOBS=2` on the extracted DAC at 097bd16, on two cores of their own, took 67 s with the tt network already in the cache from the trim run before it. Reading the network takes about 24 s more when it is not.
 
 | figure | value |
 |---|---|
@@ -71,7 +71,7 @@ With `--plot` the command draws DNL and INL against code at the chosen code, wit
 | trim_monotonic = 0 | 0 of 200 |
 | chosen codes | 5 in every sample |
 
-A sample costs about 0.4 s on one core with one BLAS thread. The samples' MIMs are drawn in numpy on the tt network, and the switches keep their tt values. The seeds start at 100001, apart from signoff's, which start at 1.
+A sample costs about 0.65 s on one core with one BLAS thread: the solve of the network at the eight trim codes and the loop at each. The samples' MIMs are drawn in numpy on the tt network, and the switches keep their tt values. The seeds start at 100001, apart from signoff's, which start at 1.
 
 ## The inverted-comparator fault
 
