@@ -271,14 +271,9 @@ def dac(args):
                  header: spice.header(args.corner, args.temp, args.vdd)}
     except spice.SpiceError as error:
         raise UsageError(str(error)) from error
-    written = []
     try:
-        for path, text in texts.items():
-            written.append((files.prepare(path), path))
-            written[-1][0].write_text(text)
-        files.commit(written)
+        files.write_texts(texts)
     except (files.OutputError, OSError) as error:
-        files.discard(temporary for temporary, _ in written)
         raise UsageError(f"cannot write {folder}: {error}") from error
     code = extract(dac, netlist)
     if code or args.extract_only:
@@ -453,7 +448,6 @@ def trim(args):
         return 1
     seconds = time.monotonic() - started
 
-    figures = result.figures()
     print(f"trim: {path}, cell {args.cell}, {bits + 1}-bit conversion ({sub_bits} of its bits on Y), {trim_bits} trim bits, "
           f"at {args.corner}, {args.temp:g} degC, {args.vdd:g} V")
     print(f"  weights from the capacitor network in {seconds:.1f} s (a dc walk and a device run in ngspice, kept in "
@@ -469,12 +463,12 @@ def trim(args):
         found = result.table[code]
         print(f"  {name:<10} code {code}: DNL {found.dnl_lsb:.4f} LSB, INL {found.inl_lsb:.4f} LSB, "
               f"step error {found.subfs_err_lsb:+.4f} LSB")
-    print("\n".join(linearity.report(result)[:len(figures)]))
+    print("\n".join(linearity.figure_lines(result)))
     if args.plot:
         title = f"{path} at {args.corner}, {args.temp:g} degC, {args.vdd:g} V: DNL and INL by code"
         try:
             written = linearity.plot(result, Path("build/trim") / f"{path.stem}_{point}.png", title)
-        except OSError as error:
+        except (files.OutputError, OSError) as error:
             print(f"trim: cannot write the plot: {error}", file=sys.stderr)
             return 1
         print(f"plot: {written}")

@@ -35,3 +35,17 @@ def discard(paths):
             Path(path).unlink()
         except FileNotFoundError:
             pass
+
+
+def write_texts(texts):
+    """Writes every {path: text} under a temporary name and renames them all once each is written. On a failure
+    none of the paths is touched and the error is raised again."""
+    written = []
+    try:
+        for path, text in texts.items():
+            written.append((prepare(path), path))
+            written[-1][0].write_text(text)
+        commit(written)
+    except (OutputError, OSError):
+        discard(temporary for temporary, _ in written)
+        raise

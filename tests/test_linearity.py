@@ -1,5 +1,6 @@
 import pytest
 
+from crumbcap import files
 from crumbcap.analysis import linearity, sar
 from crumbcap.analysis.weights import Weights
 
@@ -41,6 +42,8 @@ def test_limits_come_from_the_specification():
     ("[[spec]\nname = ", "gives no dnl"),
     ('[[spec]]\nname = "dnl"\nmax = 0.5\n', "gives no dnl"),
     ('[[spec]]\nname = "dnl"\nmax = 0.5\n[[spec]]\nname = "subdac_step"\nmin = -0.2\nmax = 0.25\n', "not symmetric"),
+    ('[[spec]]\nname = "dnl"\nmax = 0.5\n[[spec]]\nname = "subdac_step"\nmax = 0.25\n', "gives no dnl"),
+    ('[[spec]]\nname = "dnl"\nmax = "half"\n[[spec]]\nname = "subdac_step"\nmin = -0.25\nmax = 0.25\n', "gives no dnl"),
 ])
 def test_bad_limits_file_fails(tmp_path, text, message):
     path = tmp_path / "limits.toml"
@@ -173,3 +176,10 @@ def test_plot_writes_a_png(tmp_path):
     path = linearity.plot(linearity.measure(_bridge_weights()), tmp_path / "trim" / "dnl.png", "a test")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert [item.name for item in path.parent.iterdir()] == ["dnl.png"]
+
+
+def test_plot_into_a_file_fails_and_leaves_nothing(tmp_path):
+    (tmp_path / "trim").write_text("a file where the folder should be\n")
+    with pytest.raises(files.OutputError):
+        linearity.plot(linearity.measure(_bridge_weights()), tmp_path / "trim" / "dnl.png", "a test")
+    assert [item.name for item in tmp_path.iterdir()] == ["trim"]

@@ -2,7 +2,7 @@ import subprocess
 
 import pytest
 
-from crumbcap.analysis import mc
+from crumbcap.analysis import linearity, mc
 
 ROOT = mc.Path(__file__).resolve().parents[1]
 
@@ -30,7 +30,7 @@ def test_histogram_counts_every_code():
 
 
 def test_summary_reads_a_yield_and_the_worst_samples():
-    base = {name: 0.0 for name in mc.FIGURES} | {"dnl_pass": 1, "trim_code": 4, "trim_monotonic": 1}
+    base = {name: 0.0 for name in linearity.FIGURES} | {"dnl_pass": 1, "trim_code": 4, "trim_monotonic": 1}
     results = {100001: base | {"dnl_lsb": 0.2, "inl_lsb": 0.5},
                100002: base | {"dnl_lsb": 0.7, "dnl_pass": 0, "trim_code": 5, "trim_monotonic": 0},
                100003: base | {"dnl_lsb": 0.1, "inl_lsb": -0.6}}

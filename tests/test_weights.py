@@ -281,14 +281,14 @@ def test_mc_runs_samples_on_the_cached_network(schematic, monkeypatch, capsys):
     counts = re.findall(r"^\| (\d) \| (\d+) \|", summary, re.M)
     assert len(counts) == 8 and sum(int(count) for _, count in counts) == 3
     rows = (schematic["folder"] / mc.SUMMARY).with_name("samples.csv").read_text().splitlines()
-    assert rows[0].split(",") == ["seed", *mc.FIGURES] and len(rows) == 4
+    assert rows[0].split(",") == ["seed", *linearity.FIGURES] and len(rows) == 4
     net = weights.cached_network(spice.header("tt", TEMP, VDD), SCHEMATIC, "dac", schematic["folder"] / "again",
                                  VDD, CODE, cache=schematic["folder"] / weights.CACHE)
     drawn, _, details = weights.drawn_weights(net, 100002, CODE)
     expected = linearity.measure(drawn, details["sub_bits"]).figures()
     seed, *values = rows[2].split(",")
     assert int(seed) == 100002
-    for name, value in zip(mc.FIGURES, values):
+    for name, value in zip(linearity.FIGURES, values):
         assert float(value) == pytest.approx(expected[name], rel=1e-5, abs=1e-9), name
 
 

@@ -3,11 +3,14 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from crumbcap import files
 from crumbcap.analysis import sar
 from crumbcap.dac.array import SUB_BITS
 
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "dac.limits.toml"
 INCREMENT_BAND = (0.5, 2.0)  # of the designed step
+FIGURES = ("dnl_lsb", "dnl_pass", "inl_lsb", "subfs_err_lsb", "trim_code", "trim_monotonic", "dnl_untrimmed_lsb",
+           "gain", "offset")
 
 
 class LinearityError(ValueError):
@@ -19,14 +22,15 @@ def limits(path=LIMITS):
     path = Path(path)
     try:
         rows = {row["name"]: row for row in tomllib.loads(path.read_text()).get("spec", [])}
-        dnl, step = rows["dnl"]["max"], rows["subdac_step"]
+        dnl, low, high = (float(value) for value in
+                          (rows["dnl"]["max"], rows["subdac_step"]["min"], rows["subdac_step"]["max"]))
     except FileNotFoundError:
         raise LinearityError(f"the limits file {path} is missing") from None
-    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise LinearityError(f"the limits file {path} gives no dnl max and subdac_step bounds: {error}") from None
-    if -step["min"] != step["max"]:
-        raise LinearityError(f"subdac_step is not symmetric about zero ({step['min']} to {step['max']})")
-    return float(dnl), float(step["max"])
+    if -low != high:
+        raise LinearityError(f"subdac_step is not symmetric about zero ({low:g} to {high:g})")
+    return dnl, high
 
 
 @dataclass(frozen=True)
@@ -90,7 +94,7 @@ class Result:
 
     def figures(self):
         chosen = self.chosen
-        return {
+        found = {
             "dnl_lsb": chosen.dnl_lsb,
             "dnl_pass": int(chosen.dnl_lsb <= self.dnl_limit),
             "inl_lsb": chosen.inl_lsb,
@@ -101,6 +105,7 @@ class Result:
             "gain": chosen.transfer.gain,
             "offset": chosen.transfer.offset,
         }
+        return {name: found[name] for name in FIGURES}
 
 
 def measure(weights, sub_bits=None, limits_path=LIMITS, points=sar.POINTS):
@@ -114,9 +119,14 @@ def measure(weights, sub_bits=None, limits_path=LIMITS, points=sar.POINTS):
 FORMATS = {"dnl_pass": "{:d}", "trim_code": "{:d}", "trim_monotonic": "{:d}", "gain": "{:.6f}"}
 
 
+def figure_lines(result):
+    """The figures at the chosen code as name = value lines."""
+    return [f"{name} = {FORMATS.get(name, '{:.4f}').format(value)}" for name, value in result.figures().items()]
+
+
 def report(result):
-    """The figures at the chosen code as name = value lines, then each code's step error and worst DNL."""
-    lines = [f"{name} = {FORMATS.get(name, '{:.4f}').format(value)}" for name, value in result.figures().items()]
+    """The figures at the chosen code, then each code's step error, worst DNL and worst INL."""
+    lines = figure_lines(result)
     for code in sorted(result.table):
         found = result.table[code]
         lines += [f"subfs_err_c{code}_lsb = {found.subfs_err_lsb:.4f}", f"dnl_c{code}_lsb = {found.dnl_lsb:.4f}",
@@ -149,9 +159,13 @@ def plot(result, path, title):
     lower.set_xlabel("code")
     upper.set_title(title, fontsize=9)
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.stem + ".part.png")
-    figure.savefig(temporary, dpi=110)
-    plt.close(figure)
-    temporary.replace(path)
+    temporary = files.prepare(path)
+    try:
+        figure.savefig(temporary, dpi=110, format="png")
+        files.commit([(temporary, path)])
+    except (files.OutputError, OSError):
+        files.discard([temporary])
+        raise
+    finally:
+        plt.close(figure)
     return path

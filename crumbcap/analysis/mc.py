@@ -17,11 +17,9 @@ from crumbcap.analysis import linearity, network, sar, spice, weights
 from crumbcap.dac.sizing import KitError
 
 CORNER, TEMP, VDD = "tt", 27.0, 3.3
-FIRST_SEED = 100001  # signoff's samples run from seed 1, so these never repeat one of CI's
+FIRST_SEED = 100001  # signoff's 40 samples run from seed 1
 NETLIST = Path("build/extract/dac_tt.spice")
 SUMMARY = Path("build/mc/summary.md")
-FIGURES = ("dnl_lsb", "dnl_pass", "inl_lsb", "subfs_err_lsb", "trim_code", "trim_monotonic", "dnl_untrimmed_lsb",
-           "gain", "offset")
 
 _network = None  # the tt network, set before the workers fork
 
@@ -97,9 +95,9 @@ def summary(results, netlist, digest, codes, dnl_limit, seconds, jobs):
 
 
 def table(results):
-    rows = ["seed," + ",".join(FIGURES)]
+    rows = ["seed," + ",".join(linearity.FIGURES)]
     for seed in sorted(results):
-        rows.append(f"{seed}," + ",".join(f"{results[seed][name]:.6g}" for name in FIGURES))
+        rows.append(f"{seed}," + ",".join(f"{results[seed][name]:.6g}" for name in linearity.FIGURES))
     return "\n".join(rows) + "\n"
 
 
@@ -157,14 +155,9 @@ def main(argv=None):
     digest = hashlib.sha256(netlist.read_bytes()).hexdigest()
     texts = {out: summary(results, netlist, digest, 2**trim_bits, dnl_limit, seconds, jobs),
              out.with_name("samples.csv"): table(results)}
-    written = []
     try:
-        for path, text in texts.items():
-            written.append((files.prepare(path), path))
-            written[-1][0].write_text(text)
-        files.commit(written)
+        files.write_texts(texts)
     except (files.OutputError, OSError) as error:
-        files.discard(temporary for temporary, _ in written)
         print(f"mc: {error}", file=sys.stderr)
         return 1
     print(out.read_text(), end="")

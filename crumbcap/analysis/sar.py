@@ -47,7 +47,7 @@ def convert(p, n, inputs):
     """Codes of the DAC's loop for each differential input, in units of VREF. X_p and X_n start at VCM plus and
     minus half the input with every bottom plate at VCM. After each decision but the last, capacitor k of the p
     side moves from VCM to VREFN and that of the n side to VREFP when X_p lies above X_n, or the reverse, so X_p
-    moves by -w_p/2 or +w_p/2 of VREF. Bit k of the array is decided at comparison bits - k."""
+    moves by -w_p/2 or +w_p/2 of VREF. Capacitor k switches after comparison bits - k."""
     p, n = checked(p, n)
     bits = len(p)
     inputs = np.asarray(inputs, dtype=float)
