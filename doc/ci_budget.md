@@ -19,6 +19,8 @@ Run: `.ci/run` on a clean clone of main at 685bb77, under `taskset -c 0,1`, with
 
 A second run at 5159a70, the same tree but for two mends of the reset deck that leave its text unchanged and a new deck test, ended rc 0 in 2627 s: venv 26 s, test 276 s (683 tests, 274 s in pytest), signoff 2325 s with the DAC's spec at 1245 s and its faults at 945 s. The test step therefore sits at its share in one run and 36 s over it in the other.
 
+A run at 0e43455, with the SAR loop, the trim command, `make mc` and the `inverted_comparator` fault, ended rc 0 in 2607 s under the same conditions while other runs shared the machine's other cores: venv 32 s (matplotlib is new in the pins), test 286 s (774 tests and seven listed misses, 283 s in pytest), signoff 2289 s with the DAC's spec at 1209 s and its faults at 962 s. The faults stage now holds `inverted_comparator`, which was caught. The test step is 46 s over its share.
+
 The run ends inside its 60 minutes but not inside the 35 that the reset bench's issue asked. The `bbm` rows and their fault take 36 min against a share of 10 (`crumbcap:ci:bbm_share`). The run before this change, at d78a2ca under `taskset -c 0,1`, took 894 s (venv 33 s, test 694 s, signoff 166 s).
 
 ## The tests
@@ -73,7 +75,7 @@ Times are on one core of the session machine while other runs shared its 8 cores
 | `dnl_yield` | 40 samples at tt | about 0.65 s a sample on one core once the network is cached (`make mc N=200 JOBS=2` took 67 s at 097bd16), and 24 s to read the network | under 1 min | | measured in `make mc`; each of signoff's samples is a process of its own, so add its start |
 | `dnl_fault_point`, `trim_monotonic_fault_point` with `msb_unit_removed`, `bridge_short_dnl`, `trim_bits_reversed` | 1 each | a re-extraction (25 to 62 s) and one point (about 25 s) | 3 faults, about 2.5 min | | projected from the extraction and the weight run |
 | `bridge_short_lvs`, `ring_open` | | 17 s for both in `signoff run` (CI run at 79c82a2) | | in the DAC's 2 min | measured |
-| `inverted_comparator` | | the SAR loop's test on fixture weights in the patched copy: 8 s in a trial `signoff run --only faults` with this fault alone | | in the DAC's faults | measured; caught |
+| `inverted_comparator` | | the SAR loop's test on fixture weights, on a clean copy and on the patched one: about 2 s each in the CI run at 0e43455 (8 s in a trial `signoff run --only faults` with this fault alone) | | in the DAC's faults | measured; caught |
 | `majorcarry` | 18 | 18 carry states of both sides, each about as costly as a conversion run of the reset bench (about 230 accepted points and 1,100 iterations at trtol 0.5, 50 s) and 45 s of reading, so about 16 min | about 2.4 h | 11 min | projected from the reset bench; does not fit |
 | `settling` | 1 | one MSB step, as the conversion run of one end code, about 2 min with the reading | 2 min | 4 min with `enob` and the fault | projected from the reset bench |
 | `vcm_switch_narrow` | 1 | a rebuild, a re-extraction and one settling run, about 3.5 min | | | projected |

@@ -41,11 +41,11 @@ With the MSB carry's codes 511 and 512 both W8 - (W7 + ... + W0) wide, and one L
 | `dnl_untrimmed_lsb` | worst \|DNL\| at trim code 0 |
 | `gain`, `offset` | at the chosen code |
 
-We take the designed step as the mean move a code over the range, (e(7) - e(0)) / 7, because the trim capacitors are binary and the range's ends fix that mean. The sizing's code 3 to 4 bound (review R17) is stricter: it holds Ct - c at half of Ct + c at cap low, where this definition asks only that c stays under about 0.41 Ct.
+We take the designed step as the mean move a code over the range, (e(7) - e(0)) / 7, because the trim capacitors are binary and the range's ends fix that mean. The sizing's code 3 to 4 bound (review R17) is stricter. It holds Ct - c at half of Ct + c at cap low, where this definition asks only that c stays under about 0.41 Ct.
 
 A trim bus wired in another order shows in the walk, not in the code order. With trim bits 0 and 2 exchanged, code 1 selects the 4 Ct node, the search lands on the same physical setting under another code, and `trim_monotonic` reads 0 (`tests/test_linearity.py`).
 
-The split between main and sub bits is read from the netlist: the sub bits are those whose plates share a MIM with Y, and they must be the lowest bits and the same on both sides.
+The split between main and sub bits is read from the netlist. The sub bits are those whose plates share a MIM with Y, and they must be the lowest bits and the same on both sides.
 
 ## Runs
 
@@ -58,7 +58,7 @@ The split between main and sub bits is read from the netlist: the sub bits are t
 
 The schematic's code is the one `doc/bridge_study.md` gives for its weights, and a test holds it there. On both netlists the step error falls with the trim code by 0.21 to 0.34 LSB a code. On the schematic the worst DNL at the chosen code is the step itself, at every carry of the main bits, since its main bits hold their binary ratios to 0.01 %. On the extracted DAC the step error at code 5 is smaller than the MSB carry's, -0.056 LSB at codes 511 and 512, where m16 reads 255.973 LSB against 256. The extracted DAC takes one code more than the schematic, because its wiring adds to Y's load and so to the bridge it needs. Its gain is lower because the wiring also loads X.
 
-With `--plot` the command draws DNL and INL against code at the chosen code, with code 0 behind them, into `build/trim/`; the plot is not committed. On the extracted DAC at code 0 it shows the step's +1.31 to +1.33 LSB at the 31 carries of the main bits, on the two codes of each, and the INL as a sawtooth of about 2.5 LSB. At code 5 the spikes shrink to -0.02 to -0.06 LSB and the INL stays within 0.09 LSB.
+With `--plot` the command draws DNL and INL against code at the chosen code, with code 0 behind them, into `build/trim/`, and the plot is not committed. On the extracted DAC at code 0 it shows the step's +1.31 to +1.33 LSB at the 31 carries of the main bits, on the two codes of each, and the INL as a sawtooth of about 2.5 LSB. At code 5 the spikes shrink to -0.02 to -0.06 LSB and the INL stays within 0.09 LSB.
 
 `make mc N=200 JOBS=2` on the extracted DAC at 097bd16, on two cores of their own, took 67 s with the tt network already in the cache from the trim run before it. Reading the network takes about 24 s more when it is not.
 
@@ -71,7 +71,7 @@ With `--plot` the command draws DNL and INL against code at the chosen code, wit
 | trim_monotonic = 0 | 0 of 200 |
 | chosen codes | 5 in every sample |
 
-A sample costs about 0.65 s on one core with one BLAS thread: the solve of the network at the eight trim codes and the loop at each. The samples' MIMs are drawn in numpy on the tt network, and the switches keep their tt values. The seeds start at 100001, apart from signoff's, which start at 1.
+A sample costs about 0.65 s on one core with one BLAS thread, for the solve of the network at the eight trim codes and the loop at each. The samples' MIMs are drawn in numpy on the tt network, and the switches keep their tt values. The seeds start at 100001, apart from signoff's, which start at 1.
 
 ## The inverted-comparator fault
 
