@@ -280,7 +280,7 @@ def dac(args):
         return code
 
     try:
-        alone = min(3, 2**p.trim_bits - 1)  # each bit switched alone at this code; the network solves every code
+        alone = weights.alone_code(p.trim_bits)
         measured, _, _, _ = weights.network_weights(header, netlist, p.name, folder / "weights", args.vdd, alone,
                                                     p.sub_bits)
         base, nodes = bridge.switch_load(measured, corner, p.unit_um, p.bridge_um, p.trim_um, p.main_bits, p.sub_bits)
@@ -435,7 +435,7 @@ def trim(args):
         raise UsageError(f"trim: {str(error).splitlines()[0]}") from error
     point = f"{args.corner}_{args.temp:g}C_{args.vdd:g}V"
     folder = Path("build/trim") / f"{path.stem}_{point}"
-    alone = min(3, 2**trim_bits - 1)  # each bit switched alone at this code; the network solves every code
+    alone = weights.alone_code(trim_bits)
 
     started = time.monotonic()
     try:

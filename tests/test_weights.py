@@ -535,3 +535,8 @@ def test_missing_signoff_header_fails(monkeypatch, capsys, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert weights.main([]) == 1
     assert "none.spice not found" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("trim_bits, code", [(3, 3), (2, 3), (1, 1)])
+def test_bits_are_switched_alone_at_a_code_the_trim_has(trim_bits, code):
+    assert weights.alone_code(trim_bits) == code

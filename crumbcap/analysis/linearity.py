@@ -5,6 +5,7 @@ from pathlib import Path
 
 from crumbcap import files
 from crumbcap.analysis import sar
+from crumbcap.dac import bridge
 from crumbcap.dac.array import SUB_BITS
 
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "dac.limits.toml"
@@ -67,17 +68,19 @@ def choose(table, dnl_limit, step_limit):
 
 
 def monotonic(errors, band=INCREMENT_BAND):
-    """1 when every trim increment moves the step error by the same sign as the designed step and by a half to
-    twice it. The designed step is the mean move a code over the range, (e(last) - e(0)) / (codes - 1), as
-    the trim capacitors are binary."""
+    """1 when every trim increment moves the step error in the sense of the designed step and by a half to twice
+    it. The designed step is the mean move a code over the range, as in the bridge study (bridge.increments),
+    since the trim capacitors are binary. A trim whose error rises with the code is read in its own sense."""
     errors = [float(value) for value in errors]
     if len(errors) < 2 or not all(math.isfinite(value) for value in errors):
         raise LinearityError(f"step errors {errors} give no increment")
-    designed = (errors[-1] - errors[0]) / (len(errors) - 1)
-    if designed == 0:
+    if errors[-1] > errors[0]:
+        errors = [-value for value in errors]
+    try:
+        least, greatest = bridge.increments(errors)
+    except bridge.BridgeError:
         return 0
-    ratios = [(errors[code + 1] - errors[code]) / designed for code in range(len(errors) - 1)]
-    return int(all(band[0] <= ratio <= band[1] for ratio in ratios))
+    return int(band[0] <= least and greatest <= band[1])
 
 
 @dataclass(frozen=True)

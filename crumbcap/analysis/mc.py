@@ -133,7 +133,7 @@ def main(argv=None):
         return 2
 
     started = time.monotonic()
-    alone = min(3, 2**trim_bits - 1)  # each bit switched alone at this code; the network solves every code
+    alone = weights.alone_code(trim_bits)
     folder = Path("build/mc") / f"{netlist.stem}_network"
     seeds = range(args.first_seed, args.first_seed + count)
     try:

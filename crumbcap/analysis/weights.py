@@ -63,6 +63,12 @@ def controls(ports, cell, sub_bits=SUB_BITS):
     return bits, trim_bits
 
 
+def alone_code(trim_bits):
+    """The trim code at which each bit is switched alone: 3, or the last code of a shorter trim. The network solves
+    every code whichever it is."""
+    return min(3, 2**trim_bits - 1)
+
+
 # DECK
 def states(bits, trim_bits, code, sub_bits=SUB_BITS):
     """(label, trim code, {bit: d}) of every state of the run. Bits not named are held at VCM. The sub array and

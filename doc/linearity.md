@@ -41,7 +41,7 @@ With the MSB carry's codes 511 and 512 both W8 - (W7 + ... + W0) wide, and one L
 | `dnl_untrimmed_lsb` | worst \|DNL\| at trim code 0 |
 | `gain`, `offset` | at the chosen code |
 
-We take the designed step as the mean move a code over the range, (e(7) - e(0)) / 7, because the trim capacitors are binary and the range's ends fix that mean. The sizing's code 3 to 4 bound (review R17) is stricter. It holds Ct - c at half of Ct + c at cap low, where this definition asks only that c stays under about 0.41 Ct.
+We take the designed step as the mean move a code over the range, (e(7) - e(0)) / 7, as the bridge study does, because the trim capacitors are binary and the range's ends fix that mean. The sizing's code 3 to 4 bound (review R17) is stricter. It holds Ct - c at half of Ct + c at cap low, where this definition asks only that c stays under about 0.41 Ct.
 
 A trim bus wired in another order shows in the walk, not in the code order. With trim bits 0 and 2 exchanged, code 1 selects the 4 Ct node, the search lands on the same physical setting under another code, and `trim_monotonic` reads 0 (`tests/test_linearity.py`).
 
