@@ -19,7 +19,7 @@ Run: `.ci/run` on a clean clone of main at 685bb77, under `taskset -c 0,1`, with
 
 A second run at 5159a70, the same tree but for two mends of the reset deck that leave its text unchanged and a new deck test, ended rc 0 in 2627 s: venv 26 s, test 276 s (683 tests, 274 s in pytest), signoff 2325 s with the DAC's spec at 1245 s and its faults at 945 s. The test step therefore sits at its share in one run and 36 s over it in the other.
 
-A run at 0e43455, with the SAR loop, the trim command, `make mc` and the `inverted_comparator` fault, ended rc 0 in 2607 s under the same conditions while other runs shared the machine's other cores: venv 32 s (matplotlib is new in the pins), test 286 s (774 tests and seven listed misses, 283 s in pytest), signoff 2289 s with the DAC's spec at 1209 s and its faults at 962 s. The faults stage now holds `inverted_comparator`, which was caught. The test step is 46 s over its share.
+A run at 0e43455, with the SAR loop, the trim command, `make mc` and the `inverted_comparator` fault, ended rc 0 in 2607 s under the same conditions while other runs shared the machine's other cores: venv 32 s (matplotlib is new in the pins), test 286 s (774 tests and seven listed misses, 283 s in pytest), signoff 2289 s with the DAC's spec at 1209 s and its faults at 962 s. The faults stage now holds `inverted_comparator`, which was caught. The test step is 46 s over its share. A second run at c4e53e7, which takes trim_monotonic's increments from `bridge.increments` and adds three tests, ended rc 0 in 2512 s: venv 30 s, test 260 s (780 tests and seven listed misses, 257 s in pytest), signoff 2222 s with the DAC's spec at 1238 s and its faults at 871 s, `inverted_comparator` caught again. The test step is 20 s over its share there.
 
 The run ends inside its 60 minutes but not inside the 35 that the reset bench's issue asked. The `bbm` rows and their fault take 36 min against a share of 10 (`crumbcap:ci:bbm_share`). The run before this change, at d78a2ca under `taskset -c 0,1`, took 894 s (venv 33 s, test 694 s, signoff 166 s).
 
