@@ -235,7 +235,7 @@ The third review read the plan for the two-phase reset, the matched pair and mir
      - Plates float at reset
      - Each cell returned to VCM through its own gap while the s0 switches started to conduct over about 300 ps at ff. A floating plate followed X, so the p-side 1 Cu plate reached VDD + 0.78 V at ff, 3.63 V, 0 degC on the schematic, where its own s1 PMOS conducts again, and the break-before-make row would fail at reset.
      - high
-     - ``smp`` turns every s1 and s2 off first, and one common signal turns every s0 on once the slowest has stopped conducting. Since that alone left a plate 0.81 to 0.92 V beyond the rails, X and Y are also held at VCM through the reset, with Y brought to VCM slowly while the plates are still driven (``doc/dac.md``).
+     - ``smp`` turns every s1 and s2 off first, and one common signal turns every s0 on once the slowest has stopped conducting. Since that alone left a plate 0.81 to 0.92 V beyond the rails, Y is also held at VCM through the reset, brought there slowly while the plates are still driven, and X is tied to VCM until ``ok_b`` falls, though it follows the plates' return (``doc/dac.md``).
      - ``tests/test_reset.py`` runs the schematic from uniform and mixed sub codes at ff 3.63 V, 0 and 85 degC and ss 2.97 V, 85 degC. The worst plate goes 0.183, 0.188 and 0.210 V beyond the rails, the least gap of any cell is 1340, 1598 and 2487 ps, and no s0 starts until every reference switch is off. The same file tests the excursion and gap measurements on synthetic waveforms at 0.299 and 0.301 V and 199 and 201 ps. Still open (``crumbcap:bench:plate_excursion``, ``dac:spec:break_before_make``): the same transitions and the sampling case on the extracted DAC.
      - open, schematic met
    * - N3

@@ -14,7 +14,7 @@ TRIM_BITS = 3
 TRIM_SWITCH_WIDTH = 0.42  # um, each device; the largest trim node holds about 4 Ct
 RESET_WIDTH = 2.0  # um, each device of the Y reset's first gate, which moves Y while the plates sit on their references
 YHOLD_WIDTH = 32.0  # um, each device of the Y reset's second gate, which holds Y while the plates return to VCM
-XHOLD_WIDTH = 32.0  # um, each device of the gate that holds X at VCM through the reset
+XHOLD_WIDTH = 32.0  # um, each device of the gate that ties X to VCM through the reset until ok_b falls
 TIMER_LENGTH = 9.0  # um, the slow device of each timer stage
 TIMER_STAGES = 4  # even, so the last stage follows smp
 FAN_IN = 3  # inputs of each gate of the smp_ok and release trees
@@ -155,7 +155,8 @@ class Dac3Level:
         return f"{p.name}_yreset", ("y", "vcm", "smp", "late", "vdd", "vss"), gates.rows
 
     def xhold(self):
-        """X held at VCM from the rise of smp until every s0 conducts (ok_b falls)."""
+        """X tied to VCM from the rise of smp until every s0 conducts (ok_b falls). X follows the plates' return
+        meanwhile, since every s0 closes on one edge (doc/dac.md)."""
         p = self.params
         drive = _drive(p.xhold_width)
         gates = Gates()

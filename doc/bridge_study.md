@@ -38,7 +38,7 @@ Until the DAC is laid out and extracted (the next issue), the parasitics come fr
 
 The switches' load was fitted with `bridge.switch_load`. It takes the ratio of the least sub bit to the least main bit, both one unit, from the schematic's weights at codes 0, 1, 2 and 4, and solves the node equations for the CpY that gives it. With that load the equations give the schematic's step error at all eight codes within 0.0003 LSB at tt, 0.004 LSB at ss and 0.0001 LSB at ff (`tests/test_weights.py` holds 0.01 LSB at tt). At ss and ff the fit gives 29.6 and 28.4 fF, and 2.10 to 2.15 fF a node, from the line "CpY = ... (switches)" of `python -m crumbcap dac --corner ss --temp 85 --vdd 2.97` and `--corner ff --temp 0 --vdd 3.63` on this change.
 
-The trim switches are 0.42 um transmission gates. The Y reset has two gates, a 2 um gate from smp and a 32 um gate that holds Y at VCM while the plates return. A 32 um gate holds X at VCM through the reset. All widths are per device. With the 2 um gate alone the fit gave 3.85 fF at tt (this note at b54308f), so the hold gate adds about 25 fF of junction and overlap capacitance to Y while it is off.
+The trim switches are 0.42 um transmission gates. The Y reset has two gates, a 2 um gate from smp and a 32 um gate that holds Y at VCM while the plates return. A 32 um gate ties X to VCM through the reset until `ok_b` falls. All widths are per device. With the 2 um gate alone the fit gave 3.85 fF at tt (this note at b54308f), so the hold gate adds about 25 fF of junction and overlap capacitance to Y while it is off.
 
 ## Results
 

@@ -18,16 +18,16 @@ Each side (p on `xp`, n on `xn`) holds:
 | vrefp, vrefn, vcm | supply | references, VREFP = VDD |
 | vdd, vss | supply | 3.3 V supply and ground |
 | en_8 to en_0 | in | bit k to a reference (1) or to VCM (0); bit 8 drives 16 Cu |
-| d_8 to d_0 | in | which reference: 1 puts the p plate on VREFP and the n plate on VREFN |
+| d_8 to d_0 | in | which reference: 1 puts the p plate on VREFP and the n plate on VREFN; set no later than en_k and held while en_k is high |
 | trim_2 to trim_0 | in | bridge trim code, trim_0 switching the 1 Ct node |
-| smp | in | sampling: X and Y held at VCM and every plate returned to VCM, in two phases |
-| smp_ok | out | every cell's s0 conducts, so the sampling switch may close |
+| smp | in | sampling: Y held at VCM and every plate returned to VCM, in two phases |
+| smp_ok | out | every cell's s0 conducts, so the sampling switch may close. X and the plates may still be moving |
 
 The port table of the plan writes the buses as en[8:0], d[8:0] and trim[2:0]. The netlist names bit k of en `en_k`, as Hdl21 writes a bus.
 
 ## Reset
 
-When `smp` rises the block returns every bottom plate to VCM in two phases, and it holds X and Y at VCM while the plates move (review N2). After a conversion X lies within an LSB of VCM, but Y can lie far from it: a conversion that ends on sub code 0001 or 1110 leaves Y near 0.34 V or near VDD - 0.34 V (case C1).
+When `smp` rises the block returns every bottom plate to VCM in two phases, and it holds Y at VCM through the reset (review N2). X is tied to VCM before the plates move, but it follows their return and is not back at VCM when `smp_ok` rises, so the sampling switch must drive it from there. After a conversion X lies within an LSB of VCM, but Y can lie far from it: a conversion that ends on sub code 0001 or 1110 leaves Y near 0.34 V or near VDD - 0.34 V (case C1).
 
 | step | from smp's rise | what happens | cell |
 |---|---|---|---|
@@ -38,7 +38,7 @@ When `smp` rises the block returns every bottom plate to VCM in two phases, and 
 
 The timer is an even chain of four inverters in which the device that follows the rise of `smp` has L = 9 um and the other the least length, NANDed with `smp` itself. `late` therefore rises after the chain's slow delay but falls one gate after `smp` does, and the chain is clear again within a few gate delays of a conversion's start. When `smp` falls, the weak Y reset opens at once, `late` falls and opens the strong one and releases every `en`, and the cells leave VCM as `en` commands. The sampling switch of the next release must wait for `smp_ok`, and `en` and `d` must keep their last values until then.
 
-We hold X and Y because two phases alone do not keep the plates near the rails. With X and Y floating, the currents of the first s0 switches to conduct move the top plates, and every plate that still sits on its reference follows them. Closing every s0 on one edge does not help, because the common mode of the top plates then jumps to the conductance-weighted mean offset of the plates, by the same amount however closely the switches close together. Y must therefore reach VCM while the plates are still driven, and slowly enough that each plate's driver holds it. A plate moves by about the step on Y times the ratio of its own time constant to Y's, which the 2 um gate keeps small. While the s0 switches close, X and Y must then be held firmly. A transmission gate is weakest with VCM at mid-rail on the ss corner at 2.97 V, so the holds are 32 um a device.
+We hold X and Y because two phases alone do not keep the plates near the rails. With X and Y floating, the currents of the first s0 switches to conduct move the top plates, and every plate that still sits on its reference follows them. Closing every s0 on one edge does not help, because the common mode of the top plates then jumps to the conductance-weighted mean offset of the plates, by the same amount however closely the switches close together. Y must therefore reach VCM while the plates are still driven, and slowly enough that each plate's driver holds it. A plate moves by about the step on Y times the ratio of its own time constant to Y's, which the 2 um gate keeps small. While the s0 switches close, X and Y must then be held firmly. The X hold does not hold X against the plates' return: every s0 closes on one edge, X follows the plates, and the hold opens before X is back. A transmission gate is weakest with VCM at mid-rail on the ss corner at 2.97 V, so the holds are 32 um a device.
 
 ### Figures
 

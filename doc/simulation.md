@@ -119,7 +119,7 @@ The weight of a bit is the transfer onto X from the bottom plates that the bit s
 
 Every form read the same weights and best code at each point.
 3. In every state a MOSFET whose channel conductance is above 1 uS joins its source and drain, and one below 0.1 uS leaves them apart. A device between the bounds that would join a floating net fails the run. On the extracted DAC the least conducting device read 5.7e-6 S (ss 2.97 V 0 degC) and the most open one 2.2e-9 S (ff 3.63 V 85 degC). The first bound for an open device was 1 nS, which 76 open devices passed at ff 3.63 V 85 degC, so that run failed. Nets tied through conducting devices to a source are fixed, and the rest (X, Y and every node joined to them) float. The plates of a bit are the nets that join VREFP or VREFN when that bit alone is switched, and a trim node joins Y or VCM as its switches conduct. Nothing is assumed from a net's name, apart from the ports.
-4. A small deck, in the same kind of run, measures the capacitance matrix of every distinct device that touches a floating net, at its bias, from the AC current into each terminal with 1 V on one terminal at a time, and the capacitance of each MIM size at the point's model values. The devices see VCM on a floating net, where the reset leaves X and Y. Before the walk had its ties, a floating net's level was set by gmin and leakage (X read VCM at the first state and VCM/2 after it).
+4. A small deck, in the same kind of run, measures the capacitance matrix of every distinct device that touches a floating net, at its bias, from the AC current into each terminal with 1 V on one terminal at a time, and the capacitance of each MIM size at the point's model values. The devices see VCM on a floating net, near where a conversion leaves X and the reset leaves Y. Before the walk had its ties, a floating net's level was set by gmin and leakage (X read VCM at the first state and VCM/2 after it).
 5. numpy solves the charge equations of the floating nets at each trim code, with the wiring capacitors, the MIMs and the device matrices as stamps, and sums the transfer from each bit's plates. A plate's coupling onto the other side's X is taken off its weight, so each side's weights give its X exactly.
 
 A bit or code state must leave the MIMs' floating nets as its trim code's rest state has them, or the run fails. The AC transfer of `--method ac` stays as the second simulation. It reads the same states as `deck()` always did: each bit alone at code 3 and the sub array against the main 1 Cu at every other code.

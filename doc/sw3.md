@@ -10,6 +10,8 @@ Every capacitor of the DAC has one `sw3` cell on each side. It ties the bottom p
 
 The n array's cell inverts `d` at its input, so both arrays take the same decision bit.
 
+`d` must be set no later than `en` and held while `en` is high. The cell has no break-before-make between s1 and s2, so a change of `d` while `en` is high makes both conduct.
+
 ## Ports
 
 | port | layer | use |
