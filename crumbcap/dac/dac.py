@@ -155,8 +155,7 @@ class Dac3Level:
         return f"{p.name}_yreset", ("y", "vcm", "smp", "late", "vdd", "vss"), gates.rows
 
     def xhold(self):
-        """X tied to VCM from the rise of smp until every s0 conducts (ok_b falls). X follows the plates' return
-        meanwhile, since every s0 closes on one edge (doc/dac.md)."""
+        """X tied to VCM from the rise of smp until every s0 conducts (ok_b falls)."""
         p = self.params
         drive = _drive(p.xhold_width)
         gates = Gates()
